@@ -1,0 +1,38 @@
+# kuro-splitfeed
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := rf iip3 supply function stability startup
+
+.PHONY: run test pytest signoff sizing pending clean $(addprefix sim-,$(BENCHES))
+
+# simulate the LNA at typical and print its figures
+run: sizing $(addprefix sim-,$(BENCHES))
+
+sim-%:
+	@echo "== $* at tt"
+	$(SIGNOFF) sim signoff/lna.toml $* --corner tt
+
+sizing:
+	@echo "== sizing"
+	$(PYTHON) -m lna.sizing
+
+# unit tests, then every sign-off configuration, then what is still open
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+iip3 bench: two tones at 840 and 860 MHz
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include netlist/lna_core.spice
+.include netlist/lna_bias.spice
+.include netlist/lna_decap.spice
+.include netlist/lna.spice
+.param vdd=1.2
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* tone EMF for an available power per tone: P = A^2 / (8 Rs)
+.param ptone=-30
+.param atone={sqrt(8*50*1e-3*pwr(10, ptone/10))}
+
+* supply through the bondwire
+Vddx vddx 0 {vdd}
+Lbond vddx vddb 1n
+Rbond vddb vdd 0.63
+
+* two-tone source, noiseless, and board coupling
+Vtone1 emf mid dc 0 sin(0 {atone} 840meg)
+Vtone2 mid 0 dc 0 sin(0 {atone} 860meg)
+Rsrc emf port 50 noisy=0
+Cboard port rfin 10n
+
+Xlna rfin out vdd 0 lna
+
+* mixer load
+XRload out 0 0 rppd w=2u l=7.47u b=0
+XCload out 0 cap_cmim w=14.1u l=14.1u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(emf) v(out)
+
+* settle 30 ns, then two 50 ns periods of the 20 MHz tone spacing
+tran 2p 130n 30n 2p
+wrdata iip3_hi.txt v(emf) v(out)
+
+* second level 10 dB lower for the 3:1 slope
+alterparam ptone=-40
+reset
+tran 2p 130n 30n 2p
+wrdata iip3_lo.txt v(emf) v(out)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Split-feedback noise-canceling LNA: sizing and bench measurements."""

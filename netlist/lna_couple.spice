@@ -1,0 +1,14 @@
+* lna_couple
+.subckt lna_couple rfin tap stg g1 g2 g3 r1 r2 vdd
+
+* coupling
+XC1 rfin g1 cap_cmim w=52u l=52u $ 4.1 pF, 0.93 of rfin reaches M1n past its Miller load
+XC2 tap g2 cap_cmim w=100u l=100u $ 15 pF against about 1 pF at g2, 0.93 of the tap reaches M2
+XC3 stg g3 cap_cmim w=36u l=36u $ 1.9 pF, the follower gate is light
+
+* gate bias
+XRB1 r1 g1 vdd rhigh w=0.5u l=12u b=0 $ 39 kohm, 1.0 MHz corner with C1
+XRB2 r2 g2 vdd rhigh w=0.5u l=4u b=0 $ 13 kohm, 0.8 MHz corner with C2
+XRB3 vdd g3 vdd rhigh w=0.5u l=26u b=0 $ 84 kohm, 1.0 MHz corner with C3
+
+.ends lna_couple

@@ -1,0 +1,23 @@
+* lna_match
+.subckt lna_match rfin fb tap stg g1 vdd vss
+
+* inverter
+XM1n stg g1 vss vss sg13_lv_nmos w=72u l=0.13u ng=48 $ 48 fingers of M1r, 1.85 mA and 17 mS
+XM1p stg rfin vdd vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 15 mS at Vsg 0.63 V, puts stg near 0.57 V
+
+* Rf2, seven units in parallel
+XRf2a fb tap vss rppd w=4u l=1.21u b=0 $ 96 ohm unit, Rf2 = 13.7 ohm
+XRf2b fb tap vss rppd w=4u l=1.21u b=0 $ unit
+XRf2c fb tap vss rppd w=4u l=1.21u b=0 $ unit
+XRf2d fb tap vss rppd w=4u l=1.21u b=0 $ unit
+XRf2e fb tap vss rppd w=4u l=1.21u b=0 $ unit
+XRf2f fb tap vss rppd w=4u l=1.21u b=0 $ unit
+XRf2g fb tap vss rppd w=4u l=1.21u b=0 $ unit
+
+* Rf1, four units in series
+XRf1a tap rf1a vss rppd w=4u l=1.21u b=0 $ unit, Rf1 = 384 ohm
+XRf1b rf1a rf1b vss rppd w=4u l=1.21u b=0 $ unit
+XRf1c rf1b rf1c vss rppd w=4u l=1.21u b=0 $ unit
+XRf1d rf1c stg vss rppd w=4u l=1.21u b=0 $ unit
+
+.ends lna_match
