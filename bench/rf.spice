@@ -43,14 +43,14 @@ echo "inverter_ma = $&iinv_ma"
 * noise sweep, then the band edges; a one-point run makes only the spectrum plot
 noise v(out) vsrc dec 40 10meg 3g
 setplot noise1
-wrdata rf_noise.txt onoise_spectrum inoise_spectrum
+wrdata rf_noise.txt inoise_spectrum
 set appendwrite
 noise v(out) vsrc lin 1 200meg 200meg
-wrdata rf_noise.txt onoise_spectrum inoise_spectrum
+wrdata rf_noise.txt inoise_spectrum
 noise v(out) vsrc lin 1 1g 1g
-wrdata rf_noise.txt onoise_spectrum inoise_spectrum
+wrdata rf_noise.txt inoise_spectrum
 noise v(out) vsrc lin 1 2g 2g
-wrdata rf_noise.txt onoise_spectrum inoise_spectrum
+wrdata rf_noise.txt inoise_spectrum
 unset appendwrite
 
 * small-signal sweep and band edges

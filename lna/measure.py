@@ -130,7 +130,7 @@ def measure_rf(folder):
     folder = Path(folder)
     ac = read_table(folder / "rf_ac.txt", "frequency",
                     ["v(port)", "v(rfin)", "v(out)"], True)
-    noise = read_table(folder / "rf_noise.txt", "frequency", ["onoise_spectrum"], False)
+    noise = read_table(folder / "rf_noise.txt", "frequency", ["inoise_spectrum"], False)
     frequency = ac["frequency"]
     for edge in (50 * MHZ, 200 * MHZ, 1 * GHZ, 2 * GHZ):
         exact_rows(frequency, edge, "rf_ac.txt")
@@ -143,19 +143,11 @@ def measure_rf(folder):
     band = band_rows(frequency, 50 * MHZ, 2 * GHZ)
     one_ghz = exact_rows(frequency, 1 * GHZ, "rf_ac.txt")
 
-    # refer the noise to the source through the ac row at the same frequency
-    nf_db = np.empty(noise["frequency"].size)
-    for index, point in enumerate(noise["frequency"]):
-        match = np.flatnonzero(_matches(frequency, point))
-        if match.size == 0:
-            # ngspice places ac and noise log points alike only when the stop is
-            # the start times 10^(n/points), for example 10meg to 3.1622776602g
-            raise MeasureError(f"rf_noise.txt: {point:.9g} Hz has no row in rf_ac.txt")
-        source_gain = abs(ac["v(out)"][match[0]])
-        if source_gain == 0:
-            raise MeasureError(f"rf_ac.txt: v(out) is zero at {point:.9g} Hz")
-        added = noise["onoise_spectrum"][index] ** 2 / source_gain ** 2
-        nf_db[index] = 10 * math.log10(1 + added / (4 * BOLTZMANN * T0 * RS))
+    # The noise analysis refers the output noise to the source EMF itself, so
+    # no ac row is needed; ngspice's ac and noise log sweeps place their points
+    # differently.
+    added = noise["inoise_spectrum"] ** 2
+    nf_db = 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * RS))
     noise_band = band_rows(noise["frequency"], 200 * MHZ, 2 * GHZ)
     noise_1g = exact_rows(noise["frequency"], 1 * GHZ, "rf_noise.txt")
 
@@ -176,7 +168,7 @@ POINTS_PER_PERIOD = 4096
 
 
 def tone_amplitudes(time, signal, frequencies, what):
-    """Peak amplitudes by a single-bin DFT after uniform resampling."""
+    """Peak amplitudes by a joint least-squares fit after uniform resampling."""
     duration = time[-1] - time[0]
     periods = round(duration / WINDOW_PERIOD)
     if periods < 1 or abs(duration - periods * WINDOW_PERIOD) > 1e-12:
@@ -184,19 +176,29 @@ def tone_amplitudes(time, signal, frequencies, what):
             f"{what}: window of {duration / NS:.6f} ns is not a whole number of 50 ns periods")
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{what}: time is not monotonic")
-    # Resample onto exactly k periods ending at the last sample and remove the
-    # mean. A window a fraction of a picosecond short otherwise leaks the DC
-    # level of out into every bin, well above a -40 dBm IM3 product.
+
+    # Resample onto exactly k periods ending at the last sample. A window a
+    # fraction of a picosecond short otherwise leaks the DC level of out into
+    # every bin, well above a -40 dBm IM3 product.
     count = periods * POINTS_PER_PERIOD
     window = periods * WINDOW_PERIOD
     grid = time[-1] - window + np.arange(count) * (window / count)
     uniform = np.interp(grid, time, signal)
-    uniform -= uniform.mean()
-    amplitudes = []
+
+    # Fit the tones together with a quadratic baseline. The slow settling of
+    # the coupling networks is a drift across the window, and a plain DFT
+    # leaks its ramp into the IM3 bins at the level of a -40 dBm product.
+    relative = (grid - grid[0]) / window - 0.5
+    columns = [np.ones(count), relative, relative ** 2]
     for frequency in frequencies:
-        phasor = np.exp(-2j * np.pi * frequency * (grid - grid[0]))
-        amplitudes.append(2 * abs(np.dot(uniform, phasor)) / count)
-    return amplitudes
+        phase = 2 * np.pi * frequency * (grid - grid[0])
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, uniform, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError(f"{what}: the tone fit is degenerate")
+    return [math.hypot(coefficients[3 + 2 * index], coefficients[4 + 2 * index])
+            for index in range(len(frequencies))]
 
 
 def _dbm_available(amplitude):
@@ -275,7 +277,7 @@ def fit_amplitude(time, signal, frequency):
 
 
 def measure_function(folder):
-    names = ["v(vddx)", "i(vddx)", "v(emf)", "v(rfin)", "v(tap)", "v(stg)", "v(out)"]
+    names = ["v(vddx)", "i(vddx)", "v(emf)", "v(rfin)", "tap", "stg", "v(out)"]
     table = read_table(Path(folder) / "function_tran.txt", "time", names, False)
     time = table["time"]
 
@@ -293,7 +295,7 @@ def measure_function(folder):
     quiet = (time >= window_start) & (time < tone_start)
     if np.count_nonzero(quiet) < 10:
         raise MeasureError("function_tran.txt: fewer than 10 samples in the quiet window")
-    spans = {name: float(np.ptp(table[name][quiet])) for name in ("v(rfin)", "v(tap)", "v(stg)")}
+    spans = {name: float(np.ptp(table[name][quiet])) for name in ("v(rfin)", "tap", "stg")}
     if max(spans.values()) >= 5e-3:
         listing = ", ".join(f"{name} {span * 1e3:.3f} mV" for name, span in spans.items())
         raise MeasureError(f"function_tran.txt: not settled ({listing})")

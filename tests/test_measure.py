@@ -52,15 +52,14 @@ def write_rf(folder, s11_db=(), gain_db=(), nf_db=(), ac_edges=(50e6, 200e6, 1e9
     def noise_columns(points):
         points = np.asarray(points)
         factor = 10 ** (profile(points, 2.0, nf_db) / 10)
-        gain = np.abs(ac_columns(points)["v(out)"])
-        return {"onoise_spectrum": np.sqrt((factor - 1) * gain ** 2 * 4 * BOLTZMANN * T0 * RS)}
+        return {"inoise_spectrum": np.sqrt((factor - 1) * 4 * BOLTZMANN * T0 * RS)}
 
     ac_blocks = [(SWEEP, ac_columns(SWEEP))] + [([edge], ac_columns([edge])) for edge in ac_edges]
     sweep = SWEEP if noise_points is None else noise_points
     noise_blocks = [(sweep, noise_columns(sweep))]
     noise_blocks += [([edge], noise_columns([edge])) for edge in noise_edges]
     write_table(folder / "rf_ac.txt", "frequency", ["v(port)", "v(rfin)", "v(out)"], ac_blocks, True)
-    write_table(folder / "rf_noise.txt", "frequency", ["onoise_spectrum"], noise_blocks, False)
+    write_table(folder / "rf_noise.txt", "frequency", ["inoise_spectrum"], noise_blocks, False)
 
 
 def run_cli(bench, folder):
@@ -187,11 +186,13 @@ def test_rf_missing_edge_fails(tmp_path, missing):
     assert_cli_fails("rf", tmp_path)
 
 
-def test_rf_noise_point_without_ac_row_fails(tmp_path):
-    print("rf: a noise frequency 1e-7 away from every ac row must fail")
-    write_rf(tmp_path, noise_points=SWEEP * (1 + 1e-7))
-    with pytest.raises(MeasureError, match="no row"):
-        measure.measure("rf", tmp_path)
+def test_rf_noise_on_its_own_grid(tmp_path):
+    print("rf: a noise sweep 1e-7 away from every ac row still gives NF 3.1 dB at 1.5 GHz")
+    write_rf(tmp_path, nf_db=[(1.4962357e9 * (1 + 1e-7), 3.1)], noise_points=SWEEP * (1 + 1e-7))
+    figures = measure.measure("rf", tmp_path)
+    print(f"  {figures}")
+    assert figures["nf_max_db"] == pytest.approx(3.1, abs=1e-6)
+    assert figures["nf_1g_db"] == pytest.approx(2.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("damage", ["missing ac", "missing noise", "nan", "short row", "empty"])
@@ -237,9 +238,10 @@ def test_cli_unknown_bench(tmp_path):
 
 # iip3
 
-def two_tone(path, amplitude, fundamentals, products, start=37e-9, periods=2, step=9e-12, seed=1):
+def two_tone(path, amplitude, fundamentals, products, start=37e-9, periods=2, step=9e-12, seed=1,
+             short=0.0, offset=0.25, drift=0.0):
     rng = np.random.default_rng(seed)
-    duration = periods * 50e-9
+    duration = periods * 50e-9 - short
     count = int(round(duration / step))
     time = np.arange(count + 1) * (duration / count)
     time[1:-1] += rng.uniform(-0.3, 0.3, count - 1) * (duration / count)
@@ -247,7 +249,7 @@ def two_tone(path, amplitude, fundamentals, products, start=37e-9, periods=2, st
     emf = amplitude * (np.cos(phase * 840e6 + 0.3) + np.cos(phase * 860e6 - 1.1))
     out = (fundamentals[0] * np.cos(phase * 840e6 + 2.0) + fundamentals[1] * np.cos(phase * 860e6 + 0.7)
            + products[0] * np.sin(phase * 820e6 - 0.5) + products[1] * np.cos(phase * 880e6 + 1.9)
-           + 0.25)
+           + offset + drift * (time / time[-1]) ** 2)
     write_table(path, "time", ["v(emf)", "v(out)"],
                 [(time + start, {"v(emf)": emf, "v(out)": out})], False)
 
@@ -277,6 +279,38 @@ def test_iip3_known_answer(tmp_path, order):
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
     assert figures["iip3_lo_dbm"] == pytest.approx(expected, abs=0.02)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.005)
+
+
+def test_iip3_short_window_with_dc(tmp_path):
+    print("iip3: a window 0.6 ps short of 100 ns with 0.6 V of DC keeps its IM3 at -70 dBc")
+    amplitude = math.sqrt(8 * RS * 1e-6)
+    fundamentals, products = [0.06, 0.055], [3.0e-5, 3.4e-5]
+    low = 1 / math.sqrt(10)
+    two_tone(tmp_path / "iip3_hi.txt", amplitude, fundamentals, products, short=0.6e-12, offset=0.6)
+    two_tone(tmp_path / "iip3_lo.txt", amplitude * low, [f * low for f in fundamentals],
+             [p * low ** 3 for p in products], short=0.6e-12, offset=0.6, seed=4)
+    figures = measure.measure("iip3", tmp_path)
+    print(f"  {figures}")
+    expected = expected_iip3(amplitude, fundamentals, products)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.05)
+    # the 0.6 ps the record lacks leaks the fundamentals by about 0.1 dB at the low level
+    assert figures["iip3_lo_dbm"] == pytest.approx(expected, abs=0.15)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.03)
+
+
+def test_iip3_settling_drift(tmp_path):
+    print("iip3: 5 mV of slow drift across the window leaves a -46 dBc IM3 product intact at both levels")
+    amplitude = math.sqrt(8 * RS * 1e-6)
+    fundamentals, products = [0.06, 0.06], [3.0e-4, 2.0e-4]
+    low = 1 / math.sqrt(10)
+    two_tone(tmp_path / "iip3_hi.txt", amplitude, fundamentals, products, drift=5e-3)
+    two_tone(tmp_path / "iip3_lo.txt", amplitude * low, [f * low for f in fundamentals],
+             [p * low ** 3 for p in products], drift=5e-3, seed=5)
+    figures = measure.measure("iip3", tmp_path)
+    print(f"  {figures}")
+    expected = expected_iip3(amplitude, fundamentals, products)
+    assert figures["iip3_lo_dbm"] == pytest.approx(expected, abs=0.05)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_iip3_wrong_slope_fails(tmp_path):
@@ -355,7 +389,7 @@ def test_supply_missing_fails(tmp_path):
 
 # function
 
-FUNCTION_NAMES = ["v(vddx)", "i(vddx)", "v(emf)", "v(rfin)", "v(tap)", "v(stg)", "v(out)"]
+FUNCTION_NAMES = ["v(vddx)", "i(vddx)", "v(emf)", "v(rfin)", "tap", "stg", "v(out)"]
 
 
 def write_function(path, tone_start=1.6e-6, end=1.68e-6, stg_wobble=1e-3, seed=3):
