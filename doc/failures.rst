@@ -3,3 +3,51 @@ Design failures
 
 Each entry gives what failed, the cause, and the fix. Entries are in the order they were met.
 
+Core gain below the limit in the first cut
+------------------------------------------
+The first core gave 13.0 dB at low frequency and 11.85 dB at 2 GHz (rf testbench at tt, schematic), below the 12 dB limit. The inverter's output resistance cut the stage gain to -4.75, and the coupling capacitors lost signal: C1 at 1.35 pF passed 0.83 of rfin to M1n, and C2 at 5 pF passed 0.84 of the tap to M2. C1 was raised to 4.1 pF, C2 to 15 pF, gm1 to about 32 mS (1.85 mA), Rf1 + Rf2 to 398 ohm with Rf2 at 13.7 ohm, which gave 15.0 dB at low frequency and 13.7 dB at 2 GHz.
+
+Longer inverter channels
+------------------------
+M1n at L = 0.2 um lost gm1n for no gain in stage gain, and M1p at L = 0.2 um added capacitance at stg. Both were returned to 0.13 um.
+
+Wide long-channel PMOS source
+-----------------------------
+Mp at L = 0.5 um needed 380 um of width, and its drain capacitance loaded out. It was moved to L = 0.3 um at about 20 uA/um.
+
+Bias mirror PMOS short of headroom
+----------------------------------
+With Mp1 and Mp2 of the beta multiplier at 8/2 um, their Vsg at 33 uA was 0.8 V, too much to leave Mn2 in saturation at 1.08 V. They were widened to 32 um, which brought Vsg to 0.51 V at tt.
+
+Start-up leg drawing current when running
+-----------------------------------------
+The always-on pull-up of the start-up circuit (Ms1) at L = 20 um drew 0.54 uA at tt and 0.9 uA at ff, -40 C. Lengthening it to 40 um brought that to 0.15 to 0.45 uA with the same start-up at every corner.
+
+Noise table not written by the rf testbench
+-------------------------------------------
+The rf deck's `save` list named only node voltages, so the noise analysis kept no `onoise_spectrum` and every noise table was missing. The deck now saves vectors only for the ac analyses. The single-point noise runs also make no integrated-noise plot, so plot names such as noise5 did not exist. The deck now writes each single-point table from the current plot.
+
+Noise and ac sweeps on different grids
+--------------------------------------
+ngspice spreads `ac dec 40 10meg 3g` to end on 3 GHz, while `noise` steps by exactly 10^(1/40), so no noise point except 10 MHz had an ac row to refer the output noise to the source. The noise figure is now taken from `inoise_spectrum`, which the noise analysis itself refers to the source EMF.
+
+IM3 leakage from settling drift
+-------------------------------
+The -40 dBm level of the iip3 testbench failed its 3:1 slope check (IM3 moved 14.5 dB for 10 dB of input) because out still drifted by millivolts from the coupling networks' settling, and a plain DFT leaked that ramp into the IM3 bins at the level of a -85 dBc product. The tones are now fitted together with a quadratic baseline, which gives a slope of 3.04 at tt.
+
+Tone met an unsettled input in the function testbench
+-----------------------------------------------------
+With the tone at 6 us, stg still moved 15 mV in the last 500 ns before it. At power-up the 10 nF board capacitor charges through Rf1 + Rf2 and the source, not through the matched 50 ohm, so it settles with a time constant near 1.5 us instead of 1 us. The tone now starts at 10 us, where rfin, tap and stg move less than 1.5 mV in 500 ns at tt and slow_cold.
+
+Canceller current ratio above the stretch goal
+----------------------------------------------
+The sizing script gives current_ratio = 1.41 with equal gm/Id in both designs, and 1.04 when M2's overdrive is scaled to its tap swing, against the stretch goal of 0.7. Rf2 adds noise and lowers the signal at the tap, so in a linear noise model an Rf2 = 0 design reaches the same noise figure with less gm2. Attempt 1 of 3 (sizing script, linear model). No fix is known in this architecture yet.
+
+M2 mirror error from its drain voltage (design review R11)
+----------------------------------------------------------
+M2r's drain sits at its Vgs while M2's sits at out. With L = 0.13 um the drain-induced barrier lowering made I2 run 12% low at slow_cold and 7% high at fast_hot, so M3's current (the small difference I2 + I_load - Ip) ran from 0.57 to 2.42 mA and the gain at slow_cold fell to 12.23 dB at 2 GHz. A servo that held M2r's drain at a filtered copy of out held I2 within 2%, but the loop through M2 and out has a second stable state with M2 off and out near vdd. At slow_cold the function testbench found out at 0.99 V 4 us after the ramp and a gain of 10.76 dB, so the servo was not taken. The mirror error itself stays open for the corners step.
+
+Mp ratio against linearity at slow_cold
+---------------------------------------
+Without the servo, fewer Mp fingers raise M3's current and gm3, which lifts the out pole and the gain at slow_cold. At 72 fingers the gain at slow_cold rose to 12.67 dB (rf testbench, schematic), but out fell to 0.41 V and the iip3 testbench's slope check failed at slow_cold: IM3 moved 30.51 dB for 10 dB of input. A rerun with half the time step, a tenth of the tolerance and twice the settling gave the same IM3 within 0.01 dB, and a third level at -50 dBm gave IIP3 within 0.1 dB of the -40 dBm figure, so the excess slope is the circuit's fifth-order term at -30 dBm, not numerical error. Mp now has 80 fingers, which gives 12.56 dB of gain and a slope of 3.048 at slow_cold. Both margins are thin and are carried into the corners step.
+
