@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf iip3 supply function stability startup
 
-.PHONY: run test pytest signoff sizing pending clean $(addprefix sim-,$(BENCHES))
+.PHONY: run test pytest signoff sizing pending plots clean $(addprefix sim-,$(BENCHES))
 
 # simulate the LNA at typical and print its figures
 run: sizing $(addprefix sim-,$(BENCHES))
@@ -33,6 +33,11 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# regenerate the committed plot from a fresh rf run at tt
+plots:
+	$(SIGNOFF) sim signoff/lna.toml rf --corner tt --samples 0
+	PYTHONPATH=. $(PYTHON) doc/plot_rf.py build/signoff/lna.sim.rf/spec/rf/tt doc/rf_tt.png
 
 clean:
 	rm -rf build
