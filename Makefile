@@ -10,9 +10,9 @@ BENCHES := rf iip3 supply function stability startup
 # simulate the LNA at typical and print its figures
 run: sizing $(addprefix sim-,$(BENCHES))
 
-sim-%:
+$(addprefix sim-,$(BENCHES)): sim-%:
 	@echo "== $* at tt"
-	$(SIGNOFF) sim signoff/lna.toml $* --corner tt
+	$(SIGNOFF) sim signoff/lna.toml $* --corner tt --samples 0
 
 sizing:
 	@echo "== sizing"

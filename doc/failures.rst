@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause, and the fix. Entries are in the order they were met.
+Each entry gives what failed, the cause, and the fix. Entries are in the order they were met. Every figure comes from the schematic. Where an entry names no signoff run, its figures come from plain ngspice runs of copies of the named testbench made while designing, which are not kept.
 
 Core gain below the limit in the first cut
 ------------------------------------------

@@ -281,17 +281,21 @@ def test_iip3_known_answer(tmp_path, order):
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.005)
 
 
+def two_levels(folder, fundamentals, products, seed, **options):
+    """Write -30 and -40 dBm records of a pure third-order stage; return the expected IIP3."""
+    amplitude = math.sqrt(8 * RS * 1e-6)
+    low = 1 / math.sqrt(10)
+    two_tone(folder / "iip3_hi.txt", amplitude, fundamentals, products, **options)
+    two_tone(folder / "iip3_lo.txt", amplitude * low, [f * low for f in fundamentals],
+             [p * low ** 3 for p in products], seed=seed, **options)
+    return expected_iip3(amplitude, fundamentals, products)
+
+
 def test_iip3_short_window_with_dc(tmp_path):
     print("iip3: a window 0.6 ps short of 100 ns with 0.6 V of DC keeps its IM3 at -70 dBc")
-    amplitude = math.sqrt(8 * RS * 1e-6)
-    fundamentals, products = [0.06, 0.055], [3.0e-5, 3.4e-5]
-    low = 1 / math.sqrt(10)
-    two_tone(tmp_path / "iip3_hi.txt", amplitude, fundamentals, products, short=0.6e-12, offset=0.6)
-    two_tone(tmp_path / "iip3_lo.txt", amplitude * low, [f * low for f in fundamentals],
-             [p * low ** 3 for p in products], short=0.6e-12, offset=0.6, seed=4)
+    expected = two_levels(tmp_path, [0.06, 0.055], [3.0e-5, 3.4e-5], seed=4, short=0.6e-12, offset=0.6)
     figures = measure.measure("iip3", tmp_path)
     print(f"  {figures}")
-    expected = expected_iip3(amplitude, fundamentals, products)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.05)
     # the 0.6 ps the record lacks leaks the fundamentals by about 0.1 dB at the low level
     assert figures["iip3_lo_dbm"] == pytest.approx(expected, abs=0.15)
@@ -300,15 +304,9 @@ def test_iip3_short_window_with_dc(tmp_path):
 
 def test_iip3_settling_drift(tmp_path):
     print("iip3: 5 mV of slow drift across the window leaves a -46 dBc IM3 product intact at both levels")
-    amplitude = math.sqrt(8 * RS * 1e-6)
-    fundamentals, products = [0.06, 0.06], [3.0e-4, 2.0e-4]
-    low = 1 / math.sqrt(10)
-    two_tone(tmp_path / "iip3_hi.txt", amplitude, fundamentals, products, drift=5e-3)
-    two_tone(tmp_path / "iip3_lo.txt", amplitude * low, [f * low for f in fundamentals],
-             [p * low ** 3 for p in products], drift=5e-3, seed=5)
+    expected = two_levels(tmp_path, [0.06, 0.06], [3.0e-4, 2.0e-4], seed=5, drift=5e-3)
     figures = measure.measure("iip3", tmp_path)
     print(f"  {figures}")
-    expected = expected_iip3(amplitude, fundamentals, products)
     assert figures["iip3_lo_dbm"] == pytest.approx(expected, abs=0.05)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
 

@@ -68,7 +68,7 @@ Two commands do all the work:
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the sizing script, then simulates the LNA at the typical corner on every bench (`signoff sim signoff/lna.toml BENCH --corner tt`) and prints its figures |
+| `make run` | runs the sizing script, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`) and prints its figures |
 | `make test` | runs the Python tests (pytest), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/lna/report.json` and a table in `build/signoff/lna/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch).
