@@ -1,8 +1,9 @@
 * lna
 .subckt lna rfin out vdd vss
 
-* pad route, 40 um of Metal5 beside the ESD-free pad
-Xwrfin rfin vss cparasitic c=15f
+* pad and its route
+Xpad rfin vss cparasitic c=31f $ 60 um square pad on TopMetal2
+Xwrfin rfin vss cparasitic c=15f $ 40 um of Metal5 to the core
 
 * core, fb returned at the pad
 Xcore rfin rfin out ib1 ib2 ibp vdd vss lna_core

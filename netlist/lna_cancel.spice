@@ -1,22 +1,29 @@
 * lna_cancel
 .subckt lna_cancel g2 g3 out r2 ibp vdd vss
 
-* common source, 112 fingers of M2r
-XM2 out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2, 4.4 mA and 46 mS in all
+* common source, 112 fingers, with its reference
+XM2 out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2, 6.4 mA and 58 mS in all at tt
 XM2b out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2
 XM2c out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2
 XM2d out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2
-XM2r r2 r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one finger of M2 at ib2
+XM2r r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger, four between the M2 quarters set 28:1
+XM2rb r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
+XM2rc r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
+XM2rd r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
+XM3r r2 vdd r2d vss sg13_lv_nmos w=6u l=0.13u ng=2 $ M3 replica with its gate at g3's DC level holds the M2r drains at out's DC level
 
 * follower
-XM3 vdd g3 out vss sg13_lv_nmos w=80u l=0.13u ng=20 $ 17 mS at 1.8 mA, Vgs3 0.65 V keeps out near 0.55 V
+XM3 vdd g3 out vss sg13_lv_nmos w=80u l=0.13u ng=20 $ 25 mS at 3.1 mA, gm2/gm3 near 2.3
 
-* current source, 80 fingers of Mpr
-XMp out gp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 $ quarter of Mp, 3.1 mA in all, leaves M3 1.8 mA for gm2/gm3 near 2.6
-XMpb out gp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 $ quarter of Mp
-XMpc out gp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 $ quarter of Mp
-XMpd out gp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 $ quarter of Mp
-XMpr ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ one finger of Mp at ibp
+* current source, 72 fingers, with its reference
+XMp out gp vdd vdd sg13_lv_pmos w=36u l=0.3u ng=18 $ quarter of Mp, 3.8 mA in all, leaves M3 3.1 mA
+XMpb out gp vdd vdd sg13_lv_pmos w=36u l=0.3u ng=18 $ quarter of Mp
+XMpc out gp vdd vdd sg13_lv_pmos w=36u l=0.3u ng=18 $ quarter of Mp
+XMpd out gp vdd vdd sg13_lv_pmos w=36u l=0.3u ng=18 $ quarter of Mp
+XMpr ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger, four between the Mp quarters set 18:1
+XMprb ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
+XMprc ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
+XMprd ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
 
 * Mp gate filter
 XRBp ibp gp vdd rhigh w=0.5u l=50u b=0 $ 160 kohm

@@ -11,7 +11,10 @@ Xcouple rfin tap stg g1 g2 g3 ib1 ib2 vdd lna_couple
 Xcancel g2 g3 out ib2 ibp vdd vss lna_cancel
 
 * M1n reference
-XM1r ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ one finger of M1n at ib1
+XM1r ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger, four between the M1n quarters set 12:1
+XM1rb ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger
+XM1rc ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger
+XM1rd ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger
 
 * wire loads, Metal2 to Metal4 at 0.1 fF/um
 Xwrfin rfin vss cparasitic c=10f $ 100 um to M1p, C1 and Rf2

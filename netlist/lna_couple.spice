@@ -3,7 +3,9 @@
 
 * coupling
 XC1 rfin g1 cap_cmim w=52u l=52u $ 4.1 pF, 0.93 of rfin reaches M1n past its Miller load
-XC2 tap g2 cap_cmim w=100u l=100u $ 15 pF against about 1 pF at g2, 0.93 of the tap reaches M2
+XC2 tap g2 cap_cmim w=58u l=58u $ third of C2, 15 pF in all against about 1 pF at g2; bottom plate on g2
+XC2b tap g2 cap_cmim w=58u l=58u $ third of C2, each under the 5625 um2 of one MIM
+XC2c tap g2 cap_cmim w=58u l=58u $ third of C2
 XC3 stg g3 cap_cmim w=36u l=36u $ 1.9 pF, the follower gate is light
 
 * gate bias
