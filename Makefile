@@ -1,11 +1,12 @@
 # kuro-splitfeed
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf iip3 supply function stability startup
 
-.PHONY: run test pytest signoff sizing pending plots clean $(addprefix sim-,$(BENCHES))
+.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean $(addprefix sim-,$(BENCHES))
 
 # simulate the LNA at typical and print its figures
 run: sizing $(addprefix sim-,$(BENCHES))
@@ -18,8 +19,8 @@ sizing:
 	@echo "== sizing"
 	$(PYTHON) -m lna.sizing
 
-# unit tests, then every sign-off configuration, then what is still open
-test: pytest signoff pending
+# unit tests, the drawn core and its own rule check, every sign-off configuration, then what is still open
+test: pytest layout rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -29,6 +30,16 @@ signoff:
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# draw the core from the kit's PCells
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	$(PYTHON_EXE) layout/lna_core.py
+
+# check LU.b and the wide-metal spacing on the drawn core
+rules: build/gds/lna_core.gds
+	$(PYTHON_EXE) layout/rules.py build/gds/lna_core.gds --top lna_core
 
 pending:
 	@echo "== signoff/pending"

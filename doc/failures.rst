@@ -51,3 +51,33 @@ Mp ratio against linearity at slow_cold
 ---------------------------------------
 Without the servo, fewer Mp fingers raise M3's current and gm3, which lifts the out pole and the gain at slow_cold. At 72 fingers the gain at slow_cold rose to 12.67 dB (rf testbench, schematic), but out fell to 0.41 V and the iip3 testbench's slope check failed at slow_cold: IM3 moved 30.51 dB for 10 dB of input. A rerun with half the time step, a tenth of the tolerance and twice the settling gave the same IM3 within 0.01 dB, and a third level at -50 dBm gave IIP3 within 0.1 dB of the -40 dBm figure, so the excess slope is the circuit's fifth-order term at -30 dBm, not numerical error. Mp now has 80 fingers, which gives 12.56 dB of gain and a slope of 3.048 at slow_cold. Both margins are thin and are carried into the corners step.
 
+
+Constant-gm unit of long channel
+--------------------------------
+The first bias held 1/R for its own 4/2 um unit, not for the 0.13 um fingers of M1n and M2 that mirror it, so gm2 ran 32 / 45 / 60 mS at slow_cold / tt / fast_hot (a spread of 1.85). A bias-only run at slow_cold, slow_hot, tt and fast_hot, reading the gm of one M2 finger at 0.5 V of drain voltage, gave these spreads (largest gm over smallest):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant-gm unit
+     - gm2 spread
+   * - 4/2 um unit, K = 4 (the first bias)
+     - 1.68
+   * - one M2 finger, K = 4, rppd source resistor
+     - 1.54
+   * - one M2 finger, K = 16
+     - 1.43
+   * - one M2 finger, K = 64
+     - 1.39
+   * - one M2 finger, K = 64, with a resistor lowering the unit's drain by 0.2 V
+     - 1.60
+
+A short-channel unit does not hold gm = 2 (1 - 1/sqrt K) / R, and the DIBL between the diode and the K device moves it further. A large K puts most of the gate step across Rs, where it no longer depends on the devices. A resistor in the diode's drain moved the unit's drain away from the K device's at fast_hot and was dropped. In the whole LNA the spread was 1.54 with K = 64, because M2 sits at out (0.37 to 0.66 V) while M2r and the unit sat at their own Vgs (0.58 to 0.70 V).
+
+Reference drains away from out's level
+--------------------------------------
+The fix is a replica of the follower. M3r, an M3 finger at M3's current density with its gate on vdd (g3's DC level), sits between the M2r gates and their drains, so the M2r drains rest at vdd - Vgs3 like out. In the bias, Mc1 does the same for the unit's drain. Neither is a loop that can hold a second state: M3r is a cascode inside the diode connection of M2r. With both, gm2 is 50.5 / 51.1 / 58.8 / 68.0 mS at slow_hot / slow_cold / tt / fast_hot, a spread of 1.35, from a bias operating-point run of the whole LNA on the schematic (netlists of the commit that adds M3r). At fast_hot, out (0.64 V) rises above M2r's Vgs (0.58 V), and M3r leaves the M2r drains there, so M2 runs about 5% high at fast_hot, where the gain has margin.
+
+Gain at slow_hot limited by the stage output
+---------------------------------------------
+With gm2 at 50 mS at slow_hot the gain there was 13.11 dB (rf testbench, schematic), 0.2 dB short of the 13.3 dB wanted before drawing. The stage output stg falls from 5.79 to 5.22 times the input between 100 MHz and 2 GHz at slow_hot, so the loss is in the inverter's own pole, not in the canceller. Three changes were tried at slow_hot: M3 at 112 um and then 120 um (out rose by 0.03 to 0.04 V, but the gain fell by 0.13 to 0.2 dB from the larger gate on g3), M2 at L = 0.16 um (gds2 fell by only 1%, because M2 sits near its saturation edge, not in DIBL, and the gain fell by 0.03 dB), and 128 M2 fingers at a higher Rs (the inverter's current fell with the unit current, and the gain fell by 0.3 dB). The change that worked is a longer Rf unit (1.33 um, Rf1 = 416 ohm, Rf2 = 14.8 ohm), which gave 13.34 dB at slow_hot with S11 at -12.26 dB, and 72 Mp fingers, which raise M3's current.
