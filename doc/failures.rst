@@ -81,3 +81,7 @@ The fix is a replica of the follower. M3r, an M3 finger at M3's current density 
 Gain at slow_hot limited by the stage output
 ---------------------------------------------
 With gm2 at 50 mS at slow_hot the gain there was 13.11 dB (rf testbench, schematic), 0.2 dB short of the 13.3 dB wanted before drawing. The stage output stg falls from 5.79 to 5.22 times the input between 100 MHz and 2 GHz at slow_hot, so the loss is in the inverter's own pole, not in the canceller. Three changes were tried at slow_hot: M3 at 112 um and then 120 um (out rose by 0.03 to 0.04 V, but the gain fell by 0.13 to 0.2 dB from the larger gate on g3), M2 at L = 0.16 um (gds2 fell by only 1%, because M2 sits near its saturation edge, not in DIBL, and the gain fell by 0.03 dB), and 128 M2 fingers at a higher Rs (the inverter's current fell with the unit current, and the gain fell by 0.3 dB). The change that worked is a longer Rf unit (1.33 um, Rf1 = 416 ohm, Rf2 = 14.8 ohm), which gave 13.34 dB at slow_hot with S11 at -12.26 dB, and 72 Mp fingers, which raise M3's current.
+
+Gain lost to the drawn core's wiring
+------------------------------------
+On the first extracted core the gain at slow_hot fell from 13.34 to 12.68 dB (rf testbench, extracted core), 0.12 dB under the 12.8 dB planned for the drawn core. The extraction put 46 fF on stg, 79 fF on out and 26 fF on g3, against the 10, 20 and 10 fF estimated in the schematic. Most of it lies inside the transistor cells and under C3's bottom plate, and the wire edges dominate the rest, so a denser route only recovered 0.045 dB (M1p beside the stg spine, drain bars of 0.3 um). The Rf unit was lengthened again, to 1.43 um (Rf1 = 441 ohm, Rf2 = 15.8 ohm), which gives 12.85 dB at slow_hot with S11 at -11.41 dB at fast_hot on the extracted core.

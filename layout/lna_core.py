@@ -17,7 +17,7 @@ SIZES = {
     "M3r": dict(w=6, l=0.13, ng=2),
     "Mp": dict(w=36, l=0.3, ng=18),
     "Mpr": dict(w=2, l=0.3, ng=1),
-    "Rf": dict(w=4, l=1.33),
+    "Rf": dict(w=4, l=1.43),
     "RB1": dict(w=0.5, l=12),
     "RB2": dict(w=0.5, l=4),
     "RB3": dict(w=0.5, l=26),
@@ -66,7 +66,10 @@ DEVICE_GAP = 0.8
 ARRAY_GAP = 2.6
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 1.0
-DRAIN_BAR = 0.7
+DRAIN_BAR = 0.2
+
+# Metal2 drain jumper length, the shortest 0.2 um wide piece that meets M2.d
+JUMPER = 0.72
 
 
 def load_kit():
@@ -143,6 +146,14 @@ class Drawing:
         trans = db.Trans(rotation, False, um(x), um(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return cell, trans
+
+    # measure the active width of a MOS PCell without placing it
+    def active_width(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(kind, "SG13_dev", params)
+        box = self.cache[key].bbox_per_layer(self.index["activ"])
+        return box.width() / 1000
 
     def shapes_of(self, cell, trans, layer):
         found = []
@@ -239,7 +250,8 @@ class Row:
         elif role[0] == "over":
             low, high = self.drain_bar(device["width"])
             d.box("m1", x - 0.105, low - 0.05, x + 0.105, high + 0.05)
-            d.box("m2", x - 0.1, low - 0.05, x + 0.1, high + 0.05)
+            middle = (low + high) / 2
+            d.box("m2", x - 0.1, middle - JUMPER / 2, x + 0.1, middle + JUMPER / 2)
             d.cuts("via1", x - 0.095, low, x + 0.095, high)
             d.cuts("via2", x - 0.095, low, x + 0.095, high)
             self.extend(("over", role[1]), x - 0.15, x + 0.15)
@@ -406,7 +418,10 @@ def build(left):
     nrow.route()
 
     prow = Row(d, "p", nrow.track_y("vdd")[1] + 0.8, "vdd", [["ibp"]])
-    prow.single(left, "M1p", ("bus", "vdd"), ("over", "stg"), ("strap", "rfin"))
+    # put M1p beside the spine so that its drain bar meets stg without a long run
+    params = SIZES["M1p"]
+    width = d.active_width("pmos", {"w": size(params["w"]), "l": size(params["l"]), "ng": str(params["ng"])})
+    prow.single(spine - ARRAY_GAP / 2 - width, "M1p", ("bus", "vdd"), ("over", "stg"), ("strap", "rfin"))
     prow.array(canceller, MP_ARRAY, "vdd", "out", "gp", ("ibp", "ibp"))
     prow.route()
 
@@ -488,7 +503,7 @@ def build(left):
 
     # wire rfin from the top of C1 to the M1p gate strap
     strap = prow.shape("strap", "rfin")
-    x = left + 4.0
+    x = strap[0] + 4.0
     rfin_pad = c1.top("bottom", x)
     d.box("m3", x - 0.6, strap[1], x + 0.6, strap[1] + 0.9)
     d.stack("m3", "m4", x - 0.6, strap[1], x + 0.6, strap[1] + 0.9)
@@ -511,18 +526,19 @@ def build(left):
     d.stack("m3", "m4", x - 0.3, track[1], x + 0.3, track[3])
 
     # wire g3 from the bottom of C3 to the M3 gate strap, with RB3 from vdd
+    # lay RB3 right of the spine above the ibp track, with its g3 end under the C3 pad
     x = m3["active"][2] - 3.0
-    g3_pad = c3.bottom("bottom", c3.mim[0] + 5.0)
     turn = prow.track_y("ibp")[1] + 1.0
+    rb3_y = prow.track_y("ibp")[1] + 0.4
+    vdd_head, g3_head = resistor(d, "rhigh", "RB3", spine + 2.8, rb3_y, across=True)
+    riser = g3_head[0] + 0.3
+    g3_pad = c3.bottom("bottom", riser)
     strap = nrow.shape("strap", "g3")
     d.stack("m3", "m4", x - 0.3, strap[1], x + 0.3, strap[1] + 0.66)
     d.box("m4", x - 0.3, strap[1], x + 0.3, turn + 0.6)
-    d.box("m4", x - 0.3, turn, c3.mim[0] + 5.3, turn + 0.6)
-    d.box("m4", c3.mim[0] + 4.7, turn, c3.mim[0] + 5.3, g3_pad[3])
-    rb3_y = vdd_rail[3] + 3.2
-    vdd_head, g3_head = resistor(d, "rhigh", "RB3", x - 0.3 - SIZES["RB3"]["l"], rb3_y, across=True)
-    d.box("m1", g3_head[0], g3_head[1], x + 0.3, g3_head[3])
-    d.stack("m1", "m4", x - 0.3, g3_head[1] - 0.1, x + 0.3, g3_head[3] + 0.1)
+    d.box("m4", x - 0.3, turn, riser + 0.3, turn + 0.6)
+    d.box("m4", riser - 0.3, g3_head[1] - 0.1, riser + 0.3, g3_pad[3])
+    d.stack("m1", "m4", riser - 0.3, g3_head[1] - 0.1, riser + 0.3, g3_head[3] + 0.1)
     x = (vdd_head[0] + vdd_head[2]) / 2
     d.box("m1", x - 0.15, vdd_rail[1], x + 0.15, vdd_head[3])
     d.cuts("via1", x - 0.1, vdd_rail[1] + 0.05, x + 0.1, vdd_rail[3] - 0.05)

@@ -9,18 +9,18 @@ XM1nd stg g1 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 $ quarter of M1n
 XM1p stg rfin vdd vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 16 mS at Vsg 0.63 V, puts stg near 0.57 V
 
 * Rf2, seven units in parallel
-XRf2a fb tap vss rppd w=4u l=1.33u b=0 $ 104 ohm unit, Rf2 = 14.8 ohm, gm1 Rf2 near 0.5
-XRf2b fb tap vss rppd w=4u l=1.33u b=0 $ unit
-XRf2c fb tap vss rppd w=4u l=1.33u b=0 $ unit
-XRf2d fb tap vss rppd w=4u l=1.33u b=0 $ unit
-XRf2e fb tap vss rppd w=4u l=1.33u b=0 $ unit
-XRf2f fb tap vss rppd w=4u l=1.33u b=0 $ unit
-XRf2g fb tap vss rppd w=4u l=1.33u b=0 $ unit
+XRf2a fb tap vss rppd w=4u l=1.43u b=0 $ 110 ohm unit, Rf2 = 15.8 ohm, gm1 Rf2 near 0.53
+XRf2b fb tap vss rppd w=4u l=1.43u b=0 $ unit
+XRf2c fb tap vss rppd w=4u l=1.43u b=0 $ unit
+XRf2d fb tap vss rppd w=4u l=1.43u b=0 $ unit
+XRf2e fb tap vss rppd w=4u l=1.43u b=0 $ unit
+XRf2f fb tap vss rppd w=4u l=1.43u b=0 $ unit
+XRf2g fb tap vss rppd w=4u l=1.43u b=0 $ unit
 
 * Rf1, four units in series
-XRf1a tap rf1a vss rppd w=4u l=1.33u b=0 $ unit, Rf1 = 416 ohm for stage gain at slow_hot
-XRf1b rf1a rf1b vss rppd w=4u l=1.33u b=0 $ unit
-XRf1c rf1b rf1c vss rppd w=4u l=1.33u b=0 $ unit
-XRf1d rf1c stg vss rppd w=4u l=1.33u b=0 $ unit
+XRf1a tap rf1a vss rppd w=4u l=1.43u b=0 $ unit, Rf1 = 441 ohm for stage gain at slow_hot
+XRf1b rf1a rf1b vss rppd w=4u l=1.43u b=0 $ unit
+XRf1c rf1b rf1c vss rppd w=4u l=1.43u b=0 $ unit
+XRf1d rf1c stg vss rppd w=4u l=1.43u b=0 $ unit
 
 .ends lna_match
