@@ -26,6 +26,12 @@ Cboard port rfin 10n
 
 Xlna rfin out vdd 0 lna
 
+* Mark 32 time points a tone period while the tone runs. With only the 2 ns
+* step limit the solver can stride whole tone periods and sample the sine at one
+* phase, which turned a 15.7 dB gain into 20.4 dB at ff, 1.32 V, 85 C, wcs.
+Vmark mark 0 pulse(0 1 {ttone} 15.625p 15.625p 0 31.25p)
+Rmark mark 0 1k
+
 * mixer load
 XRload out 0 0 rppd w=2u l=7.47u b=0
 XCload out 0 cap_cmim w=14.1u l=14.1u

@@ -84,3 +84,60 @@ The plan was reviewed before any transistor was drawn, by reading and hand calcu
      - rf row s11; the rf testbench prints the inverter current (1.85 mA at tt, for 33 mS because the inverter's output resistance loads stg)
 
 The figures above come from `signoff run signoff/lna.toml` on the netlists at commit 92a31dc (schematic, three corners, 12 mismatch samples at tt). The servo tried for R11 changed the design inside lna_cancel and was checked by simulation alone. Its second stable state is recorded in the design failures, and it is not in the netlist.
+
+Review of the schematic at every corner
+---------------------------------------
+
+The schematic that met every row at three corners was read again before the core was drawn, cross-checked with ngspice's own S-parameter analysis, run at nine crossings and over 12 mismatch samples at slow_cold. The rows below are what stood between it and a drawn core, with the fix now in the design. The last column names the check and its figure. Unless a row says otherwise, figures come from `signoff sim signoff/lna.toml BENCH --corner C` on the extracted core (lna_core drawn and extracted, lna_bias and lna_decap schematic) at the commit that lengthens the Rf unit to 1.43 um, and the corners are slow_cold / slow_hot / tt / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - C2 was one 15 pF cap_cmim of 10,000 um2, over the 5625 um2 that one MIM device may cover (rule MIM.g) and over the PCell's 8 pF. The bottom plates were not budgeted.
+     - serious
+     - C2 is three 58 x 58 um instances with their bottom plates on g2, where M2's gate already loads the node. C1's bottom plate faces g1 and C3's faces g3, and each is counted in the extracted load (g2 148 fF, g3 27 fF).
+     - DRC of the drawn core (`signoff run signoff/core.toml`, no violation); rf rows on the extracted core
+   * - R16
+     - The bias held 1/R for its own 4/2 um unit, so gm2 spread 1.85 over the corners and the gain at slow_cold had 0.56 dB of margin.
+     - serious
+     - The constant-gm unit is one M2 finger (2/0.13 um) with K = 64, and a replica of the follower holds the drains of the unit and of M2r at out's DC level. gm2 is 50.5 / 51.1 / 58.8 / 68.0 mS, a spread of 1.35.
+     - devices testbench on the schematic at each corner (gm1, gm2, gm3, M3's current); the design failures record the five loops that were compared
+   * - R17
+     - M1r, M2r and Mpr were single fingers at another drain voltage than their devices, and 12 mismatch samples at slow_cold gave 12.06 dB of gain (sigma 0.32 dB).
+     - serious
+     - Each reference has four fingers interleaved with the quarters of its device, with dummies at both ends of each array. M2r's drains sit at out's level through the replica M3r.
+     - project row gain_mismatch_slow_cold, 12 samples: 13.35 dB worst, sigma 0.11 dB; LVS of the drawn arrays
+   * - R18
+     - The gain margin was 0.56 dB at slow_cold, and slow_hot, where gds rather than gm limits the gain, was not budgeted.
+     - serious
+     - gm2 held by the bias, 72 Mp fingers for more M3 current, and Rf1 raised to 441 ohm (Rf2 15.8 ohm). The drawn core was routed tight around stg and out.
+     - rf row gain on the extracted core: 13.53 / 12.85 / 14.11 / 14.58 dB
+   * - R19
+     - The iip3 measurement failed its own slope check at three crossings and in 3 of 12 mismatch samples at slow_cold.
+     - serious
+     - Tones at -40 and -50 dBm available, the deck's own reltol=1e-6 and vntol=1e-9 kept, and a third run with the tones off that shows the numerical floor at the IM3 frequencies. The measurement fails when the floor is less than 20 dB under the lower level's IM3.
+     - iip3 row at every corner and crossing, iip3_mismatch; at slow_cold IIP3 is -1.74 dBm with a slope of 3.014 and the floor 45.7 dB under the IM3
+   * - R20
+     - The rf testbench printed device probes, which an extracted core renumbers, so every rf row would have been voided.
+     - serious
+     - The rf testbench prints figures from nodes and its own sources only. Device figures come from the devices testbench, which runs on the schematic alone (`--schematic`).
+     - rf rows on the extracted core at every corner
+   * - R21
+     - At ss, 1.08 V, 85 C the noise figure was the worst seen and the iip3 testbench stopped.
+     - minor
+     - slow_hot is a corner of the project's configuration.
+     - every row at slow_hot; NF 3.37 dB there
+   * - R22
+     - A loop holding a reference's drain at out could keep a second state with M2 off, which the bias currents alone do not show.
+     - serious
+     - The reference drains are held by a replica cascode, which is no loop. The startup testbench also prints out's DC level and the supply current after each of its four events.
+     - project rows startup_out_high, startup_out_low and startup_supply at every corner (out 0.349 to 0.630 V, supply current 6.8 to 13.5 mA)
+
+Lesser findings: the rfin pad (31 fF) and its route (15 fF) are in the top level. The decoupling uses 137,200 um2 of MIM, and with the core (15,000 um2) and the bias (1,350 um2) the LNA uses 153,600 um2, 88% of the kit's recommended total per chip (MIM.gR).

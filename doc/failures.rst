@@ -85,3 +85,7 @@ With gm2 at 50 mS at slow_hot the gain there was 13.11 dB (rf testbench, schemat
 Gain lost to the drawn core's wiring
 ------------------------------------
 On the first extracted core the gain at slow_hot fell from 13.34 to 12.68 dB (rf testbench, extracted core), 0.12 dB under the 12.8 dB planned for the drawn core. The extraction put 46 fF on stg, 79 fF on out and 26 fF on g3, against the 10, 20 and 10 fF estimated in the schematic. Most of it lies inside the transistor cells and under C3's bottom plate, and the wire edges dominate the rest, so a denser route only recovered 0.045 dB (M1p beside the stg spine, drain bars of 0.3 um). The Rf unit was lengthened again, to 1.43 um (Rf1 = 441 ohm, Rf2 = 15.8 ohm), which gives 12.85 dB at slow_hot with S11 at -11.41 dB at fast_hot on the extracted core.
+
+Function testbench sampling its tone at one phase
+-------------------------------------------------
+At the crossing ff, 1.32 V, 85 C with wcs passives the function testbench gave 20.39 dB of gain, while the rf testbench gave 15.72 dB at 1 GHz (crossings run, extracted core). The transient's only step limit was 2 ns, and there the solver strode whole periods of the 1 GHz tone, so the source itself showed 1.5 mV peak to peak instead of 40 mV and both fitted amplitudes were noise. A pulse source outside the circuit now marks 32 time points a tone period from the tone's start, and the measurement refuses a fit window with fewer than 16 samples a period. The same crossing now gives 15.56 dB (`signoff sim` of the crossings configuration, function testbench).
