@@ -6,14 +6,19 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf iip3 supply function stability startup
 
-.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean sim-devices $(addprefix sim-,$(BENCHES))
 
 # simulate the LNA at typical and print its figures
-run: sizing $(addprefix sim-,$(BENCHES))
+run: sizing layout $(addprefix sim-,$(BENCHES)) sim-devices
 
 $(addprefix sim-,$(BENCHES)): sim-%:
 	@echo "== $* at tt"
 	$(SIGNOFF) sim signoff/lna.toml $* --corner tt --samples 0
+
+# device figures exist on the schematic only, since extraction renumbers devices
+sim-devices:
+	@echo "== devices at tt (schematic)"
+	$(SIGNOFF) sim signoff/lna.toml devices --corner tt --samples 0 --schematic
 
 sizing:
 	@echo "== sizing"
@@ -40,6 +45,10 @@ build/gds/lna_core.gds: layout/lna_core.py
 # check LU.b and the wide-metal spacing on the drawn core
 rules: build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/rules.py build/gds/lna_core.gds --top lna_core
+
+# every testbench once at each crossing outside the corners, into doc/crossings.rst
+crossings: build/gds/lna_core.gds
+	$(PYTHON) -m lna.crossings
 
 pending:
 	@echo "== signoff/pending"

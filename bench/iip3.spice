@@ -7,10 +7,14 @@ iip3 bench: two tones at 840 and 860 MHz
 .include netlist/lna_decap.spice
 .include netlist/lna.spice
 .param vdd=1.2
-.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* Keep these tolerances in the deck, where they override the configuration's
+* reltol=1e-4. abstol stays at 1e-13, because at 1e-15 the first step fails with
+* the extracted core at sf, 1.08 V, -40 C (timestep too small in a decap resistor).
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-13
 
 * tone EMF for an available power per tone: P = A^2 / (8 Rs)
-.param ptone=-30
+.param ptone=-40
 .param atone={sqrt(8*50*1e-3*pwr(10, ptone/10))}
 
 * supply through the bondwire
@@ -36,14 +40,16 @@ set wr_singlescale
 set wr_vecnames
 save v(emf) v(out)
 
-* settle 30 ns, then two 50 ns periods of the 20 MHz tone spacing
-tran 2p 130n 30n 2p
+* Settle 30 ns, then record two 50 ns periods of the 20 MHz tone spacing. The
+* record starts 0.1 ns early, because the first stored step after the start time
+* can be late by a picosecond or two.
+tran 2p 130n 29.9n 2p
 wrdata iip3_hi.txt v(emf) v(out)
 
 * second level 10 dB lower for the 3:1 slope
-alterparam ptone=-40
+alterparam ptone=-50
 reset
-tran 2p 130n 30n 2p
+tran 2p 130n 29.9n 2p
 wrdata iip3_lo.txt v(emf) v(out)
 .endc
 .end

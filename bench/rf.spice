@@ -30,15 +30,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point
+* Print the operating point from nodes only. Device figures are in the devices
+* bench, because extraction renumbers the devices that a probe would name.
 op
 let vout = v(out)
 echo "out_dc_v = $&vout"
-let vds2 = @n.xlna.xcore.xcancel.xm2.nsg13_lv_nmos[vds]
-echo "m2_vds_v = $&vds2"
-let iinv = @n.xlna.xcore.xmatch.xm1p.nsg13_lv_pmos[ids]
-let iinv_ma = abs(iinv) * 1000
-echo "inverter_ma = $&iinv_ma"
 
 * noise sweep, then the band edges; a one-point run makes only the spectrum plot
 noise v(out) vsrc dec 40 10meg 3g

@@ -1,4 +1,4 @@
-startup bench: bias start-up after slow, fast, brown-out and paused supply ramps
+startup bench: bias, out and supply current after slow, fast, brown-out and paused supply ramps
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -37,7 +37,7 @@ XCload out 0 cap_cmim w=14.1u l=14.1u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vp1) i(vp2) i(vp3)
+save v(vdd) v(out) i(vp1) i(vp2) i(vp3) i(vddx)
 let vfinal = vdd
 
 * Remove files of an earlier run first. A run that stops early writes nothing, so no stale file can pass for it.
@@ -51,7 +51,7 @@ let tend = 0
 tran 10n $&tstop 0 20n
 let tend = time[length(time)-1]
 if tend > tstop - 1n
-  wrdata startup_slow.txt v(vdd) i(vp1) i(vp2) i(vp3)
+  wrdata startup_slow.txt v(vdd) v(out) i(vp1) i(vp2) i(vp3) i(vddx)
 else
   echo "startup: slow run stopped early, no file written"
 end
@@ -64,7 +64,7 @@ let tend = 0
 tran 1n $&tstop 0 2n
 let tend = time[length(time)-1]
 if tend > tstop - 1n
-  wrdata startup_fast.txt v(vdd) i(vp1) i(vp2) i(vp3)
+  wrdata startup_fast.txt v(vdd) v(out) i(vp1) i(vp2) i(vp3) i(vddx)
 else
   echo "startup: fast run stopped early, no file written"
 end
@@ -77,7 +77,7 @@ let tend = 0
 tran 10n $&tstop 0 10n
 let tend = time[length(time)-1]
 if tend > tstop - 1n
-  wrdata startup_brownout.txt v(vdd) i(vp1) i(vp2) i(vp3)
+  wrdata startup_brownout.txt v(vdd) v(out) i(vp1) i(vp2) i(vp3) i(vddx)
 else
   echo "startup: brown-out run stopped early, no file written"
 end
@@ -91,7 +91,7 @@ let tend = 0
 tran 10n $&tstop 0 10n
 let tend = time[length(time)-1]
 if tend > tstop - 1n
-  wrdata startup_pause.txt v(vdd) i(vp1) i(vp2) i(vp3)
+  wrdata startup_pause.txt v(vdd) v(out) i(vp1) i(vp2) i(vp3) i(vddx)
 else
   echo "startup: pause run stopped early, no file written"
 end

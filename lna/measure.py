@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -165,40 +166,74 @@ def measure_rf(folder):
 
 WINDOW_PERIOD = 50 * NS
 POINTS_PER_PERIOD = 4096
+HARMONIC_LIMIT = 5 * GHZ
+BASELINE_ORDER = 3
+TONES = (840 * MHZ, 860 * MHZ)
+PRODUCTS = (820 * MHZ, 880 * MHZ)
+FLOOR_MARGIN_DB = 20.0
+SLOPE_TOLERANCE_DB = 0.5
+
+
+def whole_periods(time, what):
+    """Whole 50 ns periods at the end of a record, which may fall 1 ps short."""
+    duration = time[-1] - time[0]
+    periods = math.floor((duration + 1e-12) / WINDOW_PERIOD)
+    if periods < 1:
+        raise MeasureError(f"{what}: record of {duration / NS:.6f} ns is shorter than a 50 ns period")
+    return periods
 
 
 def tone_amplitudes(time, signal, frequencies, what):
-    """Peak amplitudes by a joint least-squares fit after uniform resampling."""
-    duration = time[-1] - time[0]
-    periods = round(duration / WINDOW_PERIOD)
-    if periods < 1 or abs(duration - periods * WINDOW_PERIOD) > 1e-12:
-        raise MeasureError(
-            f"{what}: window of {duration / NS:.6f} ns is not a whole number of 50 ns periods")
+    """Peak amplitudes from a least-squares fit of the whole periodic response."""
+    periods = whole_periods(time, what)
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{what}: time is not monotonic")
 
     # Resample onto exactly k periods ending at the last sample. A window a
-    # fraction of a picosecond short otherwise leaks the DC level of out into
-    # every bin, well above a -40 dBm IM3 product.
+    # fraction of a picosecond off otherwise leaks the DC level of out into
+    # every bin. Linear interpolation between the 2 ps steps would add about
+    # 25 nV to every bin at -50 dBm, so a cubic spline is used.
+    distinct = np.append(np.diff(time) > 0, True)
     count = periods * POINTS_PER_PERIOD
     window = periods * WINDOW_PERIOD
     grid = time[-1] - window + np.arange(count) * (window / count)
-    uniform = np.interp(grid, time, signal)
+    uniform = CubicSpline(time[distinct], signal[distinct])(grid)
 
-    # Fit the tones together with a quadratic baseline. The slow settling of
-    # the coupling networks is a drift across the window, and a plain DFT
-    # leaks its ramp into the IM3 bins at the level of a -40 dBm product.
+    # Fit every multiple of the tone spacing together with a cubic baseline.
+    # The baseline takes the slow settling of the coupling networks. It is
+    # not orthogonal to the tones, so a product left out of the fit would
+    # move it and leak into the IM3 bins, well above the solver's own error.
+    bins = [round(frequency * window) for frequency in frequencies]
+    if any(abs(bin_ - frequency * window) > 1e-6 or bin_ >= count // 2
+           for bin_, frequency in zip(bins, frequencies)):
+        raise MeasureError(f"{what}: a fitted frequency is not a bin of the window")
+    harmonics = periods * np.arange(1, round(HARMONIC_LIMIT * WINDOW_PERIOD) + 1)
+    fitted = np.union1d(harmonics, bins)
+
+    # Every fitted frequency is a bin of the window, so the fit splits into
+    # the baseline, solved from what the bins leave, and the bins themselves.
     relative = (grid - grid[0]) / window - 0.5
-    columns = [np.ones(count), relative, relative ** 2]
-    for frequency in frequencies:
-        phase = 2 * np.pi * frequency * (grid - grid[0])
-        columns += [np.cos(phase), np.sin(phase)]
-    basis = np.column_stack(columns)
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, uniform, rcond=None)
-    if rank < basis.shape[1]:
-        raise MeasureError(f"{what}: the tone fit is degenerate")
-    return [math.hypot(coefficients[3 + 2 * index], coefficients[4 + 2 * index])
-            for index in range(len(frequencies))]
+    baseline = np.column_stack([relative ** power for power in range(BASELINE_ORDER + 1)])
+    spectrum = np.fft.rfft(uniform)[fitted]
+    baseline_spectrum = np.fft.rfft(baseline, axis=0)[fitted]
+    normal = baseline.T @ baseline - 2 / count * np.real(baseline_spectrum.conj().T @ baseline_spectrum)
+    right = baseline.T @ uniform - 2 / count * np.real(baseline_spectrum.conj().T @ spectrum)
+    if np.linalg.cond(normal) > 1e12:
+        raise MeasureError(f"{what}: the baseline fit is degenerate")
+    residual = spectrum - baseline_spectrum @ np.linalg.solve(normal, right)
+    amplitudes = 2 / count * np.abs(residual)
+    return [float(amplitudes[np.searchsorted(fitted, bin_)]) for bin_ in bins]
+
+
+def empty_bins(periods, what):
+    """Frequencies beside the IM3 products where a periodic response has nothing."""
+    # The drive repeats every 50 ns, so every product of the stage lies on a
+    # multiple of 20 MHz. A window of k periods resolves 20/k MHz, and the
+    # bins between are filled only by the solver's error and by settling.
+    if periods < 2:
+        raise MeasureError(f"{what}: a window of one 50 ns period has no empty bin to show the floor")
+    spacing = TONES[1] - TONES[0]
+    return [product + sign * spacing / periods for product in PRODUCTS for sign in (-1, 1)]
 
 
 def _dbm_available(amplitude):
@@ -208,17 +243,25 @@ def _dbm_available(amplitude):
 def iip3_level(path):
     table = read_table(path, "time", ["v(emf)", "v(out)"], False)
     name = Path(path).name
-    tones = tone_amplitudes(table["time"], table["v(emf)"], (840 * MHZ, 860 * MHZ), name)
-    output = tone_amplitudes(table["time"], table["v(out)"],
-                             (840 * MHZ, 860 * MHZ, 820 * MHZ, 880 * MHZ), name)
-    if min(tones) <= 0 or min(output) <= 0:
+    floor_bins = empty_bins(whole_periods(table["time"], name), name)
+    tones = tone_amplitudes(table["time"], table["v(emf)"], TONES, name)
+    output = tone_amplitudes(table["time"], table["v(out)"], TONES + PRODUCTS + tuple(floor_bins), name)
+    if min(tones) <= 0 or min(output[:4]) <= 0:
         raise MeasureError(f"{name}: a tone or product has zero amplitude")
     input_dbm = (_dbm_available(tones[0]) + _dbm_available(tones[1])) / 2
     fundamental_db = 20 * math.log10(min(output[0], output[1]))
     im3_db = 20 * math.log10(max(output[2], output[3]))
+
+    # floor the zero of an exact record at -300 dB
+    floor_db = 20 * math.log10(max(max(output[4:]), 1e-15))
+    if im3_db - floor_db < FLOOR_MARGIN_DB:
+        raise MeasureError(
+            f"{name}: IM3 of {im3_db:.1f} dB is only {im3_db - floor_db:.1f} dB over the floor "
+            f"of {floor_db:.1f} dB, less than {FLOOR_MARGIN_DB:.0f} dB, so it is no measurement")
     return {
         "input_dbm": input_dbm,
         "im3_db": im3_db,
+        "floor_db": floor_db,
         "iip3_dbm": input_dbm + (fundamental_db - im3_db) / 2,
     }
 
@@ -233,7 +276,7 @@ def measure_iip3(folder):
     im3_step = high["im3_db"] - low["im3_db"]
     if abs(input_step) < 1:
         raise MeasureError(f"iip3: input levels differ by only {input_step:.3f} dB")
-    if abs(im3_step - 3 * input_step) > 0.5:
+    if abs(im3_step - 3 * input_step) > SLOPE_TOLERANCE_DB:
         raise MeasureError(
             f"iip3: IM3 moved {im3_step:.3f} dB for {input_step:.3f} dB of input "
             f"(slope {im3_step / input_step:.3f}, expected 3)")
@@ -241,6 +284,8 @@ def measure_iip3(folder):
         "iip3_dbm": high["iip3_dbm"],
         "iip3_lo_dbm": low["iip3_dbm"],
         "im3_slope": im3_step / input_step,
+        "im3_floor_db": low["floor_db"],
+        "im3_floor_margin_db": low["im3_db"] - low["floor_db"],
     }
 
 
@@ -314,6 +359,12 @@ def measure_function(folder):
     if periods < 10:
         raise MeasureError(f"function_tran.txt: only {max(periods, 0)} tone periods after settling")
     fit = time >= end - periods * period - 1e-15
+
+    # A solver that strides whole tone periods samples the sine at one phase.
+    samples = np.count_nonzero(fit)
+    if samples < 16 * periods:
+        raise MeasureError(
+            f"function_tran.txt: {samples} samples over {periods} tone periods, fewer than 16 a period")
     output = fit_amplitude(time[fit], table["v(out)"][fit], 1 * GHZ)
     source = fit_amplitude(time[fit], table["v(rfin)"][fit], 1 * GHZ)
     if output <= 0 or source <= 0:
@@ -380,15 +431,48 @@ def measure_stability(folder):
 
 # startup bench
 
+STARTUP_EVENTS = ("slow", "fast", "brownout", "pause")
+STARTUP_NAMES = ["v(vdd)", "v(out)", "i(vp1)", "i(vp2)", "i(vp3)", "i(vddx)"]
+QUIET_WINDOW = 1 * US
+
+
+def window_mean(time, values, span, what):
+    """Time average over the last span of a record, edges interpolated."""
+    start = time[-1] - span
+    if time[0] > start:
+        raise MeasureError(f"{what}: record is shorter than the {span / US:g} us window")
+    inside = time > start
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{what}: fewer than 10 samples in the last {span / US:g} us")
+    edge_time = np.concatenate([[start], time[inside]])
+    edge_values = np.concatenate([[np.interp(start, time, values)], values[inside]])
+    return float(np.trapezoid(edge_values, edge_time) / span)
+
+
 def measure_startup(folder):
     folder = Path(folder)
-    figures = {}
-    for event in ("slow", "fast", "brownout", "pause"):
-        table = read_table(folder / f"startup_{event}.txt", "time",
-                           ["v(vdd)", "i(vp1)", "i(vp2)", "i(vp3)"], False)
-        last = min(table[probe][-1] for probe in ("i(vp1)", "i(vp2)", "i(vp3)"))
-        figures[f"bias_{event}_ua"] = float(last) * 1e6
-    return {"bias_ua": min(figures.values()), **figures}
+    bias = {}
+    out = {}
+    supply = {}
+    for event in STARTUP_EVENTS:
+        name = f"startup_{event}.txt"
+        table = read_table(folder / name, "time", STARTUP_NAMES, False)
+        bias[f"bias_{event}_ua"] = float(min(table[probe][-1] for probe in ("i(vp1)", "i(vp2)", "i(vp3)"))) * 1e6
+
+        # A second state with M2 off holds out near vdd while the bias
+        # currents still flow, so out and the supply current are read too.
+        out[f"out_{event}_v"] = window_mean(table["time"], table["v(out)"], QUIET_WINDOW, name)
+        supply[f"supply_{event}_ma"] = -window_mean(table["time"], table["i(vddx)"], QUIET_WINDOW, name) * 1e3
+    return {
+        "bias_ua": min(bias.values()),
+        "out_min_v": min(out.values()),
+        "out_max_v": max(out.values()),
+        "supply_min_ma": min(supply.values()),
+        "supply_max_ma": max(supply.values()),
+        **bias,
+        **out,
+        **supply,
+    }
 
 
 BENCHES = {

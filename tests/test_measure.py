@@ -238,8 +238,13 @@ def test_cli_unknown_bench(tmp_path):
 
 # iip3
 
+def floor_bins(periods):
+    """The empty bins beside 820 and 880 MHz of a window of whole 50 ns periods."""
+    return [product + sign * 20e6 / periods for product in (820e6, 880e6) for sign in (-1, 1)]
+
+
 def two_tone(path, amplitude, fundamentals, products, start=37e-9, periods=2, step=9e-12, seed=1,
-             short=0.0, offset=0.25, drift=0.0):
+             short=0.0, offset=0.25, drift=0.0, floor=()):
     rng = np.random.default_rng(seed)
     duration = periods * 50e-9 - short
     count = int(round(duration / step))
@@ -250,6 +255,8 @@ def two_tone(path, amplitude, fundamentals, products, start=37e-9, periods=2, st
     out = (fundamentals[0] * np.cos(phase * 840e6 + 2.0) + fundamentals[1] * np.cos(phase * 860e6 + 0.7)
            + products[0] * np.sin(phase * 820e6 - 0.5) + products[1] * np.cos(phase * 880e6 + 1.9)
            + offset + drift * (time / time[-1]) ** 2)
+    for index, (frequency, level) in enumerate(zip(floor_bins(periods), floor)):
+        out = out + level * np.cos(phase * frequency + 0.8 * index)
     write_table(path, "time", ["v(emf)", "v(out)"],
                 [(time + start, {"v(emf)": emf, "v(out)": out})], False)
 
@@ -317,6 +324,45 @@ def test_iip3_wrong_slope_fails(tmp_path):
     two_tone(tmp_path / "iip3_hi.txt", amplitude, [0.1, 0.1], [3e-4, 3e-4])
     two_tone(tmp_path / "iip3_lo.txt", amplitude / math.sqrt(10), [0.1 / math.sqrt(10)] * 2, [3e-5, 3e-5])
     with pytest.raises(MeasureError, match="slope 2"):
+        measure.measure("iip3", tmp_path)
+    assert_cli_fails("iip3", tmp_path)
+
+
+def test_iip3_longer_record(tmp_path):
+    print("iip3: records of 130 ns are read over their last two 50 ns periods")
+    expected = two_levels(tmp_path, [0.06, 0.055], [3.0e-5, 3.4e-5], seed=9, short=-30e-9)
+    figures = measure.measure("iip3", tmp_path)
+    print(f"  {figures}")
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_iip3_known_floor(tmp_path):
+    print("iip3: residuals of 0.1 to 0.4 uV in the empty bins give a floor of -127.96 dB, 27.5 dB under the low IM3")
+    floor = [2e-7, 4e-7, 1e-7, 3e-7]
+    expected = two_levels(tmp_path, [0.06, 0.06], [3.0e-4, 3.0e-4], seed=6, step=3e-12, floor=floor)
+    figures = measure.measure("iip3", tmp_path)
+    print(f"  {figures}")
+    # the jittered 3 ps record adds about 10 nV of its own to each bin
+    low_im3_db = 20 * math.log10(3.0e-4 / 10 ** 1.5)
+    assert figures["im3_floor_db"] == pytest.approx(20 * math.log10(4e-7), abs=0.25)
+    assert figures["im3_floor_margin_db"] == pytest.approx(low_im3_db - 20 * math.log10(4e-7), abs=0.25)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_iip3_high_floor_fails(tmp_path):
+    print("iip3: a floor 16 dB under the low IM3 means the figure is no measurement, so it must fail")
+    two_levels(tmp_path, [0.06, 0.06], [3.0e-4, 3.0e-4], seed=7, step=3e-12, floor=[1.5e-6] * 4)
+    with pytest.raises(MeasureError, match="over the floor"):
+        measure.measure("iip3", tmp_path)
+    assert_cli_fails("iip3", tmp_path)
+
+
+def test_iip3_one_period_fails(tmp_path):
+    print("iip3: a window of one 50 ns period has no empty bin, so the floor can't be shown and it must fail")
+    two_levels(tmp_path, [0.06, 0.06], [3.0e-4, 3.0e-4], seed=8, periods=1)
+    with pytest.raises(MeasureError, match="empty bin"):
         measure.measure("iip3", tmp_path)
     assert_cli_fails("iip3", tmp_path)
 
@@ -390,7 +436,7 @@ def test_supply_missing_fails(tmp_path):
 FUNCTION_NAMES = ["v(vddx)", "i(vddx)", "v(emf)", "v(rfin)", "tap", "stg", "v(out)"]
 
 
-def write_function(path, tone_start=1.6e-6, end=1.68e-6, stg_wobble=1e-3, seed=3):
+def write_function(path, tone_start=1.6e-6, end=1.68e-6, stg_wobble=1e-3, seed=3, tone_points=4000):
     rng = np.random.default_rng(seed)
     quiet_start = tone_start - 500e-9
     ramp = np.linspace(0, 1e-6, 200)
@@ -398,7 +444,7 @@ def write_function(path, tone_start=1.6e-6, end=1.68e-6, stg_wobble=1e-3, seed=3
     # dense early in the quiet window, so an unweighted mean would read low
     quiet = np.concatenate([np.linspace(quiet_start, quiet_start + 250e-9, 400, endpoint=False),
                             np.linspace(quiet_start + 250e-9, tone_start, 20, endpoint=False)])
-    tone = np.sort(rng.uniform(tone_start, end, 4000))
+    tone = np.sort(rng.uniform(tone_start, end, tone_points))
     time = np.concatenate([ramp, settle, quiet, tone, [end]])
     vddx = np.clip(time / 1e-6, 0, 1) * 1.2
     fraction = np.clip((time - quiet_start) / 500e-9, 0, 1)
@@ -430,7 +476,7 @@ def test_function_known_answer(tmp_path):
     assert figures["settle_mv"] == pytest.approx(2.0, abs=0.05)
 
 
-@pytest.mark.parametrize("case", ["not settled", "tone too early", "too few periods", "missing"])
+@pytest.mark.parametrize("case", ["not settled", "tone too early", "too few periods", "strided", "missing"])
 def test_function_failures(tmp_path, case):
     print(f"function: {case} must fail")
     path = tmp_path / "function_tran.txt"
@@ -440,6 +486,8 @@ def test_function_failures(tmp_path, case):
         write_function(path, tone_start=1.4e-6, end=1.5e-6)
     elif case == "too few periods":
         write_function(path, end=1.6295e-6)
+    elif case == "strided":
+        write_function(path, tone_points=600)
     if case != "missing":
         with pytest.raises(MeasureError):
             measure.measure("function", tmp_path)
@@ -648,16 +696,28 @@ def test_stability_ngspice_round_trip(tmp_path):
 
 # startup
 
-def write_startup(folder, finals, skip=None):
-    time = np.linspace(0, 40e-6, 50)
+STARTUP_NAMES = ["v(vdd)", "v(out)", "i(vp1)", "i(vp2)", "i(vp3)", "i(vddx)"]
+
+
+def write_startup(folder, finals, skip=None, outs=None, supplies=None, names=STARTUP_NAMES):
+    # dense early in the last microsecond, so an unweighted mean would read low
+    time = np.concatenate([np.linspace(0, 39e-6, 40, endpoint=False),
+                           np.linspace(39e-6, 39.5e-6, 200, endpoint=False),
+                           np.linspace(39.5e-6, 40e-6, 11)])
     for event, values in finals.items():
         if event == skip:
             continue
-        columns = {"v(vdd)": np.clip(time / 10e-6, 0, 1) * 1.2}
+        out = (outs or STARTUP_OUT)[event]
+        supply = (supplies or STARTUP_SUPPLY)[event]
+        # the settled level is the mean of a ramp across the window, after a 1 V step
+        ramp = (time - 39.5e-6) / 1e-6
+        columns = {"v(vdd)": np.clip(time / 10e-6, 0, 1) * 1.2,
+                   "v(out)": out + 0.02 * ramp + 1.0 * (time < 38.5e-6),
+                   "i(vddx)": -(supply + 0.5e-3 * ramp) - 20e-3 * (time < 38.5e-6)}
         for probe, value in zip(("i(vp1)", "i(vp2)", "i(vp3)"), values):
             columns[probe] = value * np.clip(time / 20e-6, 0, 1) + 5e-6 * (time < 39e-6)
-        write_table(folder / f"startup_{event}.txt", "time", ["v(vdd)", "i(vp1)", "i(vp2)", "i(vp3)"],
-                    [(time, columns)], False)
+        write_table(folder / f"startup_{event}.txt", "time", names,
+                    [(time, {name: columns[name] for name in names})], False)
 
 
 STARTUP = {
@@ -667,11 +727,14 @@ STARTUP = {
     "pause": (50e-6, 49e-6, 62e-6),
 }
 
+STARTUP_OUT = {"slow": 0.50, "fast": 0.49, "brownout": 0.51, "pause": 0.50}
+STARTUP_SUPPLY = {"slow": 9.0e-3, "fast": 9.2e-3, "brownout": 8.9e-3, "pause": 9.1e-3}
+
 
 @pytest.mark.parametrize("order", ["as given", "reversed"])
 def test_startup_known_answer(tmp_path, order):
     finals = STARTUP if order == "as given" else {event: values[::-1] for event, values in STARTUP.items()}
-    print(f"startup: smallest final current 30 uA in brownout ({order})")
+    print(f"startup: smallest final current 30 uA in brownout, out 0.49 to 0.51 V, supply 8.9 to 9.2 mA ({order})")
     write_startup(tmp_path, finals)
     figures = measure.measure("startup", tmp_path)
     print(f"  {figures}")
@@ -679,6 +742,22 @@ def test_startup_known_answer(tmp_path, order):
     assert figures["bias_slow_ua"] == pytest.approx(48.0, abs=1e-6)
     assert figures["bias_fast_ua"] == pytest.approx(47.0, abs=1e-6)
     assert figures["bias_pause_ua"] == pytest.approx(49.0, abs=1e-6)
+    assert figures["out_min_v"] == pytest.approx(0.49, abs=1e-6)
+    assert figures["out_max_v"] == pytest.approx(0.51, abs=1e-6)
+    assert figures["out_pause_v"] == pytest.approx(0.50, abs=1e-6)
+    assert figures["supply_min_ma"] == pytest.approx(8.9, abs=1e-6)
+    assert figures["supply_max_ma"] == pytest.approx(9.2, abs=1e-6)
+    assert figures["supply_slow_ma"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_startup_second_state(tmp_path):
+    print("startup: out at 1.15 V and 3 mA after the fast ramp, while the bias currents are normal")
+    write_startup(tmp_path, STARTUP, outs=dict(STARTUP_OUT, fast=1.15), supplies=dict(STARTUP_SUPPLY, fast=3e-3))
+    figures = measure.measure("startup", tmp_path)
+    print(f"  {figures}")
+    assert figures["bias_ua"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["out_max_v"] == pytest.approx(1.15, abs=1e-6)
+    assert figures["supply_min_ma"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_startup_negative_current_reads_negative(tmp_path):
@@ -691,5 +770,24 @@ def test_startup_missing_event_fails(tmp_path):
     print("startup: without the pause run it must fail")
     write_startup(tmp_path, STARTUP, skip="pause")
     with pytest.raises(MeasureError):
+        measure.measure("startup", tmp_path)
+    assert_cli_fails("startup", tmp_path)
+
+
+def test_startup_missing_columns_fail(tmp_path):
+    print("startup: a table without out and the supply current must fail")
+    write_startup(tmp_path, STARTUP, names=["v(vdd)", "i(vp1)", "i(vp2)", "i(vp3)"])
+    with pytest.raises(MeasureError, match="header"):
+        measure.measure("startup", tmp_path)
+    assert_cli_fails("startup", tmp_path)
+
+
+def test_startup_sparse_window_fails(tmp_path):
+    print("startup: a run whose last microsecond holds too few samples must fail")
+    write_startup(tmp_path, STARTUP)
+    path = tmp_path / "startup_brownout.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:42] + lines[-3:]) + "\n")
+    with pytest.raises(MeasureError, match="fewer than 10"):
         measure.measure("startup", tmp_path)
     assert_cli_fails("startup", tmp_path)
