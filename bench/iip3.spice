@@ -42,14 +42,15 @@ save v(emf) v(out)
 
 * Settle 30 ns, then record two 50 ns periods of the 20 MHz tone spacing. The
 * record starts 0.1 ns early, because the first stored step after the start time
-* can be late by a picosecond or two.
-tran 2p 130n 29.9n 2p
+* can be late by a picosecond or two. A 5 ps step gives the same IIP3 as 2 ps
+* within 0.001 dB and takes 195 s instead of 440 s on the extracted core.
+tran 5p 130n 29.9n 5p
 wrdata iip3_hi.txt v(emf) v(out)
 
 * second level 10 dB lower for the 3:1 slope
 alterparam ptone=-50
 reset
-tran 2p 130n 29.9n 2p
+tran 5p 130n 29.9n 5p
 wrdata iip3_lo.txt v(emf) v(out)
 .endc
 .end

@@ -89,3 +89,7 @@ On the first extracted core the gain at slow_hot fell from 13.34 to 12.68 dB (rf
 Function testbench sampling its tone at one phase
 -------------------------------------------------
 At the crossing ff, 1.32 V, 85 C with wcs passives the function testbench gave 20.39 dB of gain, while the rf testbench gave 15.72 dB at 1 GHz (crossings run, extracted core). The transient's only step limit was 2 ns, and there the solver strode whole periods of the 1 GHz tone, so the source itself showed 1.5 mV peak to peak instead of 40 mV and both fitted amplitudes were noise. A pulse source outside the circuit now marks 32 time points a tone period from the tone's start, and the measurement refuses a fit window with fewer than 16 samples a period. The same crossing now gives 15.56 dB (`signoff sim` of the crossings configuration, function testbench).
+
+iip3 testbench too slow on the extracted core
+---------------------------------------------
+With lna_core extracted, one iip3 run at tt took 440 s with a 2 ps step (against about 60 s on the schematic), so the 16 iip3 runs of the corners and the mismatch samples would have taken about two hours of simulation. The same run with a 5 ps step took 195 s and gave the same IIP3 within 0.001 dB and the same numerical floor within 0.01 dB, at tt (0.762 dBm, floor 44.4 dB under the IM3) and at slow_cold (-1.740 dBm, 45.6 dB) (`signoff sim` of a copy of the configuration, iip3 testbench, extracted core). The testbench now steps at 5 ps. The deck's own reltol=1e-6 and vntol=1e-9 stay. Its abstol rose from 1e-15 to 1e-13 A, because at sf, 1.08 V, -40 C the extracted core stopped at 1 fs with a time step too small in a decoupling resistor, and the change moves IIP3 at tt by 0.0003 dB.
