@@ -26,10 +26,11 @@ Cboard port rfin 10n
 
 Xlna rfin out vdd 0 lna
 
-* Mark 32 time points a tone period while the tone runs. With only the 2 ns
+* Mark 64 time points a tone period while the tone runs. With only the 2 ns
 * step limit the solver can stride whole tone periods and sample the sine at one
-* phase, which turned a 15.7 dB gain into 20.4 dB at ff, 1.32 V, 85 C, wcs.
-Vmark mark 0 pulse(0 1 {ttone} 15.625p 15.625p 0 31.25p)
+* phase, which turned a 15.7 dB gain into 20.4 dB at ff, 1.32 V, 85 C, wcs. A
+* repeating pwl is used because ngspice drops the later edges of a fast pulse.
+Vmark mark 0 pwl(0 0 15.625p 1 31.25p 0) td={ttone} r=0
 Rmark mark 0 1k
 
 * mixer load

@@ -88,7 +88,7 @@ On the first extracted core the gain at slow_hot fell from 13.34 to 12.68 dB (rf
 
 Function testbench sampling its tone at one phase
 -------------------------------------------------
-At the crossing ff, 1.32 V, 85 C with wcs passives the function testbench gave 20.39 dB of gain, while the rf testbench gave 15.72 dB at 1 GHz (crossings run, extracted core). The transient's only step limit was 2 ns, and there the solver strode whole periods of the 1 GHz tone, so the source itself showed 1.5 mV peak to peak instead of 40 mV and both fitted amplitudes were noise. A pulse source outside the circuit now marks 32 time points a tone period from the tone's start, and the measurement refuses a fit window with fewer than 16 samples a period. The same crossing now gives 15.56 dB (`signoff sim` of the crossings configuration, function testbench).
+At the crossing ff, 1.32 V, 85 C with wcs passives the function testbench gave 20.39 dB of gain, while the rf testbench gave 15.72 dB at 1 GHz (crossings run, extracted core). The transient's only step limit was 2 ns, and there the solver strode whole periods of the 1 GHz tone, so the source itself showed 1.5 mV peak to peak instead of 40 mV and both fitted amplitudes were noise. A pulse source outside the circuit was tried first, but ngspice kept only its first edge as a time point and the steps stayed near 80 ps. A repeating pwl source outside the circuit now marks 64 time points a tone period from the tone's start, and the measurement refuses a fit window with fewer than 16 samples a period. Even where the coarse steps had not locked to the tone, they read the gain 0.14 dB low at tt (15.07 against 15.21 dB, with the rf testbench at 15.21 dB at 1 GHz). The crossing now gives 15.73 dB (`signoff sim` of the crossings configuration, function testbench).
 
 iip3 testbench too slow on the extracted core
 ---------------------------------------------
