@@ -54,10 +54,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# regenerate the committed plot from a fresh rf run at tt
-plots:
+# regenerate the committed plots from a fresh rf run at tt on the extracted core, and from the drawn core
+plots: build/gds/lna_core.gds
 	$(SIGNOFF) sim signoff/lna.toml rf --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plot_rf.py build/signoff/lna.sim.rf/spec/rf/tt doc/rf_tt.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build

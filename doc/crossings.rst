@@ -3,12 +3,12 @@
 Crossings
 =========
 
-The crossings run simulates the LNA once at each crossing of process, supply, temperature and passives that the locked corners leave out. At every crossing it runs each block's shortest testbench (rf for lna_core, startup for lna_bias, supply for lna_decap), the iip3, function and stability testbenches, and the devices testbench on the schematic, with no mismatch. Each row is met or missed as signoff judged it, against the locked limits and the project's own rows that hold at every corner. You regenerate this page with ``make crossings`` (``python3 -m lna.crossings``), which runs outside CI. The run below took 24 minutes with 4 simulations at once.
+The crossings run simulates the LNA once at each crossing of process, supply, temperature and passives that the locked corners leave out. At every crossing it runs each block's shortest testbench (rf for lna_core, startup for lna_bias, supply for lna_decap), the iip3, function and stability testbenches, and the devices testbench on the schematic, with no mismatch. Each row is met or missed as signoff judged it, against the locked limits and the project's own rows that hold at every corner. You regenerate this page with ``make crossings`` (``python3 -m lna.crossings``), which runs outside CI. The run below took 17 minutes with 4 simulations at once.
 
-The figures below come from the netlists at commit c361cfa with uncommitted changes. The runs reported these views:
+The figures below come from the netlists at commit 0c81804. The runs reported these views:
 
 - Schematic of lna_bias, lna_decap; lna_core extracted by Magic: iip3, function, startup, stability, rf, supply
-- no view reported: devices
+- Schematic of lna_core, lna_bias, lna_decap: devices
 
 Corners
 -------
@@ -62,29 +62,27 @@ startup.supply_brownout_ma                                         8.301     11.
 startup.supply_pause_ma                                            8.301     11.12      11.74         8.281        8.213        11.11        11.32        8.791          10.85
 supply.margin_db               supply_rejection  at least 9 dB     13.08     14.07      13.28         13.62        13.28        13.65        13.51        13.56          13.41
 supply.supply_gain_max_db                                          1.557     2.409      1.399         1.967        2.105        2.135        2.14         1.485          2.735
-iip3.iip3_dbm                  iip3              at least -10 dBm  -2.71     2.189      -1.986        -1.712       -0.8909      0.7192       1.009        -3.402         -0.3117
-iip3.iip3_lo_dbm                                                   -2.659    2.215      -1.952        -1.649       -0.8346      0.7463       1.032        -3.33          -0.2827
+iip3.iip3_dbm                  iip3              at least -10 dBm  -2.709    2.189      -1.986        -1.712       -0.8907      0.7195       1.009        -3.402         -0.3114
+iip3.iip3_lo_dbm                                                   -2.659    2.215      -1.952        -1.648       -0.8344      0.7466       1.032        -3.33          -0.2825
 iip3.im3_slope                                                     3.01      3.005      3.006         3.012        3.011        3.005        3.004        3.014          3.006
-iip3.im3_floor_db                                                  -180.6    -191.6     -178.9        -183.1       -185.6       -193.5       -192.7       -174.9         -190.8
-iip3.im3_floor_margin_db                                           41.08     42.93      37.4          41.94        42.73        47.65        46.15        36.56          47.44
-function.gain_db               function          at least 12 dB    14.02     16         14.25         15.04        14.84        15.24        15.13        14.54          15.56
+iip3.im3_floor_db                                                  -180.6    -191.6     -178.9        -183.1       -185.6       -193.6       -192.7       -174.9         -190.8
+iip3.im3_floor_margin_db                                           41.08     42.93      37.4          41.93        42.72        47.7         46.16        36.56          47.43
+function.gain_db               function          at least 12 dB    14.16     16.15      14.37         15.15        14.97        15.4         15.28        14.64          15.73
 function.power_mw                                                  9.011     14.73      12.71         8.977        8.898        14.75        15.02        9.478          14.47
 function.settle_mv                                                 1.655     1.771      1.334         1.342        1.049        3.034        2.381        0.7167         4.794
 stability.phase_margin_deg     stability         at least 45 deg   93.43     96.1       96.08         94.01        94.5         94.86        95.28        93.79          95.95
 stability.loop_gain_source_db                                      -4.956    -2.816     -5.084        -3.427       -3.692       -3.898       -4.081       -4.186         -3.489
 stability.loop_gain_open_db                                        19.72     20.18      18.12         20.55        20.25        19.81        19.6         19.63          20.28
-devices.(none)                                                     *failed*  *failed*   *failed*      *failed*     *failed*     *failed*     *failed*     *failed*       *failed*
+devices.gm1_ms                                                     27.49     40.99      36.41         32.42        31.76        35.33        34.98        32.52          35.54
+devices.gm2_ms                                                     50.43     67.93      62.75         57.05        56.81        59.17        60.57        59.73          58.9
+devices.gm3_ms                                                     22.17     29.2       28.03         23.77        25.11        25.13        27.06        25.83          25.69
+devices.i3_ma                                                      2.869     3.569      4.053         2.56         2.793        3.565        3.937        2.904          3.587
+devices.inverter_ma                                                1.592     2.333      2.415         1.614        1.579        2.352        2.345        1.638          2.321
+devices.m2_vds_v                                                   0.3676    0.6122     0.4241        0.3561       0.3941       0.5854       0.6229       0.3223         0.6599
+devices.out_dc_v                                                   0.3676    0.6122     0.4241        0.3561       0.3941       0.5854       0.6229       0.3223         0.6599
 =============================  ================  ================  ========  =========  ============  ===========  ===========  ===========  ===========  =============  ============
 
 Misses and failed runs
 ----------------------
 
-- devices at fast_cold: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at fast_hot_low: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at fast_hot_wcs: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at fs_high_hot: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at fs_low_cold: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at sf_high_hot: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at sf_low_cold: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at slow_cold_bcs: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
-- devices at slow_hot: the run failed (SIGNOFF ERROR: there is no bench devices; there are: rf, iip3, supply, function, stability, startup, sizing)
+No row was missed, and every run printed its figures.

@@ -24,43 +24,69 @@ A CMOS inverter with resistive shunt feedback matches the input. Its feedback re
                              Mp (PMOS current source) --+   (mixer load, testbench)  --+
 ```
 
-M1n is AC-coupled through C1 and mirrors the bias current ib1 through M1r, while M1p is self-biased through Rf1 + Rf2. The constant-gm bias sets the transconductance of M1n and M2 through their references. Mp supplies most of M2's current at out, so M3 runs at a low current and the cancelling ratio gm2/gm3 can reach about 3.3 within a 1.08 V supply. Mp's gate is filtered to vdd, so that its gm does not turn supply ripple into output current.
+M1n is AC-coupled through C1 and mirrors the bias current ib1 through M1r, while M1p is self-biased through Rf1 + Rf2. The constant-gm bias is built from one finger of M2 with K = 64, so it holds the transconductance of M2 itself, not of a long-channel unit. A replica of the follower (M3r, gate at vdd like g3) holds the drains of M2r and of the bias unit at out's DC level, so the mirrors see the drain voltage of the devices that they set. Each reference has four fingers interleaved with its device in the drawn core. Mp supplies most of M2's current at out, so M3 runs at a lower current and gm2/gm3 is about 2.3. Mp's gate is filtered to vdd, so that its gm does not turn supply ripple into output current.
+
+![Drawn core lna_core, 169.6 x 146.9 um](doc/lna_core_layout.png)
+
+The drawn core lna_core covers 24,919 um2 (169.6 x 146.9 um, the row core_area of `signoff run signoff/lna.toml`). The coupling capacitors C1, three C2 units, C3 and Mp's filter capacitor Cp fill the upper part. The inverter with its Rf units, M3 and the three matched arrays (M1n with M1r, M2 with M2r, Mp with Mpr, each with dummies) sit in rows along the vdd and vss rails at the bottom. The picture is made by `make plots` (`layout/plot_layout.py`) from the built GDS.
 
 ## Results
 
-The table is the output of `signoff run signoff/lna.toml` of the netlists at commit 92a31dc, run in this checkout at every corner with 12 mismatch samples at tt; its verdict was SIGNOFF OPEN, with only the model row open. Every figure comes from the schematic (transistor netlists with estimated wire loads), because the core is not drawn yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch rows run 12 fixed-seed samples at tt.
+The table is the output of `signoff run signoff/lna.toml` on the netlists and layout script of commit 0c81804, with lna_core drawn and extracted by Magic and lna_bias and lna_decap as schematics; its verdict was SIGNOFF OPEN, with only the model row open. "Extracted" means that the core's extracted netlist was simulated. The row iip3 is bound on the schematic by the specification, and is run here on the extracted core as well. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs, the project's own corner) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch rows run 12 fixed-seed samples at tt, and the project's own gain row at slow_cold.
 
-| Row | Limit | tt | slow_cold | fast_hot | Worst | View |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Worst | View |
+|---|---|---|---|---|---|---|---|
+| S11, 50 MHz to 2 GHz | at most -10 dB | -12.03 dB | -12.47 dB | -11.92 dB | -11.41 dB | -11.41 dB (fast_hot) | extracted |
+| Gain into the load, 50 MHz to 2 GHz | at least 12 dB | 14.11 dB | 13.53 dB | 12.85 dB | 14.58 dB | 12.85 dB (slow_hot) | extracted |
+| NF, 200 MHz to 2 GHz | at most 4.5 dB | 2.68 dB | 2.41 dB | 3.37 dB | 2.87 dB | 3.37 dB (slow_hot) | extracted |
+| IIP3, 840 and 860 MHz | at least -10 dBm | 0.76 dBm | -1.74 dBm | -2.71 dBm | 0.35 dBm | -2.71 dBm (slow_hot) | extracted |
+| Supply margin, 10 MHz to 2 GHz | at least 9 dB | 13.58 dB | 13.24 dB | 13.08 dB | 13.74 dB | 13.08 dB (slow_hot) | extracted |
+| Power | at most 14 mW at tt | 11.63 mW | | | | | extracted |
+| Function, 1 GHz tone after the supply ramp | at least 12 dB | 15.21 dB | 14.94 dB | 14.16 dB | 15.41 dB | 14.16 dB (slow_hot) | extracted |
+| Phase margin, source and open input | at least 45 deg | 94.7 deg | 92.8 deg | 93.4 deg | 96.5 deg | 92.8 deg (slow_cold) | extracted |
+| Bias current after every ramp | at least 10 uA | 169.4 uA | 124.3 uA | 151.4 uA | 223.8 uA | 124.3 uA (slow_cold) | extracted |
+| Model gain error at 1 GHz | at most 0.5 dB | not built | | | | | model |
+| S11 over mismatch (12 samples at tt) | at most -10 dB | -11.90 dB worst | | | | | extracted |
+| Gain over mismatch | at least 12 dB | 13.99 dB worst | | | | | extracted |
+| NF over mismatch | at most 4.5 dB | 2.75 dB worst | | | | | extracted |
+| IIP3 over mismatch | at least -10 dBm | 0.49 dBm worst | | | | | extracted |
+| Supply margin over mismatch | at least 9 dB | 13.17 dB worst | | | | | extracted |
+| NF at 1 GHz (stretch) | at most 3.5 dB at tt | 2.54 dB | | | | | extracted |
+| Canceller current ratio (stretch) | at most 0.7 | 1.41, missed | | | | | sizing script |
+| Core area (reported only) | none | 24,919 um2 | | | | | layout |
+| Gain over mismatch at slow_cold (project row, 12 samples) | at least 12 dB | | 13.35 dB worst | | | | extracted |
+| out after every ramp, highest (project row) | at most 0.8 V | 0.492 V | 0.349 V | 0.368 V | 0.630 V | 0.630 V (fast_hot) | extracted |
+| out after every ramp, lowest (project row) | at least 0.3 V | 0.492 V | 0.349 V | 0.368 V | 0.630 V | 0.349 V (slow_cold) | extracted |
+| Supply current after every ramp, lowest (project row) | at least 4 mA | 9.65 mA | 6.83 mA | 8.30 mA | 13.46 mA | 6.83 mA (slow_cold) | extracted |
+
+`signoff run signoff/core.toml` on the same commit passes DRC with no violation and LVS with a match, and gives core_gain (the gain row on lna_core alone, from the same extraction) of 14.11 / 13.53 / 14.58 dB at tt / slow_cold / fast_hot; its verdict is SIGNOFF PASS. `make rules` (`layout/rules.py`, the project's own check of LU.b and the wide-metal spacing) passes on the built core, with every N+ area within 9.96 um of a substrate tie.
+
+The same benches on the schematic of the core (`--schematic`, no wire loads, since the estimates left the schematic with the layout) give a gain of 14.95 / 14.53 / 13.79 / 15.30 dB, S11 of -12.45 / -12.96 / -12.58 / -11.82 dB and NF of 2.62 / 2.32 / 3.26 / 2.84 dB at tt / slow_cold / slow_hot / fast_hot. The drawn core loses 0.42 to 1.00 dB of gain to its wiring, most of it at slow_hot.
+
+The devices testbench on the schematic (`make run`, or `signoff sim signoff/lna.toml devices --corner C --schematic`) gives these operating points, from which the gm2 spread over the four corners is 67.8 / 50.4 = 1.35:
+
+| Corner | gm1 | gm2 | gm3 | M3 current | Inverter current | out |
 |---|---|---|---|---|---|---|
-| S11, 50 MHz to 2 GHz | at most -10 dB | -13.67 dB | -14.53 dB | -12.19 dB | -12.19 dB (fast_hot) | schematic |
-| Gain into the load, 50 MHz to 2 GHz | at least 12 dB | 13.93 dB | 12.56 dB | 14.80 dB | 12.56 dB (slow_cold) | schematic |
-| NF, 200 MHz to 2 GHz | at most 4.5 dB | 2.96 dB | 2.97 dB | 3.00 dB | 3.00 dB (fast_hot) | schematic |
-| IIP3, 840 and 860 MHz | at least -10 dBm | 2.12 dBm | 1.88 dBm | 0.90 dBm | 0.90 dBm (fast_hot) | schematic |
-| Supply margin, 10 MHz to 2 GHz | at least 9 dB | 14.72 dB | 14.42 dB | 14.88 dB | 14.42 dB (slow_cold) | schematic |
-| Power | at most 14 mW at tt | 8.34 mW | | | | schematic |
-| Function, 1 GHz tone after the supply ramp | at least 12 dB | 14.72 dB | 13.93 dB | 15.30 dB | 13.93 dB (slow_cold) | schematic |
-| Phase margin, source and open input | at least 45 deg | 90.2 deg | 86.6 deg | 93.5 deg | 86.6 deg (slow_cold) | schematic |
-| Bias current after every ramp | at least 10 uA | 39.8 uA | 23.5 uA | 61.8 uA | 23.5 uA (slow_cold) | schematic |
-| Model gain error at 1 GHz | at most 0.5 dB | not built | | | | model |
-| S11 over mismatch (12 samples) | at most -10 dB | -13.27 dB worst | | | | schematic |
-| Gain over mismatch | at least 12 dB | 13.61 dB worst | | | | schematic |
-| NF over mismatch | at most 4.5 dB | 3.06 dB worst | | | | schematic |
-| IIP3 over mismatch | at least -10 dBm | 1.75 dBm worst | | | | schematic |
-| Supply margin over mismatch | at least 9 dB | 13.90 dB worst | | | | schematic |
-| NF at 1 GHz (stretch) | at most 3.5 dB at tt | 2.86 dB | | | | schematic |
-| Canceller current ratio (stretch) | at most 0.7 | 1.41, missed | | | | sizing script |
-| Core area (reported only) | none | not drawn | | | | layout |
+| slow_cold | 28.0 mS | 51.0 mS | 21.8 mS | 2.22 mA | 1.27 mA | 0.349 V |
+| slow_hot | 27.5 mS | 50.4 mS | 22.2 mS | 2.87 mA | 1.59 mA | 0.368 V |
+| tt | 33.7 mS | 58.7 mS | 25.6 mS | 3.20 mA | 1.96 mA | 0.492 V |
+| fast_hot | 40.5 mS | 67.8 mS | 29.6 mS | 4.50 mA | 2.86 mA | 0.630 V |
 
-![S11, gain and noise figure at tt](doc/rf_tt.png)
+![S11, gain and noise figure at tt, extracted core](doc/rf_tt.png)
 
-The plot is generated by `make plots` (`doc/plot_rf.py`) from the rf testbench at tt of the same netlists (schematic).
+The plot is generated by `make plots` (`doc/plot_rf.py`) from the rf testbench at tt on the extracted core of the same commit.
 
-At tt the rf testbench also prints out at 0.552 V DC (also M2's Vds) and an inverter current of 1.85 mA. At slow_cold out sits at 0.423 V, at fast_hot at 0.672 V. The iip3 testbench's IM3 slope between -30 and -40 dBm is 3.04 to 3.05 at the three corners, against 3 +- 0.05.
+The power at tt (11.63 mW) lies above the 11 mW planned for the drawn core and within the 14 mW of the specification. The bias spends 0.75 mA on four-finger references at M2's current density, and M2 runs 6.4 mA at tt so that gm2 holds 50 mS at slow_hot.
+
+## Crossings
+
+`make crossings` runs the rf, startup, supply, iip3, function, stability and devices testbenches once at nine crossings outside the corners (ss 1.08 V 85 C, ff 1.32 V -40 C, ff 1.08 V 85 C, sf and fs at 1.08 V -40 C and 1.32 V 85 C, ss with bcs passives at 1.08 V -40 C, ff with wcs passives at 1.32 V 85 C) and writes every figure to [doc/crossings.rst](doc/crossings.rst). On commit 0c81804 no row was missed and no run failed. The tightest figures were a gain of 12.85 dB at ss 1.08 V 85 C, an IIP3 of -3.40 dBm and out at 0.322 V at ss 1.08 V -40 C with bcs passives, and S11 of -11.32 dB at ff 1.32 V -40 C. The crossing ss, 1.08 V, 85 C is kept as the corner slow_hot.
 
 ## Getting started
 
 You need:
 - ngspice 45 with OSDI support, and the IHP SG13G2 PDK (0.3.0) under `$PDK_ROOT/ihp-sg13g2`;
+- KLayout with its Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), Magic and Netgen, which draw, check and extract the core;
 - `signoff`, the project's sign-off command, on the PATH (a required tool);
 - Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, pytest, matplotlib).
 
@@ -68,41 +94,50 @@ Two commands do all the work:
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the sizing script, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`) and prints its figures |
-| `make test` | runs the Python tests (pytest), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make run` | runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with the extracted core) and prints its figures, and the device figures on the schematic |
+| `make test` | runs the Python tests (pytest), draws the core, runs `layout/rules.py` on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/lna/report.json` and a table in `build/signoff/lna/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch).
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make plots` renews the committed plots, and `make crossings` runs the crossings (about 17 minutes on 8 cores, outside CI).
 
 ## Ports
 
 | Cell | Ports | View |
 |---|---|---|
-| lna | rfin out vdd vss | schematic, top level |
-| lna_core | rfin fb out ib1 ib2 ibp vdd vss | schematic (to be drawn) |
+| lna | rfin out vdd vss | schematic, top level, with the rfin pad (31 fF) and its route (15 fF) |
+| lna_core | rfin fb out ib1 ib2 ibp vdd vss | drawn (`layout/lna_core.py`), extracted for every row |
 | lna_bias | ib1 ib2 ibp vdd vss | schematic |
 | lna_decap | vdd vss | schematic |
 
 In `lna`, fb is tied to rfin at the pad, so the feedback return includes the pad route. fb exists as a pin so that the stability testbench can break the loop at the input. lna_bias delivers currents: ib1 and ib2 flow into the core's NMOS references, and ibp flows out of the core's PMOS reference.
 
+The decoupling uses 137,200 um2 of MIM. With the core (15,000 um2) and the bias (1,350 um2), the LNA uses 153,600 um2, 88% of the kit's recommended total per chip (rule MIM.gR), so a chip that holds the LNA has little MIM left for other blocks.
+
 ## Testbenches
 
-Each testbench is a plain ngspice deck in `bench/` that includes the leaf netlists and `netlist/lna.spice`. signoff supplies the device models and the corner. `lna/measure.py` reads the tables that a deck writes and prints its figures, and fails on a missing or garbled table.
+Each testbench is a plain ngspice deck in `bench/` that includes the leaf netlists and `netlist/lna.spice`. signoff supplies the device models, the corner and, for lna_core, the extracted netlist. `lna/measure.py` reads the tables that a deck writes and prints its figures, and fails on a missing or garbled table. Every figure comes from nodes and from the testbench's own sources, except those of the devices testbench.
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| rf | .noise and .ac, 10 MHz to 3 GHz at 40 points a decade, band edges as extra points | s11_max_db, gain_min_db, gain_1g_db, nf_max_db, nf_1g_db; also out_dc_v, m2_vds_v, inverter_ma |
-| iip3 | .tran, two tones of -30 dBm available at 840 and 860 MHz, then 10 dB lower | iip3_dbm, with the 3:1 slope checked within 0.5 dB |
+| rf | .noise and .ac, 10 MHz to 3 GHz at 40 points a decade, band edges as extra points | s11_max_db, gain_min_db, gain_1g_db, nf_max_db, nf_1g_db, out_dc_v |
+| iip3 | .tran at a 5 ps step, two tones of -40 dBm available at 840 and 860 MHz, then -50 dBm | iip3_dbm and iip3_lo_dbm, with the 3:1 slope checked within 0.5 dB, and im3_floor_db, the numerical floor read at the empty bins beside the IM3, which must lie 20 dB or more under it |
 | supply | .ac with the supply driven at VDDX, outside the bondwire | margin_db (signal gain less supply gain, worst from 10 MHz to 2 GHz) |
-| function | .tran: 1 us supply ramp, settling, then a -30 dBm tone at 1 GHz | gain_db, power_mw |
+| function | .tran: 1 us supply ramp, settling, then a -30 dBm tone at 1 GHz with 64 time points a period | gain_db, power_mw |
 | stability | .ac with a Tian probe between fb and rfin, 1 MHz to 30 GHz | phase_margin_deg, worst over every unity crossing, with the 50 ohm source and with the input open |
-| startup | .tran after slow (100 us), fast (100 ns), brown-out (0.4 V for 2 us) and paused (10 us at 0.7 V) ramps | bias_ua, the smallest bias current 20 us after each event |
+| startup | .tran after slow (100 us), fast (100 ns), brown-out (0.4 V for 2 us) and paused (10 us at 0.7 V) ramps | bias_ua, the smallest bias current 20 us after each event; out_min_v, out_max_v, supply_min_ma, supply_max_ma after each event |
+| devices | operating point, schematic only (`--schematic`), used by no row | gm1_ms, gm2_ms, gm3_ms, i3_ma, inverter_ma, m2_vds_v, out_dc_v |
 | sizing | the sizing script, no corner | current_ratio |
 
 Every testbench uses a noiseless 50 ohm source whose noise is added at 290 K in the noise figure, 10 nF of board coupling at the input, the 1 nH + 0.63 ohm bondwire in the supply, and the 1 kohm rppd with 0.3 pF cap_cmim load. Idle power is taken from a transient, never from an operating point.
 
+## Layout
+
+`layout/lna_core.py` places the kit's PCells and draws every wire by hand, and `make layout` runs it into `build/gds/lna_core.gds`. Its size table at the top follows the schematic's instances. `signoff/core.toml` (kind analog) runs the kit's DRC, LVS against `netlist/lna_core.spice` and the extraction, and holds the row core_gain. `layout/rules.py` measures two of the kit's rules on the GDS with layer numbers read from the kit. LU.b is measured from every point of each N+ area outside an NWell to the nearest substrate tie (20 um at most), which is stricter than the kit's own deck, which passes an N+ strip whose far end is beyond 20 um. The wide-metal spacing is 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a run above 1 um, 0.6 um where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Its tests build small GDS cases with `tests/cases/make_rules_cases.py`, just inside and just outside each distance.
+
+Two planted faults are patches applied by signoff to a copy of the project. `tests/faults/startup_gate_on_nb.patch` puts the gate of the start-up device Ms3 on nb, and the startup row fails at slow_cold, where the beta multiplier no longer starts from leakage. `tests/faults/layout_square_ties.patch` cuts every tie row of the drawn core to a 1 um square, and DRC fails (NBL.a, LU.a, LU.b).
+
 ## Sizing script
 
-`python3 -m lna.sizing` computes the noise-factor terms from a nodal analysis of the small-signal circuit, the ratio gm2/gm3 = 1 + Rf1/(Rs + Rf2) that cancels the inverter's noise, the ratio that minimises the total noise factor, the signal-suppression condition and the tap swing, and the first-cut gm and current targets. The script chooses Rf1 = 355.5 ohm, Rf2 = 14.5 ohm (gm1 Rf2 = 0.29, a tap swing of 0.71), gm2 = 49 mS and gm2/gm3 = 3.36 at gm1 = 20 mS. The netlist was then tuned one testbench and one corner at a time and now has Rf1 = 384 ohm, Rf2 = 13.7 ohm, gm1 of about 33 mS (1.85 mA), gm2 = 45 mS and gm2/gm3 = 2.6 at tt. The inverter's output resistance (about 510 ohm) loads stg, which the script takes as infinite, so a 50 ohm match needs more gm1. The noise of Mp, which the script counts with a gm/Id of 6 /V, favours a lower ratio in the circuit than in the script.
+`python3 -m lna.sizing` computes the noise-factor terms from a nodal analysis of the small-signal circuit, the ratio gm2/gm3 = 1 + Rf1/(Rs + Rf2) that cancels the inverter's noise, the ratio that minimises the total noise factor, the signal-suppression condition and the tap swing, and the first-cut gm and current targets. The script chooses Rf1 = 355.5 ohm, Rf2 = 14.5 ohm (gm1 Rf2 = 0.29, a tap swing of 0.71), gm2 = 49 mS and gm2/gm3 = 3.36 at gm1 = 20 mS. The netlist was then tuned one testbench and one corner at a time and now has Rf1 = 441 ohm, Rf2 = 15.8 ohm, gm1 of about 34 mS (1.96 mA), gm2 = 59 mS and gm2/gm3 = 2.3 at tt. The inverter's output resistance loads stg, which the script takes as infinite, so a 50 ohm match needs more gm1. The noise of Mp, which the script counts with a gm/Id of 6 /V, favours a lower ratio in the circuit than in the script, and the larger Rf1 buys gain at slow_hot, where the drawn core's wiring costs the most.
 
 ## Files
 
@@ -110,11 +145,12 @@ Every testbench uses a noiseless 50 ohm source whose noise is added at 290 K in 
 |---|---|
 | `netlist/` | hand-written SPICE, one block a file |
 | `bench/` | ngspice testbenches |
-| `lna/` | sizing script and measurement code |
-| `tests/` | pytest tests; project-written inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the copied limits, and `pending` |
-| `doc/` | design review, design failures, and the generated plot with its script |
+| `layout/` | the core's layout script, its picture script and the own rule check |
+| `lna/` | sizing script, measurement code and the crossings run |
+| `tests/` | pytest tests; project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the copied limits, and `pending` |
+| `doc/` | design review, design failures, crossings, and the generated plots with their scripts |
 
 ## Status
 
-The whole LNA works at the typical corner and at both corner extremes on the schematic. The drawn core, the Verilog-A model, the planted faults, the crossings run and the datasheet are not built yet, and each stands in `signoff/pending` with its reason.
+The whole LNA works at every corner and crossing with the core drawn, DRC-clean, LVS-matched and extracted. The Verilog-A model, the planted fault that moves a model figure, and the datasheet are not built yet, and each stands in `signoff/pending` with its reason.
