@@ -88,7 +88,7 @@ The figures above come from `signoff run signoff/lna.toml` on the netlists at co
 Review of the schematic at every corner
 ---------------------------------------
 
-The schematic that met every row at three corners was read again before the core was drawn, cross-checked with ngspice's own S-parameter analysis, run at nine crossings and over 12 mismatch samples at slow_cold. The rows below are what stood between it and a drawn core, with the fix now in the design. The last column names the check and its figure. Unless a row says otherwise, figures come from `signoff sim signoff/lna.toml BENCH --corner C` on the extracted core (lna_core drawn and extracted, lna_bias and lna_decap schematic) at the commit that lengthens the Rf unit to 1.43 um, and the corners are slow_cold / slow_hot / tt / fast_hot.
+The schematic that met every row at three corners was read again before the core was drawn, cross-checked with ngspice's own S-parameter analysis, run at nine crossings and over 12 mismatch samples at slow_cold. The rows below are what stood between it and a drawn core, with the fix now in the design. The last column names the check and its figure. Unless a row says otherwise, figures come from `signoff run signoff/lna.toml` on the extracted core (lna_core drawn and extracted, lna_bias and lna_decap schematic) at commit 0c81804, and the corners are slow_cold / slow_hot / tt / fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ The schematic that met every row at three corners was read again before the core
    * - R16
      - The bias held 1/R for its own 4/2 um unit, so gm2 spread 1.85 over the corners and the gain at slow_cold had 0.56 dB of margin.
      - serious
-     - The constant-gm unit is one M2 finger (2/0.13 um) with K = 64, and a replica of the follower holds the drains of the unit and of M2r at out's DC level. gm2 is 50.5 / 51.1 / 58.8 / 68.0 mS, a spread of 1.35.
+     - The constant-gm unit is one M2 finger (2/0.13 um) with K = 64, and a replica of the follower holds the drains of the unit and of M2r at out's DC level. gm2 is 51.0 / 50.4 / 58.7 / 67.8 mS, a spread of 1.35 (devices testbench, schematic).
      - devices testbench on the schematic at each corner (gm1, gm2, gm3, M3's current); the design failures record the five loops that were compared
    * - R17
      - M1r, M2r and Mpr were single fingers at another drain voltage than their devices, and 12 mismatch samples at slow_cold gave 12.06 dB of gain (sigma 0.32 dB).
@@ -123,7 +123,7 @@ The schematic that met every row at three corners was read again before the core
      - The iip3 measurement failed its own slope check at three crossings and in 3 of 12 mismatch samples at slow_cold.
      - serious
      - Tones at -40 and -50 dBm available, the deck's own reltol=1e-6 and vntol=1e-9 kept, and a third run with the tones off that shows the numerical floor at the IM3 frequencies. The measurement fails when the floor is less than 20 dB under the lower level's IM3.
-     - iip3 row at every corner and crossing, iip3_mismatch; at slow_cold IIP3 is -1.74 dBm with a slope of 3.014 and the floor 45.7 dB under the IM3
+     - iip3 row at every corner and crossing, iip3_mismatch; IIP3 -1.74 / -2.71 / 0.76 / 0.35 dBm; at slow_cold the slope is 3.015 and the floor lies 45.6 dB under the IM3; the crossings run had no failed iip3 run
    * - R20
      - The rf testbench printed device probes, which an extracted core renumbers, so every rf row would have been voided.
      - serious
