@@ -122,7 +122,7 @@ The schematic that met every row at three corners was read again before the core
    * - R19
      - The iip3 measurement failed its own slope check at three crossings and in 3 of 12 mismatch samples at slow_cold.
      - serious
-     - Tones at -40 and -50 dBm available, the deck's own reltol=1e-6 and vntol=1e-9 kept, and a third run with the tones off that shows the numerical floor at the IM3 frequencies. The measurement fails when the floor is less than 20 dB under the lower level's IM3.
+     - Tones at -40 and -50 dBm available, the deck's own reltol=1e-6 and vntol=1e-9 kept, and the numerical floor read in each recorded level at the empty bins beside the IM3 (810, 830, 870 and 890 MHz). The measurement fails when the floor is less than 20 dB under that level's IM3.
      - iip3 row at every corner and crossing, iip3_mismatch; IIP3 -1.74 / -2.71 / 0.76 / 0.35 dBm; at slow_cold the slope is 3.015 and the floor lies 45.6 dB under the IM3; the crossings run had no failed iip3 run
    * - R20
      - The rf testbench printed device probes, which an extracted core renumbers, so every rf row would have been voided.

@@ -93,3 +93,7 @@ At the crossing ff, 1.32 V, 85 C with wcs passives the function testbench gave 2
 iip3 testbench too slow on the extracted core
 ---------------------------------------------
 With lna_core extracted, one iip3 run at tt took 440 s with a 2 ps step (against about 60 s on the schematic), so the 16 iip3 runs of the corners and the mismatch samples would have taken about two hours of simulation. The same run with a 5 ps step took 195 s and gave the same IIP3 within 0.001 dB and the same numerical floor within 0.01 dB, at tt (0.762 dBm, floor 44.4 dB under the IM3) and at slow_cold (-1.740 dBm, 45.6 dB) (`signoff sim` of a copy of the configuration, iip3 testbench, extracted core). The testbench now steps at 5 ps. The deck's own reltol=1e-6 and vntol=1e-9 stay. Its abstol rose from 1e-15 to 1e-13 A, because at sf, 1.08 V, -40 C the extracted core stopped at 1 fs with a time step too small in a decoupling resistor, and the change moves IIP3 at tt by 0.0003 dB.
+
+IIP3 floor set by the fit, not the solver
+-----------------------------------------
+A third iip3 transient with the tones off read a floor of -258 dB, because the circuit then sits at DC, so it showed nothing about the runs with tones. The floor is now read in each recorded level at the empty bins beside the IM3, where a response periodic in 50 ns has no product. There the old fit itself set the floor at -171 dB at tt and -162 dB at slow_cold, only 21 to 25 dB under the -50 dBm IM3, because of its linear resampling and of products left out of the fit leaking into its baseline. The fit now resamples with a cubic spline and fits every multiple of 20 MHz up to 5 GHz with a cubic baseline, which puts the floor at -187 to -191 dB, 42 to 46 dB under the IM3 at the corners (iip3 testbench, extracted core).
