@@ -61,7 +61,7 @@ The table is the output of `signoff run signoff/lna.toml` on the netlists and la
 
 `signoff run signoff/core.toml` on the same commit passes DRC with no violation and LVS with a match, and gives core_gain (the gain row on lna_core alone, from the same extraction) of 14.11 / 13.53 / 14.58 dB at tt / slow_cold / fast_hot; its verdict is SIGNOFF PASS. `make rules` (`layout/rules.py`, the project's own check of LU.b and the wide-metal spacing) passes on the built core, with every N+ area within 9.96 um of a substrate tie.
 
-The same benches on the schematic of the core (`--schematic`, no wire loads, since the estimates left the schematic with the layout) give a gain of 14.95 / 14.53 / 13.79 / 15.30 dB, S11 of -12.45 / -12.96 / -12.58 / -11.82 dB and NF of 2.62 / 2.32 / 3.26 / 2.84 dB at tt / slow_cold / slow_hot / fast_hot. The drawn core loses 0.42 to 1.00 dB of gain to its wiring, most of it at slow_hot.
+The same benches on the schematic of the core (`--schematic`, no wire loads, since the estimates left the schematic with the layout) give a gain of 14.95 / 14.53 / 13.79 / 15.30 dB, S11 of -12.45 / -12.96 / -12.58 / -11.82 dB NF of 2.62 / 2.32 / 3.26 / 2.84 dB and IIP3 (the view that the specification binds) of 0.37 / -2.20 / -3.15 / 0.00 dBm at tt / slow_cold / slow_hot / fast_hot. The drawn core loses 0.42 to 1.00 dB of gain to its wiring, most of it at slow_hot.
 
 The devices testbench on the schematic (`make run`, or `signoff sim signoff/lna.toml devices --corner C --schematic`) gives these operating points, from which the gm2 spread over the four corners is 67.8 / 50.4 = 1.35:
 
