@@ -5,8 +5,8 @@
 XMn1 nd nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M2 finger at M2's current density, so its gm tracks gm2
 XMc1 nb vdd nd vss sg13_lv_nmos w=2u l=0.13u ng=1 $ follower from vdd like M3, holds the unit's drain at out's DC level
 XMn2 pg nb rs vss sg13_lv_nmos w=128u l=0.13u ng=64 $ K = 64; a large K drops most of the gate step across Rs and swamps DIBL
-XRs rs vss vss rppd w=1u l=15.8u b=0 $ 4.2 kohm sets the unit's gm near 0.45 mS at tt
-XMp1 nb pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4 $ mirror, Vsg near 0.5 V at 50 uA
+XRs rs vss vss rppd w=1u l=15.8u b=0 $ 4.2 kohm sets the unit's gm near 0.52 mS at tt
+XMp1 nb pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4 $ mirror, Vsg near 0.5 V at 57 uA
 XMp2 pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4 $ matches Mp1
 XCpg pg vdd cap_cmim w=26u l=26u $ 1 pF holds Vsg of every PMOS against supply ripple
 XCnb nb vss cap_cmim w=26u l=26u $ 1 pF filters the NMOS gate line
