@@ -191,7 +191,7 @@ def tone_amplitudes(time, signal, frequencies, what):
 
     # Resample onto exactly k periods ending at the last sample. A window a
     # fraction of a picosecond off otherwise leaks the DC level of out into
-    # every bin. Linear interpolation between the 2 ps steps would add about
+    # every bin. Linear interpolation between the solver's steps would add about
     # 25 nV to every bin at -50 dBm, so a cubic spline is used.
     distinct = np.append(np.diff(time) > 0, True)
     count = periods * POINTS_PER_PERIOD
