@@ -41,7 +41,15 @@ With the tone at 6 us, stg still moved 15 mV in the last 500 ns before it. At po
 
 Canceller current ratio above the stretch goal
 ----------------------------------------------
-The sizing script gives current_ratio = 1.41 with equal gm/Id in both designs, and 1.04 when M2's overdrive is scaled to its tap swing, against the stretch goal of 0.7. Rf2 adds noise and lowers the signal at the tap, so in a linear noise model an Rf2 = 0 design reaches the same noise figure with less gm2. Attempt 1 of 3 (sizing script, linear model). No fix is known in this architecture yet.
+The stretch goal asks for a canceller current of at most 0.7 times that of an Rf2 = 0 design of equal NF. Three attempts were made in the sizing script (`python3 -m lna.sizing`), and all three miss. Every figure below comes from the script's model, not from a simulation of the circuit. The row prints the figure of attempt 2, the lowest one from a comparison at equal NF and equal linearity with the chosen Rf2.
+
+Attempt 1 gave both designs the same gm/Id and gave a ratio of 1.41 (current_ratio_equal_gm_id). Rf2 adds noise and lowers the signal at the tap, so the Rf2 = 0 design reaches the same NF with less gm2. With M2's overdrive scaled down by the tap swing the ratio was 1.04 (current_ratio_scaled_overdrive), but NF was not solved again, and by the fit of attempt 2 that M2 is 1.04 dB less linear than the reference's, so it is not an equal-linearity comparison.
+
+Attempt 2 compared the two designs at equal NF and at equal IIP3 of M2, which is where "A Power-Efficient Noise Canceling Technique Using Signal-Suppression Feed-forward for Wideband LNAs", Section 3, places the saving. A square law with mobility degradation could not be used. One ngspice run of an M2 finger (sg13_lv_nmos, 2 by 0.13 um, tt, 27 C, Vds of 0.49 V, the deck `tests/cases/sizing_m2_finger.spice`) shows g3 positive at every gm/Id above the sweet spot near 7.8 /V, where that model makes it negative. The script therefore uses g3/gm = 0.110 gm/Id (gm/Id - 7.88), fitted to that run within 10% from 8.5 to 16 /V. At the chosen gm/Id of 11 /V, M2 alone sets an IIP3 of +14.1 dBm. The tap swing of 0.71 lets this M2 distort 2.7 times more than the reference's for the same IIP3. The reference reaches the same IIP3 at a gm/Id of 9.25 /V, which costs it only 19% more current per unit of gm, while the split design needs 41% more gm2 (49.2 against 35.0 mS) for the same NF. The canceller currents are 4.97 and 4.28 mA, a ratio of 1.16 (current_ratio).
+
+Attempt 3 swept gm1 Rf2 from 0.01 to 1.99 in steps of 0.01 with the comparison of attempt 2, and sized each point to the hot NF budget like the chosen design but without the gm2 ceiling. The ratio rises steadily with Rf2, from 1.003 at Rf2 = 0.5 ohm, the first step (current_ratio_best_rf2), to 1.43 at gm1 Rf2 = 0.47. From 0.48 to 0.91 the reference would need a gm/Id below the fit, and a reference at the sweet spot, which draws the most that such a reference can, still bounds the ratio to at least 1.33. Above 0.91 the hot NF budget is out of reach. The least ratio therefore lies at Rf2 going to 0, where the two designs become one and the ratio is 1.
+
+The goal is out of reach in this architecture under the script's model, because at equal NF the noise of Rf2 and the smaller tap signal cost more gm2 than the relaxed linearity saves in overdrive. The fit holds at tt only. The same deck with the ss and ff sections puts the sweet spot at 8.71 and 7.55 /V. Only M2's distortion is counted, not that of M3 or Mp.
 
 M2 mirror error from its drain voltage (design review R11)
 ----------------------------------------------------------

@@ -31,6 +31,15 @@ GM2_CEILING = 50e-3
 NF_HOT_BUDGET_DB = 3.7
 STRETCH_RATIO = 0.7
 
+# Fit of g3/gm to DISTORTION_SCALE * gmid * (gmid - SWEET_GM_ID) for one M2
+# finger at tt, 27 C and Vds = 0.49 V (tests/cases/sizing_m2_finger.spice),
+# within 10% over DISTORTION_RANGE. The square law with mobility degradation
+# gives g3 the wrong sign here, since M2 sits below the sweet spot.
+DISTORTION_SCALE = 0.110
+SWEET_GM_ID = 7.88
+DISTORTION_RANGE = (8.5, 16.0)
+STUDY_STEP = 0.01
+
 
 def _number(name, value, minimum=0.0, allow_minimum=False):
     if isinstance(value, bool) or not isinstance(value, Real):
@@ -87,6 +96,11 @@ def tap_swing(gm1, rf2):
     return 1 - gm1 * rf2
 
 
+def signal_factor(stage):
+    """Signal current into out per volt at rfin, over gm3."""
+    return stage.ratio * tap_swing(stage.gm1, stage.rf2) + stage.gm1 * (stage.rf1 + stage.rf2) - 1
+
+
 def suppresses(gm1, rf2):
     """True when 0 < gm1*Rf2 < 2, so the tap swings less than the input.
 
@@ -109,7 +123,7 @@ def noise_terms(stage):
     heat = s.temperature / T0
     ratio = s.ratio
     feedback = s.rf1 + s.rf2
-    signal = ratio * tap_swing(s.gm1, s.rf2) + s.gm1 * feedback - 1
+    signal = signal_factor(s)
     if signal == 0:
         raise ValueError("the signal cancels at out")
     match = (1 + s.gm1 * s.rs) ** 2 / signal ** 2
@@ -214,24 +228,25 @@ def stage_for(rf1, rf2, gm1, gm2, ratio, temperature=ROOM, gm_id_m2=GM_ID_M2):
     return Stage(rf1, rf2, gm1, gm2, gm3, gmp=currents["gmp"], temperature=temperature)
 
 
-def best_ratio(rf1, rf2, gm1, gm2, temperature=ROOM):
+def best_ratio(rf1, rf2, gm1, gm2, temperature=ROOM, gm_id_m2=GM_ID_M2):
     """gm2/gm3 of minimum F at a given gm2."""
     upper = 1.5 * cancel_ratio(rf1, rf2)
-    lowest_m3 = gm2 / (GM_ID_M3 * (gm2 / GM_ID_M2 + LOAD_CURRENT))
+    lowest_m3 = gm2 / (GM_ID_M3 * (gm2 / gm_id_m2 + LOAD_CURRENT))
     lower = max(1.0, lowest_m3 * 1.0001)
     result = minimize_scalar(
-        lambda ratio: noise_factor(stage_for(rf1, rf2, gm1, gm2, ratio, temperature)),
+        lambda ratio: noise_factor(stage_for(rf1, rf2, gm1, gm2, ratio, temperature, gm_id_m2)),
         bounds=(lower, upper), method="bounded", options={"xatol": 1e-6})
     if not result.success:
         raise RuntimeError(f"no ratio of minimum F for Rf2 = {rf2:g} ohm")
     return float(result.x)
 
 
-def gm2_for_noise(rf1, rf2, gm1, target_factor, temperature=ROOM):
+def gm2_for_noise(rf1, rf2, gm1, target_factor, temperature=ROOM, gm_id_m2=GM_ID_M2):
     """Smallest gm2, with its best ratio, that reaches a noise factor."""
     def excess(gm2):
-        ratio = best_ratio(rf1, rf2, gm1, gm2, temperature)
-        return noise_factor(stage_for(rf1, rf2, gm1, gm2, ratio, temperature)) - target_factor
+        ratio = best_ratio(rf1, rf2, gm1, gm2, temperature, gm_id_m2)
+        stage = stage_for(rf1, rf2, gm1, gm2, ratio, temperature, gm_id_m2)
+        return noise_factor(stage) - target_factor
 
     low, high = 1e-3, 1.0
     if excess(high) > 0:
@@ -259,6 +274,55 @@ def out_headroom(gm2, gm3, m3_current, vdd, m2_current=None):
     return {"out": vdd - vgs3, "minimum": 2 * m2_current / gm2 + 0.15, "vgs3": vgs3}
 
 
+# Canceller linearity
+
+def m2_distortion(gm_id):
+    """g3/gm of M2 in 1/V^2 at a gm/Id, from the fit to the kit's finger."""
+    gm_id = _number("gm_id", gm_id)
+    low, high = DISTORTION_RANGE
+    if not low <= gm_id <= high:
+        raise ValueError(f"gm/Id of {gm_id:g} /V is outside the fit, {low:g} to {high:g} /V")
+    return DISTORTION_SCALE * gm_id * (gm_id - SWEET_GM_ID)
+
+
+def gm_id_for_distortion(distortion):
+    """Highest gm/Id whose g3/gm stays within a given value."""
+    distortion = _number("distortion", distortion)
+    gm_id = (SWEET_GM_ID + math.sqrt(SWEET_GM_ID ** 2 + 4 * distortion / DISTORTION_SCALE)) / 2
+    low, high = DISTORTION_RANGE
+    if not low <= gm_id <= high:
+        raise ValueError(f"g3/gm of {distortion:g} /V^2 needs gm/Id of {gm_id:.3f} /V, "
+                         f"outside the fit, {low:g} to {high:g} /V")
+    return gm_id
+
+
+def device_iip3(gm_id):
+    """Gate amplitude in V at which M2's third-order current meets its fundamental."""
+    return math.sqrt(4 / (3 * m2_distortion(gm_id)))
+
+
+def canceller_iip3(stage, gm_id=GM_ID_M2):
+    """Amplitude at rfin, in V, of the IIP3 that M2 alone sets.
+
+    M2 sees the tap swing, while the whole stage puts gm3 times the signal
+    factor into out, so M2's IM3 is compared with that.
+    """
+    swing = abs(tap_swing(stage.gm1, stage.rf2))
+    signal = abs(signal_factor(stage))
+    if swing == 0:
+        return math.inf
+    return device_iip3(gm_id) * math.sqrt(signal / (stage.ratio * swing ** 3))
+
+
+def iip3_dbm(amplitude, gm1, rs=RS):
+    """Available source power in dBm that gives an amplitude at rfin."""
+    amplitude = _number("amplitude", amplitude)
+    gm1 = _number("gm1", gm1)
+    rs = _number("rs", rs)
+    source = amplitude * (1 + gm1 * rs)
+    return 10 * math.log10(source ** 2 / (8 * rs) / 1e-3)
+
+
 # Design
 
 def choose(gm1=1 / RS, feedback=FEEDBACK):
@@ -282,13 +346,86 @@ def choose(gm1=1 / RS, feedback=FEEDBACK):
     return stage_for(rf1, rf2, gm1, gm2, ratio)
 
 
-def reference_for(stage):
+def reference_for(stage, gm_id_m2=GM_ID_M2):
     """Rf2 = 0 design of equal room-temperature NF, same gm1 and total Rf."""
     target = noise_factor(stage)
     rf1 = stage.rf1 + stage.rf2
-    gm2 = gm2_for_noise(rf1, 0.0, stage.gm1, target, ROOM)
-    ratio = best_ratio(rf1, 0.0, stage.gm1, gm2, ROOM)
-    return stage_for(rf1, 0.0, stage.gm1, gm2, ratio)
+    gm2 = gm2_for_noise(rf1, 0.0, stage.gm1, target, ROOM, gm_id_m2)
+    ratio = best_ratio(rf1, 0.0, stage.gm1, gm2, ROOM, gm_id_m2)
+    return stage_for(rf1, 0.0, stage.gm1, gm2, ratio, gm_id_m2=gm_id_m2)
+
+
+def linear_reference_for(stage, gm_id=GM_ID_M2):
+    """Rf2 = 0 design of equal room-temperature NF and equal canceller IIP3.
+
+    Returns the design and its M2 gm/Id. Its M2 sees the whole input swing, so
+    it runs at a lower gm/Id, and the larger Mp current then adds noise, which
+    moves gm2 and the ratio. The two are iterated until gm/Id settles.
+    """
+    target_factor = noise_factor(stage)
+    target = canceller_iip3(stage, gm_id)
+    rf1 = stage.rf1 + stage.rf2
+    reference_gm_id = gm_id
+    for _ in range(100):
+        gm2 = gm2_for_noise(rf1, 0.0, stage.gm1, target_factor, ROOM, reference_gm_id)
+        ratio = best_ratio(rf1, 0.0, stage.gm1, gm2, ROOM, reference_gm_id)
+        reference = stage_for(rf1, 0.0, stage.gm1, gm2, ratio, gm_id_m2=reference_gm_id)
+        needed = target ** 2 * reference.ratio / signal_factor(reference)
+        settled = gm_id_for_distortion(4 / (3 * needed))
+        if abs(settled - reference_gm_id) < 1e-7:
+            return reference, reference_gm_id
+        reference_gm_id = settled
+    raise RuntimeError("the gm/Id of the equal-linearity reference does not settle")
+
+
+def linear_current_ratio(stage, gm_id=GM_ID_M2):
+    """Canceller supply current over that of the equal-linearity reference."""
+    reference, reference_gm_id = linear_reference_for(stage, gm_id)
+    own = canceller_currents(stage.gm2, stage.gm3, gm_id)["supply"]
+    other = canceller_currents(reference.gm2, reference.gm3, reference_gm_id)["supply"]
+    return own / other, reference, reference_gm_id
+
+
+def rf2_study(gm1=1 / RS, feedback=FEEDBACK, step=STUDY_STEP):
+    """Equal-NF, equal-linearity current ratio over 0 < gm1*Rf2 < 2.
+
+    Each Rf2 is sized like the chosen design, to the hot NF budget with the
+    best ratio and without the gm2 ceiling. Where the reference would need a
+    gm/Id below the fit, the row holds a floor of the ratio instead (exact is
+    False), from a reference at the sweet spot, which draws the most current
+    that such a reference can. Returns the rows and the number of Rf2 values
+    where the hot NF budget is out of reach.
+    """
+    gm1 = _number("gm1", gm1)
+    feedback = _number("feedback", feedback)
+    step = _number("step", step)
+    if step >= 1:
+        raise ValueError(f"step must be below 1, got {step!r}")
+    if feedback <= 2 / gm1:
+        raise ValueError(f"Rf1 + Rf2 of {feedback:g} ohm leaves no Rf1 at gm1*Rf2 near 2")
+    target = 10 ** (NF_HOT_BUDGET_DB / 10)
+    rows = []
+    unreachable = 0
+    for product in np.arange(step, 2 - step / 2, step):
+        rf2 = round(float(product) / gm1, 3)
+        rf1 = feedback - rf2
+        try:
+            gm2 = gm2_for_noise(rf1, rf2, gm1, target, HOT)
+        except RuntimeError:
+            unreachable += 1
+            continue
+        design = stage_for(rf1, rf2, gm1, gm2, best_ratio(rf1, rf2, gm1, gm2, HOT))
+        row = {"rf2": rf2, "product": gm1 * rf2, "gm2": design.gm2, "exact": True}
+        try:
+            row["ratio"], _, row["reference_gm_id"] = linear_current_ratio(design)
+        except ValueError:
+            # bound the ratio from below with the reference at the sweet spot
+            reference = reference_for(design, SWEET_GM_ID)
+            own = canceller_currents(design.gm2, design.gm3)["supply"]
+            other = canceller_currents(reference.gm2, reference.gm3, SWEET_GM_ID)["supply"]
+            row.update(ratio=own / other, reference_gm_id=SWEET_GM_ID, exact=False)
+        rows.append(row)
+    return rows, unreachable
 
 
 def main():
@@ -314,14 +451,42 @@ def main():
         raise RuntimeError("the reference design does not reach the same NF")
     currents = canceller_currents(chosen.gm2, chosen.gm3)
     reference_currents = canceller_currents(reference.gm2, reference.gm3)
-    ratio = currents["supply"] / reference_currents["supply"]
 
-    # Rerun the currents with M2's overdrive scaled down with its tap swing,
-    # which keeps it as linear as the reference's M2. gm/Id is capped at 20 /V.
-    # NF is not solved again, and the smaller Mp current only lowers its noise.
+    equal_gm_id_ratio = currents["supply"] / reference_currents["supply"]
+
+    # Rerun the currents with M2's overdrive scaled down with its tap swing.
+    # gm/Id is capped at 20 /V and NF is not solved again. Kept for the
+    # record: by the kit fit this M2 ends up less linear than the reference's.
     swing = tap_swing(chosen.gm1, chosen.rf2)
-    linear_currents = canceller_currents(chosen.gm2, chosen.gm3, min(GM_ID_M2 / swing, 20.0))
-    linear_ratio = linear_currents["supply"] / reference_currents["supply"]
+    scaled_currents = canceller_currents(chosen.gm2, chosen.gm3, min(GM_ID_M2 / swing, 20.0))
+    scaled_ratio = scaled_currents["supply"] / reference_currents["supply"]
+
+    print("finding the design of equal NF and equal canceller IIP3 without Rf2")
+    ratio, linear_reference, linear_gm_id = linear_current_ratio(chosen)
+    linear_currents = canceller_currents(linear_reference.gm2, linear_reference.gm3, linear_gm_id)
+    own_iip3 = iip3_dbm(canceller_iip3(chosen), chosen.gm1)
+    if not math.isclose(noise_factor(linear_reference), noise_factor(chosen), rel_tol=1e-6):
+        raise RuntimeError("the equal-linearity reference does not reach the same NF")
+    if not math.isclose(iip3_dbm(canceller_iip3(linear_reference, linear_gm_id), chosen.gm1),
+                        own_iip3, abs_tol=1e-4):
+        raise RuntimeError("the equal-linearity reference does not reach the same canceller IIP3")
+
+    print(f"sweeping gm1*Rf2 from {STUDY_STEP} to {2 - STUDY_STEP:g} at equal NF and canceller IIP3")
+    study, unreachable = rf2_study(gm1)
+    exact = [row for row in study if row["exact"]]
+    bounded = [row for row in study if not row["exact"]]
+    print(f"  {len(exact)} points compared, {unreachable} out of the hot NF budget")
+    if not exact:
+        raise RuntimeError("no Rf2 of the sweep could be compared")
+    best = min(exact, key=lambda row: row["ratio"])
+    edge = ", the first point of the sweep" if best is study[0] else ""
+    print(f"  least ratio {best['ratio']:.4f} at gm1*Rf2 of {best['product']:.2f}{edge}")
+    if bounded:
+        floor = min(row["ratio"] for row in bounded)
+        print(f"  {len(bounded)} points need a reference gm/Id below the fit; "
+              f"their ratio is at least {floor:.4f}")
+        if floor < best["ratio"]:
+            raise RuntimeError("a point outside the fit may beat the least ratio")
 
     print("checking headroom at 1.08 V")
     headroom = out_headroom(chosen.gm2, chosen.gm3, currents["m3"], 1.08)
@@ -330,14 +495,19 @@ def main():
             f"out at {headroom['out']:.3f} V is below the {headroom['minimum']:.3f} V that M2 needs")
 
     met = "meets" if ratio <= STRETCH_RATIO else "misses"
-    print(f"the current ratio {met} the {STRETCH_RATIO} stretch goal")
+    print(f"current_ratio compares the chosen Rf2 at equal NF and equal canceller IIP3; "
+          f"it {met} the {STRETCH_RATIO} stretch goal")
     print("noise factor terms at 27 C:")
     for name, value in closed.items():
         print(f"  {name:5s} {value:.4f}")
 
     figures = {
         "current_ratio": ratio,
-        "current_ratio_equal_linearity": linear_ratio,
+        "current_ratio_equal_gm_id": equal_gm_id_ratio,
+        "current_ratio_scaled_overdrive": scaled_ratio,
+        "current_ratio_best_rf2": best["ratio"],
+        "best_rf2_ohm": best["rf2"],
+        "best_rf2_gm2_ms": best["gm2"] * 1e3,
         "rf1_ohm": chosen.rf1,
         "rf2_ohm": chosen.rf2,
         "gm1_ms": chosen.gm1 * 1e3,
@@ -353,6 +523,11 @@ def main():
         "reference_canceller_ma": reference_currents["supply"] * 1e3,
         "reference_gm2_ms": reference.gm2 * 1e3,
         "reference_ratio": reference.ratio,
+        "canceller_iip3_dbm": own_iip3,
+        "linear_reference_gm_id": linear_gm_id,
+        "linear_reference_gm2_ms": linear_reference.gm2 * 1e3,
+        "linear_reference_ratio": linear_reference.ratio,
+        "linear_reference_canceller_ma": linear_currents["supply"] * 1e3,
         "m3_ma": currents["m3"] * 1e3,
         "out_dc_v": headroom["out"],
         "out_minimum_v": headroom["minimum"],
