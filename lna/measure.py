@@ -151,6 +151,8 @@ def measure_rf(folder):
     nf_db = 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * RS))
     noise_band = band_rows(noise["frequency"], 200 * MHZ, 2 * GHZ)
     noise_1g = exact_rows(noise["frequency"], 1 * GHZ, "rf_noise.txt")
+    low_band = band_rows(noise["frequency"], 50 * MHZ, 200 * MHZ)
+    low_edge = log_interpolate(noise["frequency"], nf_db, 50 * MHZ, "rf_noise.txt")
 
     # take the worst of duplicate rows at exact points
     return {
@@ -159,7 +161,23 @@ def measure_rf(folder):
         "gain_1g_db": float(np.min(gain_db[one_ghz])),
         "nf_max_db": float(np.max(nf_db[noise_band])),
         "nf_1g_db": float(np.max(nf_db[noise_1g])),
+        "nf_low_max_db": float(max(np.max(nf_db[low_band]), low_edge)),
     }
+
+
+def log_interpolate(scale, values, point, what):
+    """Value at one frequency, linear in log frequency between its neighbours."""
+    # The noise sweep has no point at exactly 50 MHz, so the band edge is
+    # taken between the sweep points that bracket it.
+    below = np.flatnonzero(scale <= point * (1 + MATCH))
+    above = np.flatnonzero(scale >= point * (1 - MATCH))
+    if below.size == 0 or above.size == 0:
+        raise MeasureError(f"{what}: no points on both sides of {point:.6g}")
+    low, high = below[-1], above[0]
+    if scale[high] <= scale[low]:
+        return float(values[low])
+    fraction = math.log(point / scale[low]) / math.log(scale[high] / scale[low])
+    return float(values[low] + fraction * (values[high] - values[low]))
 
 
 # iip3 bench

@@ -221,14 +221,15 @@ def test_rf_damaged_files_fail(tmp_path, damage):
 
 
 def test_rf_cli_prints_figures(tmp_path):
-    print("rf CLI: five figures, read from SIGNOFF_DIR")
+    print("rf CLI: six figures, read from SIGNOFF_DIR")
     write_rf(tmp_path, gain_db=[(1e9, 14.0)])
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "lna.measure", "rf"], cwd=ROOT,
                             capture_output=True, text=True, env=environment, timeout=120)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert set(figures) == {"s11_max_db", "gain_min_db", "gain_1g_db", "nf_max_db", "nf_1g_db"}
+    assert set(figures) == {"s11_max_db", "gain_min_db", "gain_1g_db", "nf_max_db", "nf_1g_db",
+                            "nf_low_max_db"}
     assert float(figures["gain_1g_db"]) == pytest.approx(14.0, abs=1e-4)
 
 
