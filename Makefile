@@ -6,10 +6,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf iip3 supply function stability startup
 
-.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean sim-devices $(addprefix sim-,$(BENCHES))
+.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean model sweeps touchstone sim-devices $(addprefix sim-,$(BENCHES))
 
 # simulate the LNA at typical and print its figures
-run: sizing layout $(addprefix sim-,$(BENCHES)) sim-devices
+run: model sizing layout $(addprefix sim-,$(BENCHES)) sim-devices
 
 $(addprefix sim-,$(BENCHES)): sim-%:
 	@echo "== $* at tt"
@@ -25,7 +25,7 @@ sizing:
 	$(PYTHON) -m lna.sizing
 
 # unit tests, the drawn core and its own rule check, every sign-off configuration, then what is still open
-test: pytest layout rules signoff pending
+test: model pytest layout rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -35,6 +35,17 @@ signoff:
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# compile the Verilog-A model, which the model bench loads
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o build/model/lna.osdi
+
+# model against temperature, supply and input level, outside CI
+sweeps: model build/gds/lna_core.gds
+	$(PYTHON) -m lna.model sweeps
 
 # draw the core from the kit's PCells
 layout: build/gds/lna_core.gds
@@ -54,11 +65,29 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# regenerate the committed plots from a fresh rf run at tt on the extracted core, and from the drawn core
-plots: build/gds/lna_core.gds
-	$(SIGNOFF) sim signoff/lna.toml rf --corner tt --samples 0
-	PYTHONPATH=. $(PYTHON) doc/plot_rf.py build/signoff/lna.sim.rf/spec/rf/tt doc/rf_tt.png
+# regenerate the committed plots from fresh runs on the extracted core, and from the drawn core
+plots: model build/gds/lna_core.gds
+	@for run in rf.tt rf.slow_cold rf.fast_hot rf.slow_hot supply.tt supply.slow_cold supply.fast_hot \
+			supply.slow_hot sparam.tt startup.tt iip3.tt; do \
+		bench=$${run%.*}; corner=$${run#*.}; \
+		echo "== $$bench at $$corner"; \
+		$(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 \
+			--out build/signoff/plots.$$bench.$$corner || exit 1; \
+	done
+	PYTHONPATH=. $(PYTHON) doc/plot_rf.py doc/rf_tt.png build/signoff/plots.rf.tt/spec/rf/tt
+	PYTHONPATH=. $(PYTHON) doc/plot_rf.py doc/rf_corners.png \
+		$(foreach corner,tt slow_cold fast_hot slow_hot,build/signoff/plots.rf.$(corner)/spec/rf/$(corner))
+	PYTHONPATH=. $(PYTHON) doc/plot_supply.py doc/supply_corners.png \
+		$(foreach corner,tt slow_cold fast_hot slow_hot,build/signoff/plots.supply.$(corner)/spec/supply/$(corner))
+	PYTHONPATH=. $(PYTHON) doc/plot_zout.py build/signoff/plots.sparam.tt/spec/sparam/tt doc/zout_tt.png
+	PYTHONPATH=. $(PYTHON) doc/plot_startup.py build/signoff/plots.startup.tt/spec/startup/tt doc/startup_tt.png
+	PYTHONPATH=. $(PYTHON) doc/plot_twotone.py build/signoff/plots.iip3.tt/spec/iip3/tt doc/twotone_tt.png
+# model plot
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# one s2p file a corner from the sparam bench, in build/touchstone
+touchstone: model build/gds/lna_core.gds
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m lna.touchstone --config signoff/lna.toml --out build/touchstone
 
 clean:
 	rm -rf build

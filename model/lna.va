@@ -1,0 +1,170 @@
+// LNA behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Every parameter is a fit at one corner, supply and temperature, around
+// that point's own bias. Where it holds:
+//   frequency  10 MHz to 3 GHz, the fitted sweep; the poles extrapolate outside
+//   level      up to a peak of about 0.12 V at rfin (one tone of -10 dBm or
+//              two of -20 dBm available); k3 is fitted to IM3 at -30 dBm a tone
+//              and k5 to one 1 GHz tone at -10 dBm, and beyond that peak the
+//              polynomial folds back instead of saturating
+//   supply     at vdd0; off it, only the supply current, out's DC level and
+//              the supply coupling move, linearly, while gain, match and noise
+//              stay those of the fit
+//   load       near 1 kohm in parallel with 0.3 pF; iout0 holds out's DC level
+//              for that load alone, and the input does not see the load
+//   noise      fixed spectra, so a fit at another temperature is needed there
+
+module lna(rfin, out, vdd, vss);
+    inout rfin, out, vdd, vss;
+    electrical rfin, out, vdd, vss;
+
+    // input node behind the series noise voltage
+    electrical inner;
+
+    // pole states, each a unit-conductance node charged at its own rate
+    electrical xin1, xin2, xin3, xin4;
+    electrical xgm1, xgm2, xgm3, xgm4;
+    electrical xout1, xout2;
+    electrical xdd1, xdd2, xdd3;
+    electrical xsup1, xsup2, xsup3;
+
+    // unit noise nodes, 1 V2/Hz white, or 1 V2/Hz at 1 GHz flicker and rising
+    electrical white1, white2, flicker1, flicker2, rise1, rise2;
+
+    // operating point of the fit
+    parameter real vdd0 = 1.2 from (0:inf);
+    parameter real vin0 = 0.6;
+    parameter real vout0 = 0.5;
+    parameter real idd0 = 0.0;
+    parameter real iout0 = 0.0;
+
+    // input admittance, gin + s cin + sum of gin_k / (1 + s / 2 pi fin_k)
+    parameter real gin = 0.02;
+    parameter real cin = 0.0;
+    parameter real gin1 = 0.0;
+    parameter real gin2 = 0.0;
+    parameter real gin3 = 0.0;
+    parameter real gin4 = 0.0;
+    parameter real fin1 = 1e9 from (0:inf);
+    parameter real fin2 = 1e9 from (0:inf);
+    parameter real fin3 = 1e9 from (0:inf);
+    parameter real fin4 = 1e9 from (0:inf);
+
+    // transconductance, same form, then odd-order compression of the input
+    parameter real gm = 0.1;
+    parameter real gm1 = 0.0;
+    parameter real gm2 = 0.0;
+    parameter real gm3 = 0.0;
+    parameter real gm4 = 0.0;
+    parameter real fgm1 = 1e9 from (0:inf);
+    parameter real fgm2 = 1e9 from (0:inf);
+    parameter real fgm3 = 1e9 from (0:inf);
+    parameter real fgm4 = 1e9 from (0:inf);
+    parameter real k3 = 0.0;
+    parameter real k5 = 0.0;
+
+    // output admittance
+    parameter real gout = 0.02;
+    parameter real cout = 0.0;
+    parameter real gout1 = 0.0;
+    parameter real gout2 = 0.0;
+    parameter real fout1 = 1e9 from (0:inf);
+    parameter real fout2 = 1e9 from (0:inf);
+
+    // supply admittance and supply-to-output transconductance
+    parameter real gdd = 0.0;
+    parameter real cdd = 0.0;
+    parameter real gdd1 = 0.0;
+    parameter real gdd2 = 0.0;
+    parameter real gdd3 = 0.0;
+    parameter real fdd1 = 1e9 from (0:inf);
+    parameter real fdd2 = 1e9 from (0:inf);
+    parameter real fdd3 = 1e9 from (0:inf);
+    parameter real gsup = 0.0;
+    parameter real gsup1 = 0.0;
+    parameter real gsup2 = 0.0;
+    parameter real gsup3 = 0.0;
+    parameter real fsup1 = 1e9 from (0:inf);
+    parameter real fsup2 = 1e9 from (0:inf);
+    parameter real fsup3 = 1e9 from (0:inf);
+
+    // Input-referred noise as white, rising (f / 1 GHz) and flicker parts.
+    // Each pair shares one unit node, which makes en and in correlated.
+    parameter real en_white = 0.0;
+    parameter real en_rise = 0.0;
+    parameter real en_flicker = 0.0;
+    parameter real in_white1 = 0.0;
+    parameter real in_white2 = 0.0;
+    parameter real in_rise1 = 0.0;
+    parameter real in_rise2 = 0.0;
+    parameter real in_flicker1 = 0.0;
+    parameter real in_flicker2 = 0.0;
+    parameter real flicker_exponent = 1.0 from (0:3];
+
+    real u, w, vo, vs;
+
+    analog begin
+        u = V(inner, vss) - vin0;
+        vo = V(out, vss) - vout0;
+        vs = V(vdd, vss) - vdd0;
+
+        // compress the input swing
+        w = u - k3 * u * u * u - k5 * u * u * u * u * u;
+
+        // charge the pole states
+        I(xin1) <+ V(xin1) - u + ddt(V(xin1)) / (2 * `M_PI * fin1);
+        I(xin2) <+ V(xin2) - u + ddt(V(xin2)) / (2 * `M_PI * fin2);
+        I(xin3) <+ V(xin3) - u + ddt(V(xin3)) / (2 * `M_PI * fin3);
+        I(xin4) <+ V(xin4) - u + ddt(V(xin4)) / (2 * `M_PI * fin4);
+        I(xgm1) <+ V(xgm1) - w + ddt(V(xgm1)) / (2 * `M_PI * fgm1);
+        I(xgm2) <+ V(xgm2) - w + ddt(V(xgm2)) / (2 * `M_PI * fgm2);
+        I(xgm3) <+ V(xgm3) - w + ddt(V(xgm3)) / (2 * `M_PI * fgm3);
+        I(xgm4) <+ V(xgm4) - w + ddt(V(xgm4)) / (2 * `M_PI * fgm4);
+        I(xout1) <+ V(xout1) - vo + ddt(V(xout1)) / (2 * `M_PI * fout1);
+        I(xout2) <+ V(xout2) - vo + ddt(V(xout2)) / (2 * `M_PI * fout2);
+        I(xdd1) <+ V(xdd1) - vs + ddt(V(xdd1)) / (2 * `M_PI * fdd1);
+        I(xdd2) <+ V(xdd2) - vs + ddt(V(xdd2)) / (2 * `M_PI * fdd2);
+        I(xdd3) <+ V(xdd3) - vs + ddt(V(xdd3)) / (2 * `M_PI * fdd3);
+        I(xsup1) <+ V(xsup1) - vs + ddt(V(xsup1)) / (2 * `M_PI * fsup1);
+        I(xsup2) <+ V(xsup2) - vs + ddt(V(xsup2)) / (2 * `M_PI * fsup2);
+        I(xsup3) <+ V(xsup3) - vs + ddt(V(xsup3)) / (2 * `M_PI * fsup3);
+
+        // generate the unit noise
+        I(white1) <+ V(white1) + white_noise(1.0, "white1");
+        I(white2) <+ V(white2) + white_noise(1.0, "white2");
+        I(flicker1) <+ V(flicker1) + flicker_noise(pow(1e9, flicker_exponent), flicker_exponent, "flicker1");
+        I(flicker2) <+ V(flicker2) + flicker_noise(pow(1e9, flicker_exponent), flicker_exponent, "flicker2");
+
+        // The rising noise is a flicker source of exponent -2. In ngspice's
+        // .noise, a ddt or a pole state behind a noise node gave no noise.
+        I(rise1) <+ V(rise1) + flicker_noise(1e-18, -2.0, "rise1");
+        I(rise2) <+ V(rise2) + flicker_noise(1e-18, -2.0, "rise2");
+
+        // input: series noise voltage, then admittance and noise current
+        V(rfin, inner) <+ en_white * V(white1) + en_rise * V(rise1)
+            + en_flicker * V(flicker1);
+        I(inner, vss) <+ gin * u + cin * ddt(u)
+            + gin1 * V(xin1) + gin2 * V(xin2) + gin3 * V(xin3) + gin4 * V(xin4);
+        I(inner, vss) <+ in_white1 * V(white1) + in_white2 * V(white2)
+            + in_rise1 * V(rise1) + in_rise2 * V(rise2)
+            + in_flicker1 * V(flicker1) + in_flicker2 * V(flicker2);
+
+        // Output: transconductance, own admittance and supply coupling. The
+        // capacitors take ddt of the offset voltages, because ddt(V(out, vss))
+        // compiled but added no admittance in ngspice.
+        I(out, vss) <+ gm * w + gm1 * V(xgm1) + gm2 * V(xgm2) + gm3 * V(xgm3) + gm4 * V(xgm4);
+        I(out, vss) <+ gout * vo + cout * ddt(vo) + gout1 * V(xout1) + gout2 * V(xout2);
+        I(out, vss) <+ gsup * vs + gsup1 * V(xsup1) + gsup2 * V(xsup2) + gsup3 * V(xsup3);
+
+        // The load's share of the output bias comes from vdd, so that the
+        // supply current includes it.
+        I(vdd, out) <+ iout0;
+
+        // supply current, decoupling and its damping
+        I(vdd, vss) <+ idd0 + gdd * vs + cdd * ddt(vs)
+            + gdd1 * V(xdd1) + gdd2 * V(xdd2) + gdd3 * V(xdd3);
+    end
+endmodule

@@ -1,0 +1,8 @@
+* round-number lna card for the closed-form test
+.model lna_card lna (
++ vdd0=1.2 vin0=0.6 vout0=0.5 idd0=5m iout0=0.5m
++ gin=0.02 cin=1p
++ gm=0.1 gm1=0.05 fgm1=1e9
++ gout=0.02 cout=0.5p
++ en_white=1n in_white1=5p in_white2=10p en_rise=1n
++ )

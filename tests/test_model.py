@@ -1,0 +1,208 @@
+"""Model fit and compiled model tests"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lna import model, modelfit
+from lna.measure import MeasureError
+from lna.modelfit import FitError
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "lna.osdi"
+FREQUENCY = 1e7 * 10 ** (np.arange(50) / 20)
+NOISE_FREQUENCY = 1e7 * 10 ** (np.arange(48) / 20)
+
+# Every recovered figure must lie within this share of the one that made the
+# synthetic response, far tighter than a factor of two or a sign.
+TOLERANCE = 0.01
+NOISE_TOLERANCE = 0.03
+
+
+def close(value, expected, tolerance=TOLERANCE):
+    return abs(value - expected) <= tolerance * abs(expected)
+
+
+# Synthetic responses
+
+def synthetic_rational(constant, capacitance, branches, poles):
+    fit = {"constant": constant, "capacitance": capacitance, "branches": branches, "poles": poles}
+    return modelfit.rational_value(FREQUENCY, fit)
+
+
+def synthetic_response():
+    """A transistor run as the bench reads it, made from known functions."""
+    s = 2j * np.pi * FREQUENCY
+    load = 1e-3 + s * 0.3e-12
+    admittance = synthetic_rational(0.018, 0.4e-12, [-0.6e-3, 0.9e-3], [3e8, 2e9])
+    output = synthetic_rational(0.033, 0.25e-12, [-1.5e-3], [6e8])
+    gm = synthetic_rational(0.15, None, [0.06, -0.02], [1.2e9, 5e9])
+    die = synthetic_rational(0.4, 1e-12, [-0.39], [2e8])
+    supply = synthetic_rational(-0.02, None, [-0.02], [4e8])
+    bond = model.BOND_RESISTANCE + s * model.BOND_INDUCTANCE
+    return {
+        "frequency": FREQUENCY,
+        "input": admittance,
+        "load": load,
+        "output": output,
+        "gain": -gm / (output + load),
+        "die_gain": -supply / (output + load),
+        "die": die,
+        "supply_gain": -supply / (output + load) / (1 + bond * die),
+        "supply_current": 9.6e-3,
+        "out_dc": 0.49,
+        "rfin_dc": 0.56,
+        "vdd_dc": 1.194,
+    }
+
+
+# Fits
+
+def test_rational_fit_recovers_poles_and_branches():
+    print("fitting a two-pole admittance with a capacitance")
+    data = synthetic_rational(0.018, 0.4e-12, [-0.6e-3, 0.9e-3], [3e8, 2e9])
+    fit = modelfit.fit_rational(FREQUENCY, data, 2, True)
+    order = np.argsort(fit["poles"])
+    poles = np.array(fit["poles"])[order]
+    branches = np.array(fit["branches"])[order]
+    print(f"poles {poles}, branches {branches}, capacitance {fit['capacitance']:.4g}")
+    assert close(poles[0], 3e8) and close(poles[1], 2e9)
+    assert close(branches[0], -0.6e-3) and close(branches[1], 0.9e-3)
+    assert close(fit["constant"], 0.018)
+    assert close(fit["capacitance"], 0.4e-12)
+
+
+def test_linear_fit_recovers_the_bench_response():
+    print("fitting the bench's linear model to a synthetic transistor run")
+    response = synthetic_response()
+    parameters, fits = model.fit_linear(response)
+    output = modelfit.rational_value(FREQUENCY, fits["output"])
+    gain = -modelfit.rational_value(FREQUENCY, fits["gm"]) / (output + response["load"])
+    admittance = modelfit.rational_value(FREQUENCY, fits["input"])
+    error = np.max(np.abs(gain / response["gain"] - 1))
+    print(f"worst gain error {error:.2e}, worst admittance error "
+          f"{np.max(np.abs(admittance / response['input'] - 1)):.2e}")
+    assert error <= TOLERANCE / 10
+    assert np.max(np.abs(admittance / response["input"] - 1)) <= TOLERANCE / 10
+
+    # DC levels and the supply current split between the core and the load
+    assert parameters["vin0"] == 0.56 and parameters["vout0"] == 0.49
+    assert close(parameters["iout0"], 0.49e-3)
+    assert close(parameters["idd0"] + parameters["iout0"], 9.6e-3)
+    assert close(parameters["cin"], 0.4e-12)
+
+
+def test_noise_fit_recovers_spectra_and_correlation_sign():
+    truth = {"en_white": 0.6e-9, "in_white1": -4e-12, "in_white2": 5e-12,
+             "en_rise": 0.3e-9, "in_rise1": -2e-12, "in_rise2": 1e-12,
+             "en_flicker": 0.2e-9, "in_flicker1": 1e-12, "in_flicker2": 1e-12,
+             "flicker_exponent": 1.5}
+    frequency = np.concatenate([NOISE_FREQUENCY] * 4)
+    resistance = np.repeat([50.0, 20.0, 100.0, 250.0], NOISE_FREQUENCY.size)
+    spectrum = modelfit.equivalent_noise(frequency, resistance, truth)
+    print("fitting en, in and their correlation at four source resistances")
+    fit = modelfit.fit_noise(frequency, resistance, spectrum, 1.5)
+    se, si, sc = modelfit.noise_spectra(NOISE_FREQUENCY, fit)
+    true_se, true_si, true_sc = modelfit.noise_spectra(NOISE_FREQUENCY, truth)
+    print(f"rms log error {fit['rms_log_error']:.2e}, correlation at 1 GHz "
+          f"{sc[26] / math.sqrt(se[26] * si[26]):.3f} against "
+          f"{true_sc[26] / math.sqrt(true_se[26] * true_si[26]):.3f}")
+    assert np.all(np.abs(se / true_se - 1) <= NOISE_TOLERANCE)
+    assert np.all(np.abs(si / true_si - 1) <= NOISE_TOLERANCE)
+    assert np.all(np.sign(sc) == np.sign(true_sc))
+    assert np.all(np.abs(sc - true_sc) <= NOISE_TOLERANCE * np.sqrt(true_se * true_si))
+
+
+def test_noise_fit_needs_three_resistances():
+    frequency = np.concatenate([NOISE_FREQUENCY] * 2)
+    resistance = np.repeat([50.0, 100.0], NOISE_FREQUENCY.size)
+    with pytest.raises(FitError):
+        modelfit.fit_noise(frequency, resistance, np.full(frequency.size, 1e-18))
+
+
+def test_compression_terms_from_closed_forms():
+    print("recovering k3 and k5 from IM3 and from one strong tone")
+    k3, k5, small, strong = 11.0, 1500.0, 0.01, 0.12
+    im3_ratio = 0.75 * k3 * small ** 2
+    assert close(modelfit.cubic_from_im3(im3_ratio, small), k3)
+    ratio = modelfit.fundamental_ratio(strong, k3, k5)
+    assert close(modelfit.quintic_from_compression(ratio, strong, k3), k5)
+    with pytest.raises(FitError):
+        modelfit.cubic_from_im3(im3_ratio, 0.0)
+
+
+# Missing and garbled runs
+
+def write_signal(folder, rows):
+    header = "frequency " + " ".join(f"{name} {name}" for name in
+                                     ("v(port)", "v(rfin)", "v(out)", "v(copy)"))
+    (folder / "signal.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_missing_tables_fail(tmp_path):
+    print("reading a run folder with no tables")
+    with pytest.raises(MeasureError, match="missing"):
+        model.small_signal_tables(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    print("reading a signal table with a word where a number belongs")
+    write_signal(tmp_path, ["1e7 0.5 0 0.5 0 -3 0 1000 0", "2e7 0.5 0 0.5 0 nan? 0 1000 0"])
+    with pytest.raises(MeasureError):
+        model.small_signal_tables(tmp_path)
+
+
+def test_bench_exits_non_zero_when_ngspice_fails(tmp_path):
+    print("running the bench with a header that does not exist")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt",
+                       SIGNOFF_HEADER=str(tmp_path / "missing_header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "missing_cells.spice"))
+    result = subprocess.run([sys.executable, "-m", "lna.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout[-500:], result.stderr[-500:])
+    assert result.returncode != 0
+    assert "gain_error_db =" not in result.stdout
+
+
+def test_bench_refuses_to_run_outside_signoff():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, "-m", "lna.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+
+
+# Compiled model
+
+def test_compiled_model_matches_closed_form():
+    print("building build/model/lna.osdi")
+    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True, timeout=300)
+    assert OSDI.is_file(), "make model left no build/model/lna.osdi"
+
+    print("running tests/cases/model_closed_form.spice")
+    result = subprocess.run(["ngspice", "-b", "tests/cases/model_closed_form.spice"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {name: float(value) for name, value in
+              re.findall(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE)}
+    print(values)
+
+    # The card holds gm = 0.1 S with a 0.05 S branch at 1 GHz, gout = 20 mS
+    # with 0.5 pF into 1 kohm, and gin = 20 mS with 1 pF behind 10 nF and 50 ohm.
+    omega = 2 * math.pi * 1e9
+    gain = -(0.1 + 0.05 / (1 + 1j)) / (0.021 + 1j * omega * 0.5e-12)
+    admittance = 0.02 + 1j * omega * 1e-12
+    source = 50 + 1 / (1j * omega * 10e-9)
+    rfin = 1 / (1 + source * admittance)
+    noise = math.sqrt((1e-9 + 50 * 5e-12) ** 2 + (50 * 10e-12) ** 2 + 1e-18)
+    assert close(values["out_dc"], 0.5, 1e-4)
+    assert close(values["rfin_dc"], 0.6, 1e-4)
+    assert close(values["supply_ma"], 5.5, 1e-4)
+    assert close(complex(values["gain_re"], values["gain_im"]), gain, 1e-4)
+    assert close(complex(values["rfin_re"], values["rfin_im"]), rfin, 1e-4)
+    assert close(values["inoise"], noise, 1e-4)
