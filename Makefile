@@ -68,7 +68,7 @@ pending:
 # regenerate the committed plots from fresh runs on the extracted core, and from the drawn core
 plots: model build/gds/lna_core.gds
 	@for run in rf.tt rf.slow_cold rf.fast_hot rf.slow_hot supply.tt supply.slow_cold supply.fast_hot \
-			supply.slow_hot sparam.tt startup.tt iip3.tt; do \
+			supply.slow_hot sparam.tt startup.tt iip3.tt model.tt; do \
 		bench=$${run%.*}; corner=$${run#*.}; \
 		echo "== $$bench at $$corner"; \
 		$(SIGNOFF) sim signoff/lna.toml $$bench --corner $$corner --samples 0 \
@@ -82,7 +82,7 @@ plots: model build/gds/lna_core.gds
 	PYTHONPATH=. $(PYTHON) doc/plot_zout.py build/signoff/plots.sparam.tt/spec/sparam/tt doc/zout_tt.png
 	PYTHONPATH=. $(PYTHON) doc/plot_startup.py build/signoff/plots.startup.tt/spec/startup/tt doc/startup_tt.png
 	PYTHONPATH=. $(PYTHON) doc/plot_twotone.py build/signoff/plots.iip3.tt/spec/iip3/tt doc/twotone_tt.png
-# model plot
+	PYTHONPATH=. $(PYTHON) doc/plot_model.py build/signoff/plots.model.tt/spec/model/tt doc/model_tt.png
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 # one s2p file a corner from the sparam bench, in build/touchstone
