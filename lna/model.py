@@ -18,6 +18,10 @@ from lna.measure import (BOLTZMANN, GHZ, MHZ, NS, RS, T0, MeasureError, band_row
 from lna.modelfit import FitError
 
 SOURCE_RESISTANCES = (50, 20, 100, 250)
+SOURCE_INDUCTANCE = 8e-9
+SHORT = 1e-3
+OPEN = 1e12
+OTHER_LOADS = {"50ohm": "rother50", "2pf": "rother2p"}
 SWEEP = "dec 20 10meg 3g"
 EDGES = (50 * MHZ, 200 * MHZ, 1 * GHZ, 2 * GHZ)
 NOISE_EDGES = (200 * MHZ, 1 * GHZ, 2 * GHZ)
@@ -143,6 +147,44 @@ def small_signal_deck(root, card):
     return "\n".join(lines)
 
 
+def reactive_source_deck(root, card):
+    # The inductor has its own deck, because switching it by a parallel
+    # resistor made the core's operating point singular at slow_cold.
+    lines = ["model bench: noise behind a reactive source"]
+    lines += circuit(root, card, ["Vsrc source 0 dc 0 ac 1", f"Lsrc source emf {SOURCE_INDUCTANCE:g}"])
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(out) vsrc {SWEEP}", "setplot noise1",
+              "wrdata noise_inductor.txt inoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def other_load_deck(root, card):
+    # These loads stay out of the settling run, because at slow_cold its
+    # transient stalled with them hanging on out.
+    lines = ["model bench: signal path into other loads"]
+    lines += circuit(root, card, ["Vsrc emf 0 dc 0 ac 1"])
+    lines += [
+        "",
+        "* other loads beside the mixer's, off until switched in",
+        "Cblock out block 1u",
+        f"Rother50 block 0 {OPEN:g} noisy=0",
+        "Cother out other 1.7p",
+        f"Rother2p other 0 {OPEN:g} noisy=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(port) v(rfin) v(out)",
+    ]
+    for name, switch in OTHER_LOADS.items():
+        lines += ["", f"alter {switch} resistance={SHORT if name == '2pf' else RS:g}",
+                  *sweep_lines(f"load_{name}", "v(port) v(rfin) v(out)", EDGES),
+                  f"alter {switch} resistance={OPEN:g}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def sweep_lines(name, vectors, edges):
     """A log sweep into name, and the band edges into their own table."""
     lines = [f"ac {SWEEP}", f"wrdata {name}.txt {vectors}"]
@@ -231,16 +273,26 @@ def small_signal_tables(folder):
     for resistance in SOURCE_RESISTANCES:
         tables[f"noise_{resistance}"] = read_table(
             folder / f"noise_{resistance}.txt", "frequency", ["inoise_spectrum"], False)
+    tables["noise_inductor"] = read_table(folder / "noise_inductor.txt", "frequency",
+                                          ["inoise_spectrum"], False)
+    load_names = ["v(port)", "v(rfin)", "v(out)"]
+    for name in OTHER_LOADS:
+        tables[f"load_{name}"] = read_table(folder / f"load_{name}.txt", "frequency", load_names, True)
+        tables[f"load_{name}_edges"] = read_table(folder / f"load_{name}_edges.txt", "frequency",
+                                                  load_names, True)
 
     # check that every sweep has the same points and every edge is there
     frequency = tables["signal"]["frequency"]
-    for name in ("output", "supply"):
+    for name in ("output", "supply", *[f"load_{name}" for name in OTHER_LOADS]):
         same_frequencies(frequency, tables[name]["frequency"], f"model {name}")
     frequency = tables[f"noise_{RS:g}"]["frequency"]
     for resistance in SOURCE_RESISTANCES:
         same_frequencies(frequency, tables[f"noise_{resistance}"]["frequency"], "model noise")
+    same_frequencies(frequency, tables["noise_inductor"]["frequency"], "model noise")
     for edge in EDGES:
         exact_rows(tables["edges"]["frequency"], edge, "signal_edges.txt")
+        for name in OTHER_LOADS:
+            exact_rows(tables[f"load_{name}_edges"]["frequency"], edge, f"load_{name}_edges.txt")
     for edge in NOISE_EDGES:
         exact_rows(tables["noise_edges"]["frequency"], edge, f"noise_{RS:g}_edges.txt")
     if tables["tran"]["time"][-1] < 99 * NS:
@@ -251,6 +303,20 @@ def small_signal_tables(folder):
 def input_admittance(table):
     s = 2j * np.pi * table["frequency"]
     return (table["v(port)"] - table["v(rfin)"]) * s * BOARD_CAPACITANCE / table["v(rfin)"]
+
+
+def reverse_admittance(response):
+    """Y12 of the transistors, from the input node's response to out in the output run."""
+    admittance = response["input"]
+    ratio = response["reverse"]
+    source = 1 / source_impedance(response["frequency"], RS)
+    return -ratio * (source + admittance) / (1 - ratio * response["gain"])
+
+
+def source_impedance(frequency, resistance, inductance=0.0):
+    """Source impedance seen from rfin, board capacitor included."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return resistance + s * inductance + 1 / (s * BOARD_CAPACITANCE)
 
 
 def merged(first, second):
@@ -285,6 +351,10 @@ def responses(tables):
         "noise_frequency": tables[f"noise_{RS:g}"]["frequency"],
         "noise": {resistance: tables[f"noise_{resistance}"]["inoise_spectrum"] ** 2
                   for resistance in SOURCE_RESISTANCES},
+        "noise_inductor": tables["noise_inductor"]["inoise_spectrum"] ** 2,
+        "reverse": tables["output"]["v(rfin)"] / tables["output"]["v(out)"],
+        "other_loads": {name: merged(tables[f"load_{name}"], tables[f"load_{name}_edges"])
+                        for name in OTHER_LOADS},
         "supply_current": float(-np.mean(tran["i(vddx)"][late])),
         "out_dc": float(np.mean(tran["v(out)"][late])),
         "rfin_dc": float(np.mean(tran["v(rfin)"][late])),
@@ -409,22 +479,27 @@ def rational_parameters(fit, constant, capacitance, branch, pole, most):
 
 def fit_noise(transistor, load_only):
     """en and in from the transistors' noise less the load's, which the model adds itself."""
-    frequency, resistance, spectrum = [], [], []
-    for value in SOURCE_RESISTANCES:
-        own = transistor["noise"][value] - load_only["noise"][value]
+    frequency, impedance, spectrum = [], [], []
+    sweep = transistor["noise_frequency"]
+    runs = [(f"{value} ohm", transistor["noise"][value] - load_only["noise"][value],
+             source_impedance(sweep, value)) for value in SOURCE_RESISTANCES]
+    runs.append((f"{RS:g} ohm and {SOURCE_INDUCTANCE * 1e9:g} nH",
+                 transistor["noise_inductor"] - load_only["noise_inductor"],
+                 source_impedance(sweep, RS, SOURCE_INDUCTANCE)))
+    for name, own, source in runs:
         if np.any(own <= 0):
-            raise FitError(f"noise at {value} ohm: the load alone makes more noise than the transistors")
-        frequency.append(transistor["noise_frequency"])
-        resistance.append(np.full(own.size, float(value)))
+            raise FitError(f"noise at {name}: the load alone makes more noise than the transistors")
+        frequency.append(sweep)
+        impedance.append(source)
         spectrum.append(own)
     frequency = np.concatenate(frequency)
-    resistance = np.concatenate(resistance)
+    impedance = np.concatenate(impedance)
     spectrum = np.concatenate(spectrum)
 
     # try a few flicker slopes and keep the best
     best = None
     for exponent in (1.0, 1.5, 2.0):
-        fit = modelfit.fit_noise(frequency, resistance, spectrum, exponent)
+        fit = modelfit.fit_noise(frequency, impedance, spectrum, exponent)
         if best is None or fit["rms_log_error"] < best["rms_log_error"]:
             best = fit
     print(f"fit noise: flicker exponent {best['flicker_exponent']:g}, "
@@ -474,10 +549,23 @@ def figures_of(response):
         "nf_other_db": np.concatenate([
             noise_figure(np.sqrt(response["noise"][value][noise_sweep_band]), value)
             for value in SOURCE_RESISTANCES if value != RS]),
+        "nf_reactive_db": noise_figure(np.sqrt(response["noise_inductor"][noise_sweep_band]), RS),
         "supply_db": supply_db[supply_band],
         "margin_db": float(np.min(signal_db[supply_band] - supply_db[supply_band])),
         "die_db": db20(1 / response["die"], "supply.txt impedance")[supply_band],
+        **{key: value for name, table in response["other_loads"].items()
+           for key, value in other_load_figures(name, table).items()},
     }
+
+
+def other_load_figures(name, table):
+    what = f"load_{name}"
+    frequency = table["frequency"]
+    band = band_rows(frequency, 50 * MHZ, 2 * GHZ)
+    one_ghz = exact_rows(frequency, 1 * GHZ, f"{what}_edges.txt")[0]
+    return {f"s11_{name}_db": db20(2 * table["v(port)"] - 1, f"{what} S11")[band],
+            f"gain_1g_{name}_db": float(db20(table["v(out)"][one_ghz] / table["v(rfin)"][one_ghz],
+                                             f"{what} gain at 1 GHz"))}
 
 
 def noise_figure(spectrum, resistance):
@@ -487,15 +575,31 @@ def noise_figure(spectrum, resistance):
 def compare(transistor, model):
     ours = figures_of(transistor)
     theirs = figures_of(model)
-    for name in ("s11_db", "gain_db", "nf_db", "nf_other_db", "supply_db", "die_db"):
+    other_s11 = [f"s11_{name}_db" for name in OTHER_LOADS]
+    for name in ("s11_db", "gain_db", "nf_db", "nf_other_db", "nf_reactive_db", "supply_db", "die_db",
+                 *other_s11):
         if ours[name].shape != theirs[name].shape:
             raise MeasureError(f"{name}: model and transistor runs have different points")
+    other = {}
+    for name in OTHER_LOADS:
+        other.update({
+            f"transistor_gain_1g_{name}_db": ours[f"gain_1g_{name}_db"],
+            f"model_gain_1g_{name}_db": theirs[f"gain_1g_{name}_db"],
+            f"transistor_s11_{name}_max_db": float(np.max(ours[f"s11_{name}_db"])),
+            f"model_s11_{name}_max_db": float(np.max(theirs[f"s11_{name}_db"])),
+        })
     return {
         "gain_error_db": abs(theirs["gain_1g_db"] - ours["gain_1g_db"]),
         "gain_error_max_db": float(np.max(np.abs(theirs["gain_db"] - ours["gain_db"]))),
         "s11_error_max_db": float(np.max(np.abs(theirs["s11_db"] - ours["s11_db"]))),
         "nf_error_max_db": float(np.max(np.abs(theirs["nf_db"] - ours["nf_db"]))),
         "nf_other_source_error_max_db": float(np.max(np.abs(theirs["nf_other_db"] - ours["nf_other_db"]))),
+        "nf_reactive_source_error_max_db": float(np.max(np.abs(theirs["nf_reactive_db"]
+                                                               - ours["nf_reactive_db"]))),
+        "gain_other_load_error_db": max(abs(theirs[f"gain_1g_{name}_db"] - ours[f"gain_1g_{name}_db"])
+                                        for name in OTHER_LOADS),
+        "s11_other_load_error_max_db": max(float(np.max(np.abs(theirs[name] - ours[name])))
+                                           for name in other_s11),
         "supply_gain_error_max_db": float(np.max(np.abs(theirs["supply_db"] - ours["supply_db"]))),
         "supply_margin_error_db": abs(theirs["margin_db"] - ours["margin_db"]),
         "supply_impedance_error_max_db": float(np.max(np.abs(theirs["die_db"] - ours["die_db"]))),
@@ -509,15 +613,22 @@ def compare(transistor, model):
         "model_nf_max_db": float(np.max(theirs["nf_db"])),
         "transistor_supply_margin_db": ours["margin_db"],
         "model_supply_margin_db": theirs["margin_db"],
+        "transistor_nf_reactive_max_db": float(np.max(ours["nf_reactive_db"])),
+        "model_nf_reactive_max_db": float(np.max(theirs["nf_reactive_db"])),
+        **other,
     }
 
 
-def summary_parameters(parameters, fits):
+def summary_parameters(parameters, fits, transistor):
     """Fitted figures in engineering units, for the log and the JSON."""
     one_ghz = np.array([1 * GHZ])
     admittance = modelfit.rational_value(one_ghz, fits["input"])[0]
     gm = modelfit.rational_value(np.array([10 * MHZ]), fits["gm"])[0]
     se, si, sc = modelfit.noise_spectra(one_ghz, parameters)
+    correlation = complex(sc[0]) / math.sqrt(se[0] * si[0]) if se[0] * si[0] > 0 else 0j
+    reverse = reverse_admittance(transistor)
+    reverse = np.interp(GHZ, transistor["frequency"], reverse.real) \
+        + 1j * np.interp(GHZ, transistor["frequency"], reverse.imag)
     return {
         "input_capacitance_pf": admittance.imag / (2 * np.pi * GHZ) * 1e12,
         "input_conductance_1g_ms": admittance.real * 1e3,
@@ -531,7 +642,10 @@ def summary_parameters(parameters, fits):
         "out_dc_v": parameters["vout0"],
         "en_1g_nv": math.sqrt(se[0]) * 1e9,
         "in_1g_pa": math.sqrt(si[0]) * 1e12,
-        "noise_correlation_1g": sc[0] / math.sqrt(se[0] * si[0]) if se[0] * si[0] > 0 else 0.0,
+        "noise_correlation_1g": correlation.real,
+        "noise_quadrature_1g": correlation.imag,
+        "transistor_reverse_conductance_1g_ms": reverse.real * 1e3,
+        "transistor_reverse_capacitance_1g_ff": reverse.imag / (2 * np.pi * GHZ) * 1e15,
         "flicker_exponent": parameters["flicker_exponent"],
         "k3": parameters["k3"],
         "k5": parameters["k5"],
@@ -543,6 +657,8 @@ def summary_parameters(parameters, fits):
 def run_small(folder, root, card):
     folder.mkdir(exist_ok=True)
     run_deck(folder, "small", small_signal_deck(root, card))
+    run_deck(folder, "reactive", reactive_source_deck(root, card))
+    run_deck(folder, "loads", other_load_deck(root, card))
     return responses(small_signal_tables(folder))
 
 
@@ -607,7 +723,7 @@ def bench(folder, root):
     figures["model_iip3_dbm"] = model_large["iip3_dbm"]
     figures["transistor_compression_db"] = transistor_large["compression_db"]
     figures["model_compression_db"] = model_large["compression_db"]
-    summary = summary_parameters(parameters, fits)
+    summary = summary_parameters(parameters, fits, transistor)
     record = {"corner": corner, "temp": os.environ.get("SIGNOFF_TEMP"), "vdd": os.environ.get("SIGNOFF_VDD"),
               "figures": figures, "summary": summary, "parameters": parameters,
               "poles": {name: len(fit["poles"]) for name, fit in fits.items()}}

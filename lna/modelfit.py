@@ -121,60 +121,71 @@ def noise_matrices(se, si, sc):
 
 
 def noise_spectra(frequency, parameters):
-    """Se, Si and Re(en in*) of the model's noise parameters."""
+    """Se, Si and the complex cross spectrum en in* of the model's noise parameters."""
     p = parameters
+    quadrature = p.get("in_quadrature", 0.0)
     rise = (np.asarray(frequency) / NOISE_REFERENCE) ** 2
     flicker = (NOISE_REFERENCE / np.asarray(frequency)) ** p["flicker_exponent"]
     se = p["en_white"] ** 2 + p["en_rise"] ** 2 * rise + p["en_flicker"] ** 2 * flicker
     si = (p["in_white1"] ** 2 + p["in_white2"] ** 2
           + (p["in_rise1"] ** 2 + p["in_rise2"] ** 2) * rise
-          + (p["in_flicker1"] ** 2 + p["in_flicker2"] ** 2) * flicker)
+          + (p["in_flicker1"] ** 2 + p["in_flicker2"] ** 2) * flicker
+          + quadrature ** 2 * rise)
     sc = (p["en_white"] * p["in_white1"] + p["en_rise"] * p["in_rise1"] * rise
-          + p["en_flicker"] * p["in_flicker1"] * flicker)
+          + p["en_flicker"] * p["in_flicker1"] * flicker
+          - 1j * p["en_white"] * quadrature * np.sqrt(rise))
     return se, si, sc
 
 
 NOISE_NAMES = ["en_white", "in_white1", "in_white2", "en_rise", "in_rise1", "in_rise2",
-               "en_flicker", "in_flicker1", "in_flicker2"]
+               "en_flicker", "in_flicker1", "in_flicker2", "in_quadrature"]
 
 
-def equivalent_noise(frequency, resistance, parameters):
-    """Noise referred to the source EMF, V2/Hz, for a real source resistance."""
+def equivalent_noise(frequency, impedance, parameters):
+    """Noise referred to the source EMF, V2/Hz, for a source impedance that may be complex."""
     se, si, sc = noise_spectra(frequency, parameters)
-    return se + resistance ** 2 * si + 2 * resistance * sc
+    impedance = np.asarray(impedance)
+    return se + np.abs(impedance) ** 2 * si + 2 * np.real(np.conj(impedance) * sc)
 
 
-def fit_noise(frequency, resistance, spectrum, flicker_exponent=1.0):
-    """Fit the model's noise parameters to EMF-referred spectra at several source resistances.
+def fit_noise(frequency, impedance, spectrum, flicker_exponent=1.0):
+    """Fit the model's noise parameters to EMF-referred spectra at several source impedances.
 
-    frequency, resistance and spectrum are flat arrays of equal length; spectrum is V2/Hz.
+    frequency, impedance and spectrum are flat arrays of equal length; spectrum is V2/Hz.
     """
     frequency = np.asarray(frequency, dtype=float)
-    resistance = np.asarray(resistance, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
     spectrum = np.asarray(spectrum, dtype=float)
     if np.any(spectrum <= 0) or not np.all(np.isfinite(spectrum)):
         raise FitError("noise spectrum is not positive and finite")
-    if np.unique(resistance).size < 3:
+    if np.unique(np.round(impedance.real, 6)).size < 3:
         raise FitError("noise needs at least three source resistances")
+
+    # Hold the quadrature part at zero when no source is reactive, because
+    # real sources leave it indistinguishable from in_rise2.
+    names = NOISE_NAMES
+    if np.max(np.abs(impedance.imag)) < 0.1 * np.max(np.abs(impedance.real)):
+        names = [name for name in NOISE_NAMES if name != "in_quadrature"]
 
     # Fit in volts, not volts squared, so the terms share one scale, and in
     # log so that every point weighs by its relative error.
     scale = math.sqrt(float(np.median(spectrum)))
 
     def unpack(values):
-        parameters = dict(zip(NOISE_NAMES, values * scale))
-        for name in NOISE_NAMES:
+        parameters = dict.fromkeys(NOISE_NAMES, 0.0)
+        parameters.update(zip(names, values * scale))
+        for name in names:
             if name.startswith("in_"):
                 parameters[name] /= 50.0
         parameters["flicker_exponent"] = flicker_exponent
         return parameters
 
     def residual(values):
-        model = equivalent_noise(frequency, resistance, unpack(values))
+        model = equivalent_noise(frequency, impedance, unpack(values))
         return np.log(np.maximum(model, 1e-300) / spectrum)
 
     # start from en and in of a plain 50 ohm noise
-    start = np.array([0.5, 0.2, 0.2, 0.1, 0.05, 0.05, 0.1, 0.05, 0.05])
+    start = np.array([0.5, 0.2, 0.2, 0.1, 0.05, 0.05, 0.1, 0.05, 0.05, 0.05])[:len(names)]
     result = least_squares(residual, start, x_scale=0.3, max_nfev=4000)
     parameters = unpack(result.x)
     error = np.abs(residual(result.x))

@@ -93,6 +93,8 @@ module lna(rfin, out, vdd, vss);
 
     // Input-referred noise as white, rising (f / 1 GHz) and flicker parts.
     // Each pair shares one unit node, which makes en and in correlated.
+    // in_quadrature is the part of in that leads en_white by 90 degrees, as
+    // the derivative of white1 scaled to its value at 1 GHz.
     parameter real en_white = 0.0;
     parameter real en_rise = 0.0;
     parameter real en_flicker = 0.0;
@@ -102,6 +104,7 @@ module lna(rfin, out, vdd, vss);
     parameter real in_rise2 = 0.0;
     parameter real in_flicker1 = 0.0;
     parameter real in_flicker2 = 0.0;
+    parameter real in_quadrature = 0.0;
     parameter real flicker_exponent = 1.0 from (0:3];
 
     real u, w, vo, vs;
@@ -132,8 +135,9 @@ module lna(rfin, out, vdd, vss);
         I(xsup2) <+ V(xsup2) - vs + ddt(V(xsup2)) / (2 * `M_PI * fsup2);
         I(xsup3) <+ V(xsup3) - vs + ddt(V(xsup3)) / (2 * `M_PI * fsup3);
 
-        // generate the unit noise
-        I(white1) <+ V(white1) + white_noise(1.0, "white1");
+        // Generate the unit noise. white1's branch names vss, because its
+        // noise was lost behind ddt when the node was tied to implicit ground.
+        I(white1, vss) <+ V(white1, vss) + white_noise(1.0, "white1");
         I(white2) <+ V(white2) + white_noise(1.0, "white2");
         I(flicker1) <+ V(flicker1) + flicker_noise(pow(1e9, flicker_exponent), flicker_exponent, "flicker1");
         I(flicker2) <+ V(flicker2) + flicker_noise(pow(1e9, flicker_exponent), flicker_exponent, "flicker2");
@@ -150,7 +154,8 @@ module lna(rfin, out, vdd, vss);
             + gin1 * V(xin1) + gin2 * V(xin2) + gin3 * V(xin3) + gin4 * V(xin4);
         I(inner, vss) <+ in_white1 * V(white1) + in_white2 * V(white2)
             + in_rise1 * V(rise1) + in_rise2 * V(rise2)
-            + in_flicker1 * V(flicker1) + in_flicker2 * V(flicker2);
+            + in_flicker1 * V(flicker1) + in_flicker2 * V(flicker2)
+            + in_quadrature * ddt(V(white1, vss)) / (2 * `M_PI * 1e9);
 
         // Output: transconductance, own admittance and supply coupling. The
         // capacitors take ddt of the offset voltages, because ddt(V(out, vss))

@@ -119,6 +119,44 @@ def test_noise_fit_recovers_spectra_and_correlation_sign():
     assert np.all(np.abs(sc - true_sc) <= NOISE_TOLERANCE * np.sqrt(true_se * true_si))
 
 
+def test_noise_fit_recovers_quadrature_correlation():
+    truth = {"en_white": 0.6e-9, "in_white1": 3e-12, "in_white2": 4e-12,
+             "en_rise": 0.2e-9, "in_rise1": 1e-12, "in_rise2": 3e-12,
+             "en_flicker": 0.2e-9, "in_flicker1": 1e-12, "in_flicker2": 1e-12,
+             "in_quadrature": -5e-12, "flicker_exponent": 1.5}
+    impedance = [model.source_impedance(NOISE_FREQUENCY, value) for value in (50.0, 20.0, 100.0, 250.0)]
+    impedance.append(model.source_impedance(NOISE_FREQUENCY, 50.0, model.SOURCE_INDUCTANCE))
+    impedance = np.concatenate(impedance)
+    frequency = np.concatenate([NOISE_FREQUENCY] * 5)
+    spectrum = modelfit.equivalent_noise(frequency, impedance, truth)
+    print("fitting en, in and a quadrature correlation with one inductive source")
+    fit = modelfit.fit_noise(frequency, impedance, spectrum, 1.5)
+    se, si, sc = modelfit.noise_spectra(NOISE_FREQUENCY, fit)
+    true_se, true_si, true_sc = modelfit.noise_spectra(NOISE_FREQUENCY, truth)
+    scale = np.sqrt(true_se * true_si)
+    print(f"in_quadrature {fit['in_quadrature']:.4g} against {truth['in_quadrature']:.4g}, "
+          f"Im(C) at 1 GHz {sc[26].imag / scale[26]:.3f} against {true_sc[26].imag / scale[26]:.3f}")
+    assert close(fit["in_quadrature"], truth["in_quadrature"], NOISE_TOLERANCE)
+    assert np.all(np.abs(se / true_se - 1) <= NOISE_TOLERANCE)
+    assert np.all(np.abs(si / true_si - 1) <= NOISE_TOLERANCE)
+    assert np.all(np.abs(sc - true_sc) <= NOISE_TOLERANCE * scale)
+
+    # a source of 50 + j50 ohm at 1 GHz, which no run used
+    check = np.array([50 + 50j])
+    error = modelfit.equivalent_noise(NOISE_FREQUENCY[26:27], check, fit) \
+        / modelfit.equivalent_noise(NOISE_FREQUENCY[26:27], check, truth) - 1
+    assert abs(error[0]) <= NOISE_TOLERANCE
+
+
+def test_noise_fit_holds_quadrature_without_a_reactive_source():
+    frequency = np.concatenate([NOISE_FREQUENCY] * 3)
+    resistance = np.repeat([50.0, 20.0, 100.0], NOISE_FREQUENCY.size)
+    truth = dict.fromkeys(modelfit.NOISE_NAMES, 1e-12)
+    truth.update({"en_white": 0.6e-9, "flicker_exponent": 1.0})
+    fit = modelfit.fit_noise(frequency, resistance, modelfit.equivalent_noise(frequency, resistance, truth))
+    assert fit["in_quadrature"] == 0.0
+
+
 def test_noise_fit_needs_three_resistances():
     frequency = np.concatenate([NOISE_FREQUENCY] * 2)
     resistance = np.repeat([50.0, 100.0], NOISE_FREQUENCY.size)
@@ -199,10 +237,16 @@ def test_compiled_model_matches_closed_form():
     admittance = 0.02 + 1j * omega * 1e-12
     source = 50 + 1 / (1j * omega * 10e-9)
     rfin = 1 / (1 + source * admittance)
-    noise = math.sqrt((1e-9 + 50 * 5e-12) ** 2 + (50 * 10e-12) ** 2 + 1e-18)
+
+    # in leads en_white by 90 degrees with 8 pA at 1 GHz
+    def noise(impedance):
+        return math.sqrt(abs(1e-9 + impedance * (5e-12 + 8e-12j)) ** 2
+                         + abs(impedance * 10e-12) ** 2 + 1e-18)
+
     assert close(values["out_dc"], 0.5, 1e-4)
     assert close(values["rfin_dc"], 0.6, 1e-4)
     assert close(values["supply_ma"], 5.5, 1e-4)
     assert close(complex(values["gain_re"], values["gain_im"]), gain, 1e-4)
     assert close(complex(values["rfin_re"], values["rfin_im"]), rfin, 1e-4)
-    assert close(values["inoise"], noise, 1e-4)
+    assert close(values["inoise"], noise(source), 1e-4)
+    assert close(values["inoise_inductor"], noise(source + 1j * omega * 8e-9), 1e-4)

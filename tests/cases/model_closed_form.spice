@@ -5,11 +5,21 @@ pre_osdi build/model/lna.osdi
 .include tests/cases/model_round_card.lib
 
 Vdd vdd 0 dc 1.2
+
+* resistive source
 Vsrc emf 0 dc 0 ac 1
 Rsrc emf port 50 noisy=0
 Cboard port rfin 10n
 Nlna rfin out vdd 0 lna_card
 Rload out 0 1k noisy=0
+
+* source with 8 nH in series
+Vind emfl 0 dc 0 ac 1
+Rind emfl portl 50 noisy=0
+Lind portl boardl 8n
+Cindboard boardl rfinl 10n
+Nind rfinl outl vdd 0 lna_card
+Rindload outl 0 1k noisy=0
 
 .control
 set num_threads=1
@@ -18,22 +28,19 @@ set num_threads=1
 op
 let out_dc = v(out)
 let rfin_dc = v(rfin)
-let supply_ma = -i(vdd) * 1e3
+let supply_ma = -i(vdd) * 1e3 / 2
 echo "out_dc = $&out_dc"
 echo "rfin_dc = $&rfin_dc"
 echo "supply_ma = $&supply_ma"
 
 * gain and the board capacitor's nodes at 1 GHz
+alter vind acmag=0
 ac lin 1 1g 1g
 let gain = v(out) / v(rfin)
-let port_re = real(v(port))
-let port_im = imag(v(port))
 let rfin_re = real(v(rfin))
 let rfin_im = imag(v(rfin))
 let gain_re = real(gain)
 let gain_im = imag(gain)
-echo "port_re = $&port_re"
-echo "port_im = $&port_im"
 echo "rfin_re = $&rfin_re"
 echo "rfin_im = $&rfin_im"
 echo "gain_re = $&gain_re"
@@ -43,5 +50,12 @@ echo "gain_im = $&gain_im"
 noise v(out) vsrc lin 1 1g 1g
 let inoise = inoise_spectrum
 echo "inoise = $&inoise"
+
+* the same behind the inductor
+alter vsrc acmag=0
+alter vind acmag=1
+noise v(outl) vind lin 1 1g 1g
+let inoise_inductor = inoise_spectrum
+echo "inoise_inductor = $&inoise_inductor"
 .endc
 .end

@@ -4,5 +4,5 @@
 + gin=0.02 cin=1p
 + gm=0.1 gm1=0.05 fgm1=1e9
 + gout=0.02 cout=0.5p
-+ en_white=1n in_white1=5p in_white2=10p en_rise=1n
++ en_white=1n in_white1=5p in_white2=10p en_rise=1n in_quadrature=8p
 + )
