@@ -141,3 +141,60 @@ The schematic that met every row at three corners was read again before the core
      - project rows startup_out_high, startup_out_low and startup_supply at every corner (out 0.349 to 0.630 V, supply current 6.8 to 13.5 mA)
 
 Lesser findings: the rfin pad (31 fF) and its route (15 fF) are in the top level. The decoupling uses 137,200 um2 of MIM, and with the core (15,000 um2) and the bias (1,350 um2) the LNA uses 153,600 um2, 88% of the kit's recommended total per chip (MIM.gR).
+
+Review of the model plan
+------------------------
+
+The plan for the Verilog-A model, its fit, the fault that moves a model figure and the datasheet's extra testbenches was given, with the requirements alone, to a reviewer who had no part in it. The reviewer ran the extracted core at tt with other sources, loads, supplies and temperatures, and small OpenVAF test modules. The rows below are its findings, with the fix taken. Unless a row says otherwise, the model figures come from the model testbench (`signoff sim signoff/lna.toml model --corner C`) at slow_cold / slow_hot / tt / fast_hot on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case (plan)
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The pad fault was to fail the s11 row only. A fault simulates its row alone, so the model testbench never ran on the faulted copy, and no figure of the model was checked.
+     - serious
+     - A project row model_s11 holds the model's own S11 to at most -10 dB, and a second fault entry with the same patch must fail it. The model testbench must then fit the faulted input, which needed complex pole pairs in the fit (see the design failures).
+     - fault entries pad_capacitance_units (s11) and pad_capacitance_units_model (model_s11)
+   * - R24
+     - The model has no temperature or supply law, so model curves against temperature would be flat. The transistors' NF at tt moves from 2.26 to 3.19 dB between -40 and 85 C at 1.08 V.
+     - serious
+     - `make sweeps` fits the model at every temperature and supply point and states so, with the model's error at each point.
+     - the sweeps record (gain within 0.003 dB and NF within 0.033 dB of the transistors at all ten points)
+   * - R25
+     - Only the real part of the noise correlation was to be fitted. Its imaginary part is -0.26 at 1 GHz and -0.46 at 2 GHz, which puts the NF behind 50 ohm plus j50 ohm 0.36 dB off.
+     - moderate
+     - A noise run behind 50 ohm plus 8 nH, and a quadrature noise term from the derivative of the shared noise node.
+     - nf_reactive_source_error_max_db 0.028 / 0.028 / 0.019 / 0.090 dB
+   * - R26
+     - The model has no reverse transmission, while |S12 S21| reaches 0.087 at 1 GHz, so the model's S11 does not follow the load.
+     - moderate
+     - Not fixed. The model holds for the mixer load of the testbenches, and its validity comment says so. The errors at other loads are printed.
+     - gain_other_load_error_db 0.54 / 0.46 / 0.49 / 0.46 dB (50 ohm at out); s11_other_load_error_max_db 3.78 / 2.97 / 4.33 / 3.69 dB; open in the pending list
+   * - R27
+     - model_gain compares the model with the transistors where the transconductance was fitted, so it measures fit residual only.
+     - moderate
+     - The testbench also compares both into loads that the fit does not see (50 ohm and 2 pF more at out).
+     - the figures of R26
+   * - R28
+     - A pure cubic puts P1dB at IIP3 less 9.6 dB, -8.9 dBm at tt, while the compression testbench gives -11.90 dBm.
+     - moderate
+     - A fifth-order term fitted to a 1 GHz tone at -10 dBm with the third-order term fitted to the two-tone run. The validity comment limits the model to about 0.12 V peak at rfin.
+     - iip3_error_db and compression_error_db of the model testbench (under 0.02 dB at every corner)
+   * - R29
+     - Noise behind `ddt()` of a node tied to ground alone is lost in ngspice's .noise.
+     - minor
+     - The quadrature noise node has its branch to vss. The rising noise is a flicker source of exponent -2.
+     - closed-form noise test of the compiled model behind 50 ohm plus 8 nH
+   * - R30
+     - A series R and C cannot give the die's supply conductance (28.9 mS at 1 MHz).
+     - minor
+     - A parallel conductance and poles in the supply admittance.
+     - supply_impedance_error_max_db (0.09 dB at tt)
+
+Lesser finding from the datasheet's two-port testbench: the input match depends on the load at out through S12, and with 50 ohm at out S11 is -10.70 dB at slow_hot against -11.92 dB with the mixer load.

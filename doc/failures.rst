@@ -105,3 +105,11 @@ With lna_core extracted, one iip3 run at tt took 440 s with a 2 ps step (against
 IIP3 floor set by the fit, not the solver
 -----------------------------------------
 A third iip3 transient with the tones off read a floor of -258 dB, because the circuit then sits at DC, so it showed nothing about the runs with tones. The floor is now read in each recorded level at the empty bins beside the IM3, where a response periodic in 50 ns has no product. There the old fit itself set the floor at -171 dB at tt and -162 dB at slow_cold, only 21 to 25 dB under the -50 dBm IM3, because of its linear resampling and of products left out of the fit leaking into its baseline. The fit now resamples with a cubic spline and fits every multiple of 20 MHz up to 5 GHz with a cubic baseline, which puts the floor at -187 to -191 dB, 42 to 46 dB under the IM3 at the corners (iip3 testbench, extracted core).
+
+Model capacitors and noise that ngspice did not see
+---------------------------------------------------
+Two constructs of the first model compiled with OpenVAF and loaded into ngspice 45 without an error, but did nothing. A capacitor written as `ddt(V(out, vss))` added no admittance, so every capacitor of the model now takes the derivative of a variable that holds the node voltage. A noise node whose branch was written to ground alone (`I(u) <+ V(u)`) lost its noise in .noise wherever a `ddt` or a pole state followed it. The rising part of the noise current is therefore a flicker source of exponent -2, and the node of the quadrature term has its branch written to vss, which a closed-form test of the compiled model checks (tests of the model, behind 50 ohm plus 8 nH).
+
+Model input that does not see the load
+--------------------------------------
+The model fits the input admittance, the output admittance and the transconductance with the mixer load in place, and has no path from out back to the input. The transistors' reverse admittance at 1 GHz is -0.53 mS and -142 fF at tt (model testbench, extracted core), and |S12 S21| reaches 0.087 at 1 GHz. Into loads that the fit does not see, the model's gain into 50 ohm is 0.46 to 0.54 dB high, and with about 2 pF more at out the transistors' S11 moves to -16.39 dB while the model's stays at -12.06 dB (model testbench at the four corners, figures gain_other_load_error_db and s11_other_load_error_max_db). A reverse admittance was tried. It needs the unloaded input and output admittances, and with real poles alone their fits reached the error bound only with branches of opposite sign that cancel at one pole (8.6 kS on the input, 357 S on the output), which is no sound model. The data have complex pole pairs between 300 and 450 MHz, so the fix is a pole-pair section in the fit and in the model. Until then the model holds for the mixer load of the testbenches, and its validity comment says so.

@@ -420,31 +420,34 @@ def fit_linear(response):
     admittance = response["input"]
     reflection = np.abs((1 - RS * admittance) / (1 + RS * admittance))
     weight = 2 * RS / np.abs(1 + RS * admittance) ** 2 / np.maximum(reflection, 0.02)
-    fits = {"input": modelfit.fit_rational_order(frequency, admittance, True, 4, INPUT_FIT_RMS, weight)}
+    fits = {"input": modelfit.fit_rational_order(frequency, admittance, True, 4, INPUT_FIT_RMS, weight, 1)}
 
     # output admittance, then the transconductance into the fitted output
     total = response["output"] + load
     fits["output"] = modelfit.fit_rational_order(
-        frequency, response["output"], True, 2, OUTPUT_FIT_RMS, 1 / np.abs(total))
+        frequency, response["output"], True, 3, OUTPUT_FIT_RMS, 1 / np.abs(total), 1)
     output = modelfit.rational_value(frequency, fits["output"])
     fits["gm"] = modelfit.fit_rational_order(
-        frequency, -response["gain"] * (output + load), False, 4, GAIN_FIT_RMS)
+        frequency, -response["gain"] * (output + load), False, 4, GAIN_FIT_RMS, None, 1)
 
     # supply admittance, weighed by its share of the on-die ripple
     bond = BOND_RESISTANCE + s * BOND_INDUCTANCE
     die = response["die"]
     fits["die"] = modelfit.fit_rational_order(
-        frequency, die, True, 3, SUPPLY_FIT_RMS / 5, np.abs(bond / (1 + bond * die)))
+        frequency, die, True, 3, SUPPLY_FIT_RMS / 5, np.abs(bond / (1 + bond * die)), 1)
     fits["supply"] = modelfit.fit_rational_order(
-        frequency, -response["die_gain"] * (output + load), False, 3, SUPPLY_FIT_RMS)
+        frequency, -response["die_gain"] * (output + load), False, 3, SUPPLY_FIT_RMS, None, 1)
 
     for name, fit in fits.items():
-        print(f"fit {name}: {len(fit['poles'])} poles, weighted rms error {fit['rms_error']:.4g}", flush=True)
+        print(f"fit {name}: {len(fit['poles'])} poles and {len(fit['pairs'])} pairs, "
+              f"weighted rms error {fit['rms_error']:.4g}", flush=True)
     limits = {"input": INPUT_FIT_RMS, "output": OUTPUT_FIT_RMS, "gm": GAIN_FIT_RMS,
               "die": SUPPLY_FIT_RMS, "supply": SUPPLY_FIT_RMS}
     for name, limit in limits.items():
         if fits[name]["rms_error"] > limit:
             raise FitError(f"{name}: weighted rms error {fits[name]['rms_error']:.4g} above {limit:g}")
+        if not fits[name]["sound"]:
+            raise FitError(f"{name}: branches above {modelfit.BRANCH_LIMIT:g} times the data, so they cancel")
 
     # DC levels; the load's DC current is drawn from vdd through out
     load_dc = float(load[0].real)
@@ -457,7 +460,7 @@ def fit_linear(response):
     }
     parameters.update(rational_parameters(fits["input"], "gin", "cin", "gin", "fin", 4))
     parameters.update(rational_parameters(fits["gm"], "gm", None, "gm", "fgm", 4))
-    parameters.update(rational_parameters(fits["output"], "gout", "cout", "gout", "fout", 2))
+    parameters.update(rational_parameters(fits["output"], "gout", "cout", "gout", "fout", 3))
     parameters.update(rational_parameters(fits["die"], "gdd", "cdd", "gdd", "fdd", 3))
     parameters.update(rational_parameters(fits["supply"], "gsup", None, "gsup", "fsup", 3))
     return parameters, fits
@@ -474,6 +477,12 @@ def rational_parameters(fit, constant, capacitance, branch, pole, most):
         else:
             parameters[f"{branch}{index + 1}"] = 0.0
             parameters[f"{pole}{index + 1}"] = 1e9
+
+    # one pair section, left at zero gain when unused
+    decay, oscillation = fit["pairs"][0] if fit["pairs"] else (1e9, 1e9)
+    cosine, sine = fit["pair_branches"][0] if fit["pairs"] else (0.0, 0.0)
+    parameters.update({f"{branch}_cosine": cosine, f"{branch}_sine": sine,
+                       f"{pole}_decay": decay, f"{pole}_oscillation": oscillation})
     return parameters
 
 
@@ -726,7 +735,8 @@ def bench(folder, root):
     summary = summary_parameters(parameters, fits, transistor)
     record = {"corner": corner, "temp": os.environ.get("SIGNOFF_TEMP"), "vdd": os.environ.get("SIGNOFF_VDD"),
               "figures": figures, "summary": summary, "parameters": parameters,
-              "poles": {name: len(fit["poles"]) for name, fit in fits.items()}}
+              "poles": {name: len(fit["poles"]) for name, fit in fits.items()},
+              "pairs": {name: len(fit["pairs"]) for name, fit in fits.items()}}
     (folder / "lna_fit.json").write_text(json.dumps(record, indent=1) + "\n")
     return figures, summary
 

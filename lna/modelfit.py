@@ -16,28 +16,48 @@ class FitError(Exception):
 
 # Rational functions
 
-def rational_basis(frequency, poles, capacitance):
-    """Columns 1, s and 1 / (1 + s / 2 pi f_k) of the model's admittance form."""
+# A branch larger than this many times the data's largest magnitude, at the
+# pole's own rate, is taken as one half of a cancelling pair and the fit is
+# not used.
+BRANCH_LIMIT = 100.0
+RELOCATIONS = 30
+
+
+def rational_basis(frequency, poles, capacitance, pairs=()):
+    """Columns 1, s, 1 / (1 + s / 2 pi f_k) and the two states of each complex pole pair.
+
+    A pair (decay a, frequency b) in Hz has the pole p = 2 pi (-a + j b). Its
+    states are scaled by |p| to be unit order at DC, so their columns are
+    |p| / 2 (1/(s-p) + 1/(s-p*)) and |p| / 2j (1/(s-p) - 1/(s-p*)).
+    """
     s = 2j * np.pi * np.asarray(frequency)
     columns = [np.ones_like(s)]
     if capacitance:
         columns.append(s)
     columns += [1 / (1 + s / (2 * np.pi * pole)) for pole in poles]
+    for decay, oscillation in pairs:
+        pole = 2 * np.pi * complex(-decay, oscillation)
+        first = 1 / (s - pole)
+        second = 1 / (s - np.conj(pole))
+        columns.append(abs(pole) / 2 * (first + second))
+        columns.append(abs(pole) / 2j * (first - second))
     return np.column_stack(columns)
 
 
 def rational_value(frequency, fit):
-    poles = fit["poles"]
-    basis = rational_basis(frequency, poles, fit["capacitance"] is not None)
+    pairs = fit.get("pairs", [])
+    basis = rational_basis(frequency, fit["poles"], fit["capacitance"] is not None, pairs)
     weights = [fit["constant"]]
     if fit["capacitance"] is not None:
         weights.append(fit["capacitance"])
     weights += list(fit["branches"])
+    for branch in fit.get("pair_branches", []):
+        weights += list(branch)
     return basis @ np.array(weights)
 
 
-def _linear_part(frequency, data, weight, poles, capacitance):
-    basis = rational_basis(frequency, poles, capacitance) * weight[:, None]
+def _linear_part(frequency, data, weight, poles, capacitance, pairs=()):
+    basis = rational_basis(frequency, poles, capacitance, pairs) * weight[:, None]
     target = data * weight
     stacked = np.vstack([basis.real, basis.imag])
     right = np.concatenate([target.real, target.imag])
@@ -49,8 +69,104 @@ def _linear_part(frequency, data, weight, poles, capacitance):
     return solution, residual
 
 
-def fit_rational(frequency, data, poles, capacitance, weight=None):
-    """Fit constant, optional capacitance and real poles in Hz; poles found by least squares."""
+def _relocate(frequency, data, weight, poles, capacitance):
+    """Vector fitting: move the poles (rad/s, one entry per pair) to the zeros of sigma."""
+    scale = 2 * np.pi * np.max(frequency)
+    s = 2j * np.pi * frequency / scale
+    poles = np.asarray(poles, dtype=complex) / scale
+    for _ in range(RELOCATIONS):
+        columns = []
+        for pole in poles:
+            if pole.imag == 0:
+                columns.append(1 / (s - pole))
+            else:
+                columns.append(1 / (s - pole) + 1 / (s - np.conj(pole)))
+                columns.append(1j / (s - pole) - 1j / (s - np.conj(pole)))
+        states = np.column_stack(columns) if columns else np.zeros((s.size, 0))
+        fixed = [np.ones_like(s)] + ([s] if capacitance else [])
+        matrix = np.column_stack([states, *fixed, -data[:, None] * states]) * weight[:, None]
+        stacked = np.vstack([matrix.real, matrix.imag])
+        right = np.concatenate([(data * weight).real, (data * weight).imag])
+        norm = np.linalg.norm(stacked, axis=0)
+        norm[norm == 0] = 1
+        solution = np.linalg.lstsq(stacked / norm, right, rcond=None)[0] / norm
+        sigma = solution[-states.shape[1]:]
+
+        # zeros of sigma from the real state-space form of the poles
+        size = states.shape[1]
+        matrix_a = np.zeros((size, size))
+        vector_b = np.zeros(size)
+        index = 0
+        for pole in poles:
+            if pole.imag == 0:
+                matrix_a[index, index] = pole.real
+                vector_b[index] = 1
+                index += 1
+            else:
+                matrix_a[index:index + 2, index:index + 2] = [[pole.real, pole.imag],
+                                                              [-pole.imag, pole.real]]
+                vector_b[index] = 2
+                index += 2
+        zeros = np.linalg.eigvals(matrix_a - np.outer(vector_b, sigma))
+
+        # keep them stable, one entry per pair
+        real = np.abs(zeros.imag) < 1e-6 * np.abs(zeros)
+        zeros = -np.abs(zeros.real) + 1j * np.where(real, 0.0, zeros.imag)
+        poles = np.sort_complex(zeros[zeros.imag >= 0])
+    return poles * scale
+
+
+def _vector_starts(frequency, data, weight, states, capacitance):
+    """Pole sets from vector fitting, each from its own starting spread."""
+    low = math.log10(max(frequency.min(), LOWEST_POLE))
+    high = math.log10(min(frequency.max() * 10, HIGHEST_POLE))
+    found = []
+    for shift in (0.0, 0.5):
+        centres = 2 * np.pi * 10 ** np.linspace(low + shift, high + shift, states // 2 + 2)[1:-1]
+        start = [complex(-centre / 100, centre) for centre in centres]
+        if states % 2:
+            start.append(-2 * np.pi * 10 ** ((low + high) / 2 + shift))
+        try:
+            found.append(_relocate(frequency, data, weight, start, capacitance))
+        except np.linalg.LinAlgError:
+            continue
+    return found
+
+
+def _bounded_logs(values):
+    return np.clip(np.log10(np.maximum(values, LOWEST_POLE)),
+                   math.log10(LOWEST_POLE) + 0.01, math.log10(HIGHEST_POLE) - 0.01)
+
+
+def _pack(frequency, data, capacitance, poles, pairs, logs, solution, cost):
+    fit = {"poles": [float(pole) for pole in 10 ** logs[:poles]],
+           "pairs": [[float(10 ** logs[poles + 2 * k]), float(10 ** logs[poles + 2 * k + 1])]
+                     for k in range(pairs)],
+           "constant": float(solution[0])}
+    index = 1
+    if capacitance:
+        fit["capacitance"] = float(solution[1])
+        index = 2
+    else:
+        fit["capacitance"] = None
+    fit["branches"] = [float(value) for value in solution[index:index + poles]]
+    rest = solution[index + poles:]
+    fit["pair_branches"] = [[float(rest[2 * k]), float(rest[2 * k + 1])] for k in range(pairs)]
+    fit["rms_error"] = math.sqrt(cost / len(frequency))
+    fit["sound"] = sound(fit, data)
+    return fit
+
+
+def sound(fit, data):
+    """True when no branch exceeds BRANCH_LIMIT times the data's largest magnitude at its pole's rate."""
+    largest = BRANCH_LIMIT * float(np.max(np.abs(data)))
+    if any(abs(branch) > largest for branch in fit["branches"]):
+        return False
+    return all(math.hypot(*branch) / 2 <= largest for branch in fit.get("pair_branches", []))
+
+
+def fit_rational(frequency, data, poles, capacitance, weight=None, pairs=0):
+    """Fit constant, optional capacitance, real poles and complex pairs in Hz by least squares."""
     frequency = np.asarray(frequency, dtype=float)
     data = np.asarray(data, dtype=complex)
     if weight is None:
@@ -59,52 +175,68 @@ def fit_rational(frequency, data, poles, capacitance, weight=None):
     if not (np.all(np.isfinite(data)) and np.all(np.isfinite(weight))):
         raise FitError("non-finite data")
 
-    # start from several pole spreads and keep the best
-    best = None
+    # Start from several pole spreads, then from the poles that vector fitting
+    # finds when its real and pair counts match, and keep the best.
     low = math.log10(max(frequency.min(), LOWEST_POLE))
     high = math.log10(min(frequency.max() * 10, HIGHEST_POLE))
     starts = []
-    if poles:
-        for shift in (0.0, 0.5, 1.0, -0.5):
-            starts.append(np.linspace(low + shift, high + shift, poles + 2)[1:-1])
-    else:
-        starts.append(np.zeros(0))
+    for shift in (0.0, 0.5, 1.0, -0.5):
+        real = np.linspace(low + shift, high + shift, poles + 2)[1:-1]
+        centres = np.linspace(low + shift, high + shift, pairs + 2)[1:-1]
+        paired = np.ravel([[centre - 1, centre] for centre in centres])
+        starts.append(np.concatenate([real, paired]))
+    if pairs:
+        for found in _vector_starts(frequency, data, weight, poles + 2 * pairs, capacitance):
+            real = np.sort(-found[found.imag == 0].real)
+            complex_poles = found[found.imag > 0]
+            if real.size == poles and complex_poles.size == pairs:
+                paired = np.ravel([[-pole.real, pole.imag] for pole in complex_poles]) / (2 * np.pi)
+                starts.append(np.concatenate([_bounded_logs(real / (2 * np.pi)), _bounded_logs(paired)]))
+    if poles + pairs == 0:
+        starts = [np.zeros(0)]
+
+    def residual(logs):
+        values = 10 ** logs
+        return _linear_part(frequency, data, weight, values[:poles], capacitance,
+                            values[poles:].reshape(-1, 2))[1]
+
+    best = None
     for start in starts:
         start = np.clip(start, math.log10(LOWEST_POLE) + 0.01, math.log10(HIGHEST_POLE) - 0.01)
-        if poles:
-            result = least_squares(
-                lambda logs: _linear_part(frequency, data, weight, 10 ** logs, capacitance)[1],
-                start, bounds=(math.log10(LOWEST_POLE), math.log10(HIGHEST_POLE)),
-                x_scale=0.3, max_nfev=400)
-            logs = result.x
-        else:
-            logs = start
-        solution, residual = _linear_part(frequency, data, weight, 10 ** logs, capacitance)
-        cost = float(np.sum(residual ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, logs, solution)
-
-    cost, logs, solution = best
-    fit = {"poles": [float(pole) for pole in 10 ** logs], "constant": float(solution[0])}
-    index = 1
-    if capacitance:
-        fit["capacitance"] = float(solution[1])
-        index = 2
-    else:
-        fit["capacitance"] = None
-    fit["branches"] = [float(value) for value in solution[index:]]
-    fit["rms_error"] = math.sqrt(cost / len(frequency))
-    return fit
+        logs = start
+        if start.size:
+            logs = least_squares(residual, start, bounds=(math.log10(LOWEST_POLE), math.log10(HIGHEST_POLE)),
+                                 x_scale=0.3, max_nfev=400).x
+        values = 10 ** logs
+        solution, error = _linear_part(frequency, data, weight, values[:poles], capacitance,
+                                       values[poles:].reshape(-1, 2))
+        fit = _pack(frequency, data, capacitance, poles, pairs, logs, solution, float(np.sum(error ** 2)))
+        rank = (not fit["sound"], fit["rms_error"])
+        if best is None or rank < best[0]:
+            best = (rank, fit)
+    return best[1]
 
 
-def fit_rational_order(frequency, data, capacitance, most, target, weight=None):
-    """Fewest poles, up to most, whose weighted rms error meets target."""
-    fit = None
-    for poles in range(0, most + 1):
-        fit = fit_rational(frequency, data, poles, capacitance, weight)
-        if fit["rms_error"] <= target:
+def fit_rational_order(frequency, data, capacitance, most, target, weight=None, most_pairs=0):
+    """Fewest states, up to most real poles and most_pairs pairs, that meet target with sound branches.
+
+    A pair counts as two states. Among fits of one size the lowest error wins,
+    and a fit with cancelling branches is only returned when nothing sound is
+    found, marked by sound = False.
+    """
+    best = None
+    for states in range(0, most + 2 * most_pairs + 1):
+        for pairs in range(0, min(states // 2, most_pairs) + 1):
+            if states - 2 * pairs > most:
+                continue
+            fit = fit_rational(frequency, data, states - 2 * pairs, capacitance, weight, pairs)
+            missed = fit["rms_error"] > target
+            rank = (not fit["sound"], missed, 0 if missed else states, fit["rms_error"])
+            if best is None or rank < best[0]:
+                best = (rank, fit)
+        if best[0][:2] == (False, False):
             break
-    return fit
+    return best[1]
 
 
 # Noise

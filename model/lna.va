@@ -27,9 +27,15 @@ module lna(rfin, out, vdd, vss);
     // pole states, each a unit-conductance node charged at its own rate
     electrical xin1, xin2, xin3, xin4;
     electrical xgm1, xgm2, xgm3, xgm4;
-    electrical xout1, xout2;
+    electrical xout1, xout2, xout3;
     electrical xdd1, xdd2, xdd3;
     electrical xsup1, xsup2, xsup3;
+
+    // Complex pole pairs, each a cosine and a sine state scaled to unit order
+    // at DC. A pair at p = 2 pi (-decay + j oscillation) follows
+    // dc/dt = |p| u - 2 pi (decay c + oscillation s) and
+    // ds/dt = 2 pi (oscillation c - decay s).
+    electrical xinc, xins, xgmc, xgms, xoutc, xouts, xddc, xdds, xsupc, xsups;
 
     // unit noise nodes, 1 V2/Hz white, or 1 V2/Hz at 1 GHz flicker and rising
     electrical white1, white2, flicker1, flicker2, rise1, rise2;
@@ -52,6 +58,10 @@ module lna(rfin, out, vdd, vss);
     parameter real fin2 = 1e9 from (0:inf);
     parameter real fin3 = 1e9 from (0:inf);
     parameter real fin4 = 1e9 from (0:inf);
+    parameter real gin_cosine = 0.0;
+    parameter real gin_sine = 0.0;
+    parameter real fin_decay = 1e9 from (0:inf);
+    parameter real fin_oscillation = 1e9 from (0:inf);
 
     // transconductance, same form, then odd-order compression of the input
     parameter real gm = 0.1;
@@ -63,6 +73,10 @@ module lna(rfin, out, vdd, vss);
     parameter real fgm2 = 1e9 from (0:inf);
     parameter real fgm3 = 1e9 from (0:inf);
     parameter real fgm4 = 1e9 from (0:inf);
+    parameter real gm_cosine = 0.0;
+    parameter real gm_sine = 0.0;
+    parameter real fgm_decay = 1e9 from (0:inf);
+    parameter real fgm_oscillation = 1e9 from (0:inf);
     parameter real k3 = 0.0;
     parameter real k5 = 0.0;
 
@@ -71,8 +85,14 @@ module lna(rfin, out, vdd, vss);
     parameter real cout = 0.0;
     parameter real gout1 = 0.0;
     parameter real gout2 = 0.0;
+    parameter real gout3 = 0.0;
     parameter real fout1 = 1e9 from (0:inf);
     parameter real fout2 = 1e9 from (0:inf);
+    parameter real fout3 = 1e9 from (0:inf);
+    parameter real gout_cosine = 0.0;
+    parameter real gout_sine = 0.0;
+    parameter real fout_decay = 1e9 from (0:inf);
+    parameter real fout_oscillation = 1e9 from (0:inf);
 
     // supply admittance and supply-to-output transconductance
     parameter real gdd = 0.0;
@@ -83,6 +103,10 @@ module lna(rfin, out, vdd, vss);
     parameter real fdd1 = 1e9 from (0:inf);
     parameter real fdd2 = 1e9 from (0:inf);
     parameter real fdd3 = 1e9 from (0:inf);
+    parameter real gdd_cosine = 0.0;
+    parameter real gdd_sine = 0.0;
+    parameter real fdd_decay = 1e9 from (0:inf);
+    parameter real fdd_oscillation = 1e9 from (0:inf);
     parameter real gsup = 0.0;
     parameter real gsup1 = 0.0;
     parameter real gsup2 = 0.0;
@@ -90,6 +114,10 @@ module lna(rfin, out, vdd, vss);
     parameter real fsup1 = 1e9 from (0:inf);
     parameter real fsup2 = 1e9 from (0:inf);
     parameter real fsup3 = 1e9 from (0:inf);
+    parameter real gsup_cosine = 0.0;
+    parameter real gsup_sine = 0.0;
+    parameter real fsup_decay = 1e9 from (0:inf);
+    parameter real fsup_oscillation = 1e9 from (0:inf);
 
     // Input-referred noise as white, rising (f / 1 GHz) and flicker parts.
     // Each pair shares one unit node, which makes en and in correlated.
@@ -108,6 +136,7 @@ module lna(rfin, out, vdd, vss);
     parameter real flicker_exponent = 1.0 from (0:3];
 
     real u, w, vo, vs;
+    real rin, rgm, rout, rdd, rsup;
 
     analog begin
         u = V(inner, vss) - vin0;
@@ -128,12 +157,40 @@ module lna(rfin, out, vdd, vss);
         I(xgm4) <+ V(xgm4) - w + ddt(V(xgm4)) / (2 * `M_PI * fgm4);
         I(xout1) <+ V(xout1) - vo + ddt(V(xout1)) / (2 * `M_PI * fout1);
         I(xout2) <+ V(xout2) - vo + ddt(V(xout2)) / (2 * `M_PI * fout2);
+        I(xout3) <+ V(xout3) - vo + ddt(V(xout3)) / (2 * `M_PI * fout3);
         I(xdd1) <+ V(xdd1) - vs + ddt(V(xdd1)) / (2 * `M_PI * fdd1);
         I(xdd2) <+ V(xdd2) - vs + ddt(V(xdd2)) / (2 * `M_PI * fdd2);
         I(xdd3) <+ V(xdd3) - vs + ddt(V(xdd3)) / (2 * `M_PI * fdd3);
         I(xsup1) <+ V(xsup1) - vs + ddt(V(xsup1)) / (2 * `M_PI * fsup1);
         I(xsup2) <+ V(xsup2) - vs + ddt(V(xsup2)) / (2 * `M_PI * fsup2);
         I(xsup3) <+ V(xsup3) - vs + ddt(V(xsup3)) / (2 * `M_PI * fsup3);
+
+        // charge the pole pairs
+        rin = hypot(fin_decay, fin_oscillation);
+        rgm = hypot(fgm_decay, fgm_oscillation);
+        rout = hypot(fout_decay, fout_oscillation);
+        rdd = hypot(fdd_decay, fdd_oscillation);
+        rsup = hypot(fsup_decay, fsup_oscillation);
+        I(xinc) <+ (fin_decay * V(xinc) + fin_oscillation * V(xins)) / rin - u
+            + ddt(V(xinc)) / (2 * `M_PI * rin);
+        I(xins) <+ (fin_decay * V(xins) - fin_oscillation * V(xinc)) / rin
+            + ddt(V(xins)) / (2 * `M_PI * rin);
+        I(xgmc) <+ (fgm_decay * V(xgmc) + fgm_oscillation * V(xgms)) / rgm - w
+            + ddt(V(xgmc)) / (2 * `M_PI * rgm);
+        I(xgms) <+ (fgm_decay * V(xgms) - fgm_oscillation * V(xgmc)) / rgm
+            + ddt(V(xgms)) / (2 * `M_PI * rgm);
+        I(xoutc) <+ (fout_decay * V(xoutc) + fout_oscillation * V(xouts)) / rout - vo
+            + ddt(V(xoutc)) / (2 * `M_PI * rout);
+        I(xouts) <+ (fout_decay * V(xouts) - fout_oscillation * V(xoutc)) / rout
+            + ddt(V(xouts)) / (2 * `M_PI * rout);
+        I(xddc) <+ (fdd_decay * V(xddc) + fdd_oscillation * V(xdds)) / rdd - vs
+            + ddt(V(xddc)) / (2 * `M_PI * rdd);
+        I(xdds) <+ (fdd_decay * V(xdds) - fdd_oscillation * V(xddc)) / rdd
+            + ddt(V(xdds)) / (2 * `M_PI * rdd);
+        I(xsupc) <+ (fsup_decay * V(xsupc) + fsup_oscillation * V(xsups)) / rsup - vs
+            + ddt(V(xsupc)) / (2 * `M_PI * rsup);
+        I(xsups) <+ (fsup_decay * V(xsups) - fsup_oscillation * V(xsupc)) / rsup
+            + ddt(V(xsups)) / (2 * `M_PI * rsup);
 
         // Generate the unit noise. white1's branch names vss, because its
         // noise was lost behind ddt when the node was tied to implicit ground.
@@ -151,7 +208,8 @@ module lna(rfin, out, vdd, vss);
         V(rfin, inner) <+ en_white * V(white1) + en_rise * V(rise1)
             + en_flicker * V(flicker1);
         I(inner, vss) <+ gin * u + cin * ddt(u)
-            + gin1 * V(xin1) + gin2 * V(xin2) + gin3 * V(xin3) + gin4 * V(xin4);
+            + gin1 * V(xin1) + gin2 * V(xin2) + gin3 * V(xin3) + gin4 * V(xin4)
+            + gin_cosine * V(xinc) + gin_sine * V(xins);
         I(inner, vss) <+ in_white1 * V(white1) + in_white2 * V(white2)
             + in_rise1 * V(rise1) + in_rise2 * V(rise2)
             + in_flicker1 * V(flicker1) + in_flicker2 * V(flicker2)
@@ -160,9 +218,12 @@ module lna(rfin, out, vdd, vss);
         // Output: transconductance, own admittance and supply coupling. The
         // capacitors take ddt of the offset voltages, because ddt(V(out, vss))
         // compiled but added no admittance in ngspice.
-        I(out, vss) <+ gm * w + gm1 * V(xgm1) + gm2 * V(xgm2) + gm3 * V(xgm3) + gm4 * V(xgm4);
-        I(out, vss) <+ gout * vo + cout * ddt(vo) + gout1 * V(xout1) + gout2 * V(xout2);
-        I(out, vss) <+ gsup * vs + gsup1 * V(xsup1) + gsup2 * V(xsup2) + gsup3 * V(xsup3);
+        I(out, vss) <+ gm * w + gm1 * V(xgm1) + gm2 * V(xgm2) + gm3 * V(xgm3) + gm4 * V(xgm4)
+            + gm_cosine * V(xgmc) + gm_sine * V(xgms);
+        I(out, vss) <+ gout * vo + cout * ddt(vo) + gout1 * V(xout1) + gout2 * V(xout2)
+            + gout3 * V(xout3) + gout_cosine * V(xoutc) + gout_sine * V(xouts);
+        I(out, vss) <+ gsup * vs + gsup1 * V(xsup1) + gsup2 * V(xsup2) + gsup3 * V(xsup3)
+            + gsup_cosine * V(xsupc) + gsup_sine * V(xsups);
 
         // The load's share of the output bias comes from vdd, so that the
         // supply current includes it.
@@ -170,6 +231,6 @@ module lna(rfin, out, vdd, vss);
 
         // supply current, decoupling and its damping
         I(vdd, vss) <+ idd0 + gdd * vs + cdd * ddt(vs)
-            + gdd1 * V(xdd1) + gdd2 * V(xdd2) + gdd3 * V(xdd3);
+            + gdd1 * V(xdd1) + gdd2 * V(xdd2) + gdd3 * V(xdd3) + gdd_cosine * V(xddc) + gdd_sine * V(xdds);
     end
 endmodule

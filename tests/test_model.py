@@ -78,6 +78,41 @@ def test_rational_fit_recovers_poles_and_branches():
     assert close(fit["capacitance"], 0.4e-12)
 
 
+def pair_closed_form(frequency, cosine, sine, decay, oscillation):
+    """Response of one pair section, from its pole and residue."""
+    s = 2j * np.pi * np.asarray(frequency)
+    pole = 2 * np.pi * complex(-decay, oscillation)
+    residue = abs(pole) / 2 * complex(cosine, -sine)
+    return residue / (s - pole) + np.conj(residue) / (s - np.conj(pole))
+
+
+def test_rational_fit_recovers_a_complex_pair():
+    print("fitting a transconductance with one real pole and one complex pair")
+    data = 0.15 + 0.06 / (1 + 1j * FREQUENCY / 3e9) \
+        + pair_closed_form(FREQUENCY, 0.013, 0.029, 180e6, 250e6)
+    fit = modelfit.fit_rational_order(FREQUENCY, data, False, 4, 1e-4, None, 1)
+    print(f"poles {fit['poles']}, branches {fit['branches']}, pairs {fit['pairs']}, "
+          f"pair branches {fit['pair_branches']}, rms error {fit['rms_error']:.2e}")
+    assert len(fit["poles"]) == 1 and len(fit["pairs"]) == 1 and fit["sound"]
+    (decay, oscillation), (cosine, sine) = fit["pairs"][0], fit["pair_branches"][0]
+    assert close(decay, 180e6) and close(oscillation, 250e6)
+    assert close(cosine, 0.013) and close(sine, 0.029)
+    assert close(fit["poles"][0], 3e9) and close(fit["branches"][0], 0.06)
+    assert close(fit["constant"], 0.15)
+    assert np.max(np.abs(modelfit.rational_value(FREQUENCY, fit) / data - 1)) <= TOLERANCE / 10
+
+
+def test_cancelling_branches_are_not_sound():
+    data = synthetic_rational(0.1, None, [0.05], [1e9])
+    fit = {"constant": 0.1, "capacitance": None, "poles": [1e9, 2.95e9, 2.96e9],
+           "branches": [0.05, -1432.0, 1432.0], "pairs": [], "pair_branches": []}
+    assert not modelfit.sound(fit, data)
+    fit.update({"poles": [1e9], "branches": [0.05], "pairs": [[2e8, 4e8]], "pair_branches": [[30.0, -40.0]]})
+    assert not modelfit.sound(fit, data)
+    fit["pair_branches"] = [[0.03, -0.04]]
+    assert modelfit.sound(fit, data)
+
+
 def test_linear_fit_recovers_the_bench_response():
     print("fitting the bench's linear model to a synthetic transistor run")
     response = synthetic_response()
@@ -230,11 +265,14 @@ def test_compiled_model_matches_closed_form():
               re.findall(r"^(\w+) = (\S+)\s*$", result.stdout, re.MULTILINE)}
     print(values)
 
-    # The card holds gm = 0.1 S with a 0.05 S branch at 1 GHz, gout = 20 mS
-    # with 0.5 pF into 1 kohm, and gin = 20 mS with 1 pF behind 10 nF and 50 ohm.
+    # The card holds gm = 0.1 S with a 0.05 S branch at 1 GHz and a pair,
+    # gout = 20 mS with 0.5 pF into 1 kohm, and gin = 20 mS with 1 pF and a
+    # pair behind 10 nF and 50 ohm.
     omega = 2 * math.pi * 1e9
-    gain = -(0.1 + 0.05 / (1 + 1j)) / (0.021 + 1j * omega * 0.5e-12)
-    admittance = 0.02 + 1j * omega * 1e-12
+    gm_pair = pair_closed_form(1e9, 0.02, 0.01, 200e6, 400e6)
+    gin_pair = pair_closed_form(1e9, 2e-3, -1e-3, 300e6, 600e6)
+    gain = -(0.1 + 0.05 / (1 + 1j) + gm_pair) / (0.021 + 1j * omega * 0.5e-12)
+    admittance = 0.02 + 1j * omega * 1e-12 + gin_pair
     source = 50 + 1 / (1j * omega * 10e-9)
     rfin = 1 / (1 + source * admittance)
 
