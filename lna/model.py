@@ -44,6 +44,7 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal|.*simulation interrupted|.*timeste
 
 # Fit bounds, which a fit must meet or the bench fails
 INPUT_FIT_RMS = 0.01
+REVERSE_FIT_RMS = 0.01
 GAIN_FIT_RMS = 0.005
 OUTPUT_FIT_RMS = 0.01
 SUPPLY_FIT_RMS = 0.01
@@ -313,6 +314,22 @@ def reverse_admittance(response):
     return -ratio * (source + admittance) / (1 - ratio * response["gain"])
 
 
+def two_port(response):
+    """Y11, Y12, Y21 and Y22 of the transistors, board capacitor and source removed.
+
+    The signal run gives the loaded input admittance and the gain, and the
+    output run the terminated output admittance and the reverse ratio
+    v(rfin) / v(out).
+    """
+    gain = response["gain"]
+    ratio = response["reverse"]
+    load = response["load"]
+    reverse = reverse_admittance(response)
+    output = (response["output"] + load * gain * ratio) / (1 - gain * ratio)
+    return {"y11": response["input"] - reverse * gain, "y12": reverse,
+            "y21": -(output + load) * gain, "y22": output}
+
+
 def source_impedance(frequency, resistance, inductance=0.0):
     """Source impedance seen from rfin, board capacitor included."""
     s = 2j * np.pi * np.asarray(frequency)
@@ -410,39 +427,59 @@ def single_tone(table, name, what):
 # Fit
 
 def fit_linear(response):
-    """Admittances, transconductances and DC levels of the model from one transistor run."""
+    """Two-port admittances, supply coupling and DC levels of the model from one transistor run."""
     frequency = response["frequency"]
     s = 2j * np.pi * frequency
     load = response["load"]
+    gain = response["gain"]
+    ports = two_port(response)
 
-    # Weigh the input admittance by its share of S11, so that a small
-    # reflection is fitted to its own relative accuracy.
+    # Weigh the input side by its share of S11, so that a small reflection is
+    # fitted to its own relative accuracy.
     admittance = response["input"]
     reflection = np.abs((1 - RS * admittance) / (1 + RS * admittance))
     weight = 2 * RS / np.abs(1 + RS * admittance) ** 2 / np.maximum(reflection, 0.02)
-    fits = {"input": modelfit.fit_rational_order(frequency, admittance, True, 4, INPUT_FIT_RMS, weight, 1)}
 
-    # output admittance, then the transconductance into the fitted output
-    total = response["output"] + load
+    # reverse and output admittances, then the transconductance into the fitted output
+    fits = {"reverse": modelfit.fit_rational_order(
+        frequency, ports["y12"], True, 3, REVERSE_FIT_RMS, weight * np.abs(gain), 1)}
     fits["output"] = modelfit.fit_rational_order(
-        frequency, response["output"], True, 3, OUTPUT_FIT_RMS, 1 / np.abs(total), 1)
+        frequency, ports["y22"], True, 3, OUTPUT_FIT_RMS, 1 / np.abs(ports["y22"] + load), 1)
     output = modelfit.rational_value(frequency, fits["output"])
+
+    # Aim the transconductance at a tenth of its bound, because a fit that
+    # only met the bound left 0.01 dB of gain error at tt and 0.016 dB at
+    # slow_cold.
     fits["gm"] = modelfit.fit_rational_order(
-        frequency, -response["gain"] * (output + load), False, 4, GAIN_FIT_RMS, None, 1)
+        frequency, -gain * (output + load), False, 4, GAIN_FIT_RMS / 10, None, 1)
+
+    # The input admittance takes up what the fitted reverse path leaves of
+    # the loaded one, so that S11 into the mixer load stays as exact as a
+    # direct fit.
+    reverse = modelfit.rational_value(frequency, fits["reverse"])
+    model_gain = -modelfit.rational_value(frequency, fits["gm"]) / (output + load)
+    fits["input"] = modelfit.fit_rational_order(
+        frequency, admittance - reverse * model_gain, True, 4, INPUT_FIT_RMS, weight, 1)
 
     # supply admittance, weighed by its share of the on-die ripple
     bond = BOND_RESISTANCE + s * BOND_INDUCTANCE
     die = response["die"]
     fits["die"] = modelfit.fit_rational_order(
         frequency, die, True, 3, SUPPLY_FIT_RMS / 5, np.abs(bond / (1 + bond * die)), 1)
+
+    # Fit the supply coupling into the model's own output with the input
+    # terminated, and aim at a tenth of the bound, because the bound alone
+    # left 0.11 dB of supply gain error at fast_hot.
+    inner = modelfit.rational_value(frequency, fits["input"]) + 1 / source_impedance(frequency, RS)
+    terminated = output - modelfit.rational_value(frequency, fits["gm"]) * reverse / inner
     fits["supply"] = modelfit.fit_rational_order(
-        frequency, -response["die_gain"] * (output + load), False, 3, SUPPLY_FIT_RMS, None, 1)
+        frequency, -response["die_gain"] * (terminated + load), False, 3, SUPPLY_FIT_RMS / 10, None, 1)
 
     for name, fit in fits.items():
         print(f"fit {name}: {len(fit['poles'])} poles and {len(fit['pairs'])} pairs, "
               f"weighted rms error {fit['rms_error']:.4g}", flush=True)
-    limits = {"input": INPUT_FIT_RMS, "output": OUTPUT_FIT_RMS, "gm": GAIN_FIT_RMS,
-              "die": SUPPLY_FIT_RMS, "supply": SUPPLY_FIT_RMS}
+    limits = {"input": INPUT_FIT_RMS, "reverse": REVERSE_FIT_RMS, "output": OUTPUT_FIT_RMS,
+              "gm": GAIN_FIT_RMS, "die": SUPPLY_FIT_RMS, "supply": SUPPLY_FIT_RMS}
     for name, limit in limits.items():
         if fits[name]["rms_error"] > limit:
             raise FitError(f"{name}: weighted rms error {fits[name]['rms_error']:.4g} above {limit:g}")
@@ -461,6 +498,7 @@ def fit_linear(response):
     parameters.update(rational_parameters(fits["input"], "gin", "cin", "gin", "fin", 4))
     parameters.update(rational_parameters(fits["gm"], "gm", None, "gm", "fgm", 4))
     parameters.update(rational_parameters(fits["output"], "gout", "cout", "gout", "fout", 3))
+    parameters.update(rational_parameters(fits["reverse"], "grev", "crev", "grev", "frev", 3))
     parameters.update(rational_parameters(fits["die"], "gdd", "cdd", "gdd", "fdd", 3))
     parameters.update(rational_parameters(fits["supply"], "gsup", None, "gsup", "fsup", 3))
     return parameters, fits
@@ -631,7 +669,14 @@ def compare(transistor, model):
 def summary_parameters(parameters, fits, transistor):
     """Fitted figures in engineering units, for the log and the JSON."""
     one_ghz = np.array([1 * GHZ])
-    admittance = modelfit.rational_value(one_ghz, fits["input"])[0]
+    load = np.interp(GHZ, transistor["frequency"], transistor["load"].real) \
+        + 1j * np.interp(GHZ, transistor["frequency"], transistor["load"].imag)
+    gain = -modelfit.rational_value(one_ghz, fits["gm"])[0] \
+        / (modelfit.rational_value(one_ghz, fits["output"])[0] + load)
+
+    # input admittance into the mixer load
+    admittance = modelfit.rational_value(one_ghz, fits["input"])[0] \
+        + modelfit.rational_value(one_ghz, fits["reverse"])[0] * gain
     gm = modelfit.rational_value(np.array([10 * MHZ]), fits["gm"])[0]
     se, si, sc = modelfit.noise_spectra(one_ghz, parameters)
     correlation = complex(sc[0]) / math.sqrt(se[0] * si[0]) if se[0] * si[0] > 0 else 0j

@@ -13,8 +13,10 @@
 //   supply     at vdd0; off it, only the supply current, out's DC level and
 //              the supply coupling move, linearly, while gain, match and noise
 //              stay those of the fit
-//   load       near 1 kohm in parallel with 0.3 pF; iout0 holds out's DC level
-//              for that load alone, and the input does not see the load
+//   load       fitted with 1 kohm in parallel with 0.3 pF; the reverse path
+//              carries gain and match to other loads (checked with 50 ohm and
+//              with 2 pF more), while iout0 holds out's DC level and k3 and k5
+//              the compression for the fitted load alone
 //   noise      fixed spectra, so a fit at another temperature is needed there
 
 module lna(rfin, out, vdd, vss);
@@ -28,6 +30,7 @@ module lna(rfin, out, vdd, vss);
     electrical xin1, xin2, xin3, xin4;
     electrical xgm1, xgm2, xgm3, xgm4;
     electrical xout1, xout2, xout3;
+    electrical xrev1, xrev2, xrev3, xblock;
     electrical xdd1, xdd2, xdd3;
     electrical xsup1, xsup2, xsup3;
 
@@ -35,7 +38,7 @@ module lna(rfin, out, vdd, vss);
     // at DC. A pair at p = 2 pi (-decay + j oscillation) follows
     // dc/dt = |p| u - 2 pi (decay c + oscillation s) and
     // ds/dt = 2 pi (oscillation c - decay s).
-    electrical xinc, xins, xgmc, xgms, xoutc, xouts, xddc, xdds, xsupc, xsups;
+    electrical xinc, xins, xgmc, xgms, xoutc, xouts, xrevc, xrevs, xddc, xdds, xsupc, xsups;
 
     // unit noise nodes, 1 V2/Hz white, or 1 V2/Hz at 1 GHz flicker and rising
     electrical white1, white2, flicker1, flicker2, rise1, rise2;
@@ -94,6 +97,21 @@ module lna(rfin, out, vdd, vss);
     parameter real fout_decay = 1e9 from (0:inf);
     parameter real fout_oscillation = 1e9 from (0:inf);
 
+    // reverse admittance, from out into the input node
+    parameter real grev = 0.0;
+    parameter real crev = 0.0;
+    parameter real grev1 = 0.0;
+    parameter real grev2 = 0.0;
+    parameter real grev3 = 0.0;
+    parameter real frev1 = 1e9 from (0:inf);
+    parameter real frev2 = 1e9 from (0:inf);
+    parameter real frev3 = 1e9 from (0:inf);
+    parameter real grev_cosine = 0.0;
+    parameter real grev_sine = 0.0;
+    parameter real frev_decay = 1e9 from (0:inf);
+    parameter real frev_oscillation = 1e9 from (0:inf);
+    parameter real frev_block = 1e4 from (0:inf);
+
     // supply admittance and supply-to-output transconductance
     parameter real gdd = 0.0;
     parameter real cdd = 0.0;
@@ -135,13 +153,19 @@ module lna(rfin, out, vdd, vss);
     parameter real in_quadrature = 0.0;
     parameter real flicker_exponent = 1.0 from (0:3];
 
-    real u, w, vo, vs;
-    real rin, rgm, rout, rdd, rsup;
+    real u, w, vo, vr, vs;
+    real rin, rgm, rout, rrev, rdd, rsup;
 
     analog begin
         u = V(inner, vss) - vin0;
         vo = V(out, vss) - vout0;
         vs = V(vdd, vss) - vdd0;
+
+        // Block the reverse path below frev_block. With it at DC, the loop
+        // through the compressed transconductance had a second operating
+        // point far from vout0, which ngspice found at slow_cold.
+        I(xblock) <+ V(xblock) - vo + ddt(V(xblock)) / (2 * `M_PI * frev_block);
+        vr = vo - V(xblock);
 
         // compress the input swing
         w = u - k3 * u * u * u - k5 * u * u * u * u * u;
@@ -158,6 +182,9 @@ module lna(rfin, out, vdd, vss);
         I(xout1) <+ V(xout1) - vo + ddt(V(xout1)) / (2 * `M_PI * fout1);
         I(xout2) <+ V(xout2) - vo + ddt(V(xout2)) / (2 * `M_PI * fout2);
         I(xout3) <+ V(xout3) - vo + ddt(V(xout3)) / (2 * `M_PI * fout3);
+        I(xrev1) <+ V(xrev1) - vr + ddt(V(xrev1)) / (2 * `M_PI * frev1);
+        I(xrev2) <+ V(xrev2) - vr + ddt(V(xrev2)) / (2 * `M_PI * frev2);
+        I(xrev3) <+ V(xrev3) - vr + ddt(V(xrev3)) / (2 * `M_PI * frev3);
         I(xdd1) <+ V(xdd1) - vs + ddt(V(xdd1)) / (2 * `M_PI * fdd1);
         I(xdd2) <+ V(xdd2) - vs + ddt(V(xdd2)) / (2 * `M_PI * fdd2);
         I(xdd3) <+ V(xdd3) - vs + ddt(V(xdd3)) / (2 * `M_PI * fdd3);
@@ -169,6 +196,7 @@ module lna(rfin, out, vdd, vss);
         rin = hypot(fin_decay, fin_oscillation);
         rgm = hypot(fgm_decay, fgm_oscillation);
         rout = hypot(fout_decay, fout_oscillation);
+        rrev = hypot(frev_decay, frev_oscillation);
         rdd = hypot(fdd_decay, fdd_oscillation);
         rsup = hypot(fsup_decay, fsup_oscillation);
         I(xinc) <+ (fin_decay * V(xinc) + fin_oscillation * V(xins)) / rin - u
@@ -183,6 +211,10 @@ module lna(rfin, out, vdd, vss);
             + ddt(V(xoutc)) / (2 * `M_PI * rout);
         I(xouts) <+ (fout_decay * V(xouts) - fout_oscillation * V(xoutc)) / rout
             + ddt(V(xouts)) / (2 * `M_PI * rout);
+        I(xrevc) <+ (frev_decay * V(xrevc) + frev_oscillation * V(xrevs)) / rrev - vr
+            + ddt(V(xrevc)) / (2 * `M_PI * rrev);
+        I(xrevs) <+ (frev_decay * V(xrevs) - frev_oscillation * V(xrevc)) / rrev
+            + ddt(V(xrevs)) / (2 * `M_PI * rrev);
         I(xddc) <+ (fdd_decay * V(xddc) + fdd_oscillation * V(xdds)) / rdd - vs
             + ddt(V(xddc)) / (2 * `M_PI * rdd);
         I(xdds) <+ (fdd_decay * V(xdds) - fdd_oscillation * V(xddc)) / rdd
@@ -204,12 +236,15 @@ module lna(rfin, out, vdd, vss);
         I(rise1) <+ V(rise1) + flicker_noise(1e-18, -2.0, "rise1");
         I(rise2) <+ V(rise2) + flicker_noise(1e-18, -2.0, "rise2");
 
-        // input: series noise voltage, then admittance and noise current
+        // input: series noise voltage, admittance, reverse path and noise current
         V(rfin, inner) <+ en_white * V(white1) + en_rise * V(rise1)
             + en_flicker * V(flicker1);
         I(inner, vss) <+ gin * u + cin * ddt(u)
             + gin1 * V(xin1) + gin2 * V(xin2) + gin3 * V(xin3) + gin4 * V(xin4)
             + gin_cosine * V(xinc) + gin_sine * V(xins);
+        I(inner, vss) <+ grev * vr + crev * ddt(vr)
+            + grev1 * V(xrev1) + grev2 * V(xrev2) + grev3 * V(xrev3)
+            + grev_cosine * V(xrevc) + grev_sine * V(xrevs);
         I(inner, vss) <+ in_white1 * V(white1) + in_white2 * V(white2)
             + in_rise1 * V(rise1) + in_rise2 * V(rise2)
             + in_flicker1 * V(flicker1) + in_flicker2 * V(flicker2)

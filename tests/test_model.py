@@ -36,22 +36,36 @@ def synthetic_rational(constant, capacitance, branches, poles):
     return modelfit.rational_value(FREQUENCY, fit)
 
 
+# reverse admittance of the synthetic two-port
+REVERSE = (-0.15e-3, -0.14e-12, [-0.35e-3], [4e8])
+
+
+def synthetic_ports():
+    return {"y11": synthetic_rational(0.018, 0.4e-12, [-0.6e-3, 0.9e-3], [3e8, 2e9]),
+            "y12": synthetic_rational(*REVERSE),
+            "y21": synthetic_rational(0.15, None, [0.06, -0.02], [1.2e9, 5e9]),
+            "y22": synthetic_rational(0.033, 0.25e-12, [-1.5e-3], [6e8])}
+
+
 def synthetic_response():
-    """A transistor run as the bench reads it, made from known functions."""
+    """A transistor run as the bench reads it, made from a known two-port."""
     s = 2j * np.pi * FREQUENCY
     load = 1e-3 + s * 0.3e-12
-    admittance = synthetic_rational(0.018, 0.4e-12, [-0.6e-3, 0.9e-3], [3e8, 2e9])
-    output = synthetic_rational(0.033, 0.25e-12, [-1.5e-3], [6e8])
-    gm = synthetic_rational(0.15, None, [0.06, -0.02], [1.2e9, 5e9])
+    ports = synthetic_ports()
+    source = 1 / model.source_impedance(FREQUENCY, model.RS)
+    gain = -ports["y21"] / (ports["y22"] + load)
+    reverse = -ports["y12"] / (ports["y11"] + source)
+    output = ports["y22"] + ports["y21"] * reverse
     die = synthetic_rational(0.4, 1e-12, [-0.39], [2e8])
     supply = synthetic_rational(-0.02, None, [-0.02], [4e8])
     bond = model.BOND_RESISTANCE + s * model.BOND_INDUCTANCE
     return {
         "frequency": FREQUENCY,
-        "input": admittance,
+        "input": ports["y11"] + ports["y12"] * gain,
         "load": load,
         "output": output,
-        "gain": -gm / (output + load),
+        "reverse": reverse,
+        "gain": gain,
         "die_gain": -supply / (output + load),
         "die": die,
         "supply_gain": -supply / (output + load) / (1 + bond * die),
@@ -113,13 +127,37 @@ def test_cancelling_branches_are_not_sound():
     assert modelfit.sound(fit, data)
 
 
+def test_two_port_from_the_bench_runs():
+    print("recovering Y11, Y12, Y21 and Y22 from a synthetic signal and output run")
+    truth = synthetic_ports()
+    found = model.two_port(synthetic_response())
+    for name, value in truth.items():
+        error = np.max(np.abs(found[name] / value - 1))
+        print(f"{name}: worst relative error {error:.2e}")
+        assert error <= 1e-9
+
+
+def test_linear_fit_recovers_the_reverse_admittance():
+    print("fitting Y12 of a synthetic two-port")
+    parameters, fits = model.fit_linear(synthetic_response())
+    reverse = modelfit.rational_value(FREQUENCY, fits["reverse"])
+    error = np.max(np.abs(reverse / synthetic_ports()["y12"] - 1))
+    constant, capacitance, (branch,), (pole,) = REVERSE
+    print(f"grev {parameters['grev']:.4g}, crev {parameters['crev']:.4g}, grev1 {parameters['grev1']:.4g} "
+          f"at {parameters['frev1']:.4g} Hz, worst Y12 error {error:.2e}")
+    assert error <= TOLERANCE / 10
+    assert close(parameters["grev"], constant) and close(parameters["crev"], capacitance)
+    assert close(parameters["grev1"], branch) and close(parameters["frev1"], pole)
+
+
 def test_linear_fit_recovers_the_bench_response():
     print("fitting the bench's linear model to a synthetic transistor run")
     response = synthetic_response()
     parameters, fits = model.fit_linear(response)
     output = modelfit.rational_value(FREQUENCY, fits["output"])
     gain = -modelfit.rational_value(FREQUENCY, fits["gm"]) / (output + response["load"])
-    admittance = modelfit.rational_value(FREQUENCY, fits["input"])
+    admittance = modelfit.rational_value(FREQUENCY, fits["input"]) \
+        + modelfit.rational_value(FREQUENCY, fits["reverse"]) * gain
     error = np.max(np.abs(gain / response["gain"] - 1))
     print(f"worst gain error {error:.2e}, worst admittance error "
           f"{np.max(np.abs(admittance / response['input'] - 1)):.2e}")
@@ -266,15 +304,21 @@ def test_compiled_model_matches_closed_form():
     print(values)
 
     # The card holds gm = 0.1 S with a 0.05 S branch at 1 GHz and a pair,
-    # gout = 20 mS with 0.5 pF into 1 kohm, and gin = 20 mS with 1 pF and a
-    # pair behind 10 nF and 50 ohm.
+    # gout = 20 mS with 0.5 pF into 1 kohm, gin = 20 mS with 1 pF and a pair
+    # behind 10 nF and 50 ohm, and a reverse path of -0.2 mS and -0.15 pF with
+    # a -0.3 mS branch at 500 MHz and a pair. Its k3 and k5 must leave the
+    # operating point at vin0 and vout0 with the reverse path in place.
     omega = 2 * math.pi * 1e9
-    gm_pair = pair_closed_form(1e9, 0.02, 0.01, 200e6, 400e6)
-    gin_pair = pair_closed_form(1e9, 2e-3, -1e-3, 300e6, 600e6)
-    gain = -(0.1 + 0.05 / (1 + 1j) + gm_pair) / (0.021 + 1j * omega * 0.5e-12)
-    admittance = 0.02 + 1j * omega * 1e-12 + gin_pair
+    gm = 0.1 + 0.05 / (1 + 1j) + pair_closed_form(1e9, 0.02, 0.01, 200e6, 400e6)
+    y11 = 0.02 + 1j * omega * 1e-12 + pair_closed_form(1e9, 2e-3, -1e-3, 300e6, 600e6)
+    y12 = -0.2e-3 - 1j * omega * 0.15e-12 - 0.3e-3 / (1 + 2j) \
+        + pair_closed_form(1e9, 0.1e-3, 0.05e-3, 250e6, 200e6)
+    y22 = 0.02 + 1j * omega * 0.5e-12
+    gain = -gm / (y22 + 1e-3)
     source = 50 + 1 / (1j * omega * 10e-9)
-    rfin = 1 / (1 + source * admittance)
+    rfin = 1 / (1 + source * (y11 + y12 * gain))
+    reverse = -y12 / (y11 + 1 / source)
+    terminated = 1 / (1e-3 + y22 + gm * reverse)
 
     # in leads en_white by 90 degrees with 8 pA at 1 GHz
     def noise(impedance):
@@ -286,5 +330,7 @@ def test_compiled_model_matches_closed_form():
     assert close(values["supply_ma"], 5.5, 1e-4)
     assert close(complex(values["gain_re"], values["gain_im"]), gain, 1e-4)
     assert close(complex(values["rfin_re"], values["rfin_im"]), rfin, 1e-4)
+    assert close(complex(values["reverse_re"], values["reverse_im"]), reverse, 1e-4)
+    assert close(complex(values["outr_re"], values["outr_im"]), terminated, 1e-4)
     assert close(values["inoise"], noise(source), 1e-4)
     assert close(values["inoise_inductor"], noise(source + 1j * omega * 8e-9), 1e-4)

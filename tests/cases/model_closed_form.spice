@@ -21,6 +21,13 @@ Cindboard boardl rfinl 10n
 Nind rfinl outl vdd 0 lna_card
 Rindload outl 0 1k noisy=0
 
+* current into out, input terminated by the source
+Irev 0 outr dc 0 ac 1
+Rrevsrc portr 0 50 noisy=0
+Crevboard portr rfinr 10n
+Nrev rfinr outr vdd 0 lna_card
+Rrevload outr 0 1k noisy=0
+
 .control
 set num_threads=1
 
@@ -28,7 +35,7 @@ set num_threads=1
 op
 let out_dc = v(out)
 let rfin_dc = v(rfin)
-let supply_ma = -i(vdd) * 1e3 / 2
+let supply_ma = -i(vdd) * 1e3 / 3
 echo "out_dc = $&out_dc"
 echo "rfin_dc = $&rfin_dc"
 echo "supply_ma = $&supply_ma"
@@ -45,6 +52,18 @@ echo "rfin_re = $&rfin_re"
 echo "rfin_im = $&rfin_im"
 echo "gain_re = $&gain_re"
 echo "gain_im = $&gain_im"
+
+* reverse ratio and output impedance with the input terminated
+let reverse = v(rfinr) / v(outr)
+let reverse_re = real(reverse)
+let reverse_im = imag(reverse)
+let outr_re = real(v(outr))
+let outr_im = imag(v(outr))
+echo "reverse_re = $&reverse_re"
+echo "reverse_im = $&reverse_im"
+echo "outr_re = $&outr_re"
+echo "outr_im = $&outr_im"
+alter irev acmag=0
 
 * noise referred to the source EMF at 1 GHz
 noise v(out) vsrc lin 1 1g 1g
