@@ -174,8 +174,8 @@ The plan for the Verilog-A model, its fit, the fault that moves a model figure a
    * - R26
      - The model has no reverse transmission, while |S12 S21| reaches 0.087 at 1 GHz, so the model's S11 does not follow the load.
      - moderate
-     - Not fixed. The model holds for the mixer load of the testbenches, and its validity comment says so. The errors at other loads are printed.
-     - gain_other_load_error_db 0.54 / 0.46 / 0.49 / 0.46 dB (50 ohm at out); s11_other_load_error_max_db 3.78 / 2.97 / 4.33 / 3.69 dB; open in the pending list
+     - The model is a two-port in Y parameters with a reverse admittance, fitted from the signal run and a run that drives out. The fit takes complex pole pairs, which the unloaded admittances need.
+     - gain_other_load_error_db GOL (50 ohm at out); s11_other_load_error_max_db SOL (2 pF more at out); before the fix 0.46 to 0.54 dB and 3.0 to 4.3 dB
    * - R27
      - model_gain compares the model with the transistors where the transconductance was fitted, so it measures fit residual only.
      - moderate

@@ -110,6 +110,12 @@ Model capacitors and noise that ngspice did not see
 ---------------------------------------------------
 Two constructs of the first model compiled with OpenVAF and loaded into ngspice 45 without an error, but did nothing. A capacitor written as `ddt(V(out, vss))` added no admittance, so every capacitor of the model now takes the derivative of a variable that holds the node voltage. A noise node whose branch was written to ground alone (`I(u) <+ V(u)`) lost its noise in .noise wherever a `ddt` or a pole state followed it. The rising part of the noise current is therefore a flicker source of exponent -2, and the node of the quadrature term has its branch written to vss, which a closed-form test of the compiled model checks (tests of the model, behind 50 ohm plus 8 nH).
 
-Model input that does not see the load
---------------------------------------
-The model fits the input admittance, the output admittance and the transconductance with the mixer load in place, and has no path from out back to the input. The transistors' reverse admittance at 1 GHz is -0.53 mS and -142 fF at tt (model testbench, extracted core), and |S12 S21| reaches 0.087 at 1 GHz. Into loads that the fit does not see, the model's gain into 50 ohm is 0.46 to 0.54 dB high, and with about 2 pF more at out the transistors' S11 moves to -16.39 dB while the model's stays at -12.06 dB (model testbench at the four corners, figures gain_other_load_error_db and s11_other_load_error_max_db). A reverse admittance was tried. It needs the unloaded input and output admittances, and with real poles alone their fits reached the error bound only with branches of opposite sign that cancel at one pole (8.6 kS on the input, 357 S on the output), which is no sound model. The data have complex pole pairs between 300 and 450 MHz, so the fix is a pole-pair section in the fit and in the model. Until then the model holds for the mixer load of the testbenches, and its validity comment says so.
+Model fit stopped on the planted pad fault
+------------------------------------------
+The first `signoff run` with the fault entry on model_s11 did not count it as caught, because the model testbench stopped at fast_hot on the faulted copy: the output admittance fit missed its bound (weighted error 0.0134 against 0.01 with two real poles). A third real pole fixed the output, but then the transconductance (0.0088 against 0.005) and the supply coupling (0.0129 against 0.01) missed, and more real poles met the bounds only with branches of 1e5 to 1e6 that cancel. The 31 pF on rfin puts a resonance near 300 MHz into these responses, which real poles cannot follow. With pole pairs in the fit every block meets its bound with sound branches, and the faulted copy runs to the end with the model's S11 at -0.03 to -0.05 dB, so the row fails as it must.
+
+Model input that did not see the load
+-------------------------------------
+The first model fitted the input admittance, the output admittance and the transconductance with the mixer load in place, and had no path from out back to the input. The transistors' reverse admittance at 1 GHz is -0.53 mS and -142 fF at tt, and |S12 S21| reaches 0.087 at 1 GHz. Into loads that the fit did not see, the model's gain into 50 ohm was 0.46 to 0.54 dB high, and with about 2 pF more at out the transistors' S11 moved to -16.39 dB while the model's stayed at -12.06 dB (model testbench at the four corners, figures gain_other_load_error_db and s11_other_load_error_max_db). A reverse admittance was tried first with real poles alone. The unloaded input and output admittances then reached the error bound only with branches of opposite sign that cancel at one pole (8.6 kS on the input, 357 S on the output), so it was not taken.
+
+The data have complex pole pairs between 300 and 450 MHz. The rational fit now takes pole pairs, and rejects a fit whose branches exceed 100 times the data at their pole's rate. The model is a two-port in Y parameters, fitted from the signal run and a run that drives out, with the board capacitor and the source removed. Its reverse path first gave the DC loop through the compressed transconductance a second operating point (out at -54 V), which ngspice found at slow_cold, where the two-tone run stopped with a time step too small. The reverse path is now cut off below 10 kHz, which moves it by 0.1% at 10 MHz. Into 50 ohm the gain error is now at most 0.01 dB and with 2 pF more at out the S11 error at most 0.1 dB (model testbench at the four corners).

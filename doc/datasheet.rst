@@ -1,0 +1,226 @@
+kuro-splitfeed wideband LNA
+===========================
+
+kuro-splitfeed is an inductorless, noise-canceling receive LNA for a broadband coax transceiver on IHP SG13G2. It matches a 50 ohm port from 50 MHz to 2 GHz, runs from a 1.2 V analog rail and drives a passive-mixer load of 1 kohm in parallel with 0.3 pF. Every figure on this page is untrimmed.
+
+A CMOS inverter with resistive shunt feedback matches the input. The feedback resistor is split into Rf2 (input side) and Rf1 (output side), and the canceller is driven from the tap between them. At the tap the signal is only (1 - gm1 Rf2) times the input swing, while the inverter's channel noise appears there in phase with the stage output. A common-source M2 from the tap and a source follower M3 from the stage output are summed at out, so the inverter's noise and distortion cancel while the signal adds. The technique follows "A Power-Efficient Noise Canceling Technique Using Signal-Suppression Feed-forward for Wideband LNAs" (Oki et al.), Section 3.
+
+::
+
+    VDDX --- 1 nH + 0.63 ohm bondwire --- vdd ---+-------------+----------------------+
+                                                 |             |                      |
+                                             lna_decap     lna_bias: beta multiplier  |
+                                            (C + series R)  with rppd, start-up,      |
+                                                            current outputs           |
+                                                          ib1 |   ib2 |   ibp |       |
+    50 ohm port -- 10 nF (board) --+                          |       |       |       |
+                                   |                         M1r     M2r     Mpr   (references)
+                             rfin (pad) -- M1p gate           |RB1    |RB2    |RBp
+                              |   +-- C1 -- g1 -- M1n gate ---+       |       |
+                              fb -- Rf2 -- tap -- Rf1 -- stg          |       |
+                                            |              |          |       |
+                                            +-- C2 -- g2 --+----------+       |
+                                                           +-- C3 -- g3       |
+                                g2 -- M2 (common source) --+                  |
+                                g3 -- M3 (follower) -------+-- out -- 1 kohm || 0.3 pF
+                                Mp (PMOS current source) --+   (mixer load)   |
+                                                                              +
+
+The LNA has no enable pin and no trim. It is on whenever vdd is present, and its bias comes from an on-chip constant-gm beta multiplier that starts by itself.
+
+Pins
+----
+
+=====  =========  ====================================  =============================================
+Pin    Direction  DC level                              Function
+=====  =========  ====================================  =============================================
+rfin   input      0.40 to 0.72 V, 0.56 V at tt (A)      RF input, self-biased through Rf1 + Rf2; AC-couple it
+out    output     0.32 to 0.66 V, 0.49 V at tt (B, C)   RF output into the mixer, DC-coupled
+vdd    supply     1.08 to 1.32 V                        analog supply, on-die decoupling
+vss    ground     0 V                                   ground and substrate
+=====  =========  ====================================  =============================================
+
+The letters name the runs listed under `Runs`_. The rfin levels are those of the four corners. The out levels cover the corners and the crossings, with the 1 kohm load in place.
+
+Operating conditions
+--------------------
+
+=====================  ==========================================  ===========
+Condition              Range                                       Typical
+=====================  ==========================================  ===========
+Supply vdd             1.08 to 1.32 V (at VDDX, before the wire)   1.2 V
+Temperature            -40 to 85 C                                 27 C
+Source                 50 ohm                                      
+Load at out            1 kohm rppd in parallel with 0.3 pF MIM     
+Signal band            50 MHz to 2 GHz                             
+=====================  ==========================================  ===========
+
+The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The crossings are nine more combinations of process, supply, temperature and passives within the same ranges (sf and fs included).
+
+Board and package interface
+---------------------------
+
+Every figure on this page assumes the interface below, and you should reproduce it if you want the same figures.
+
+- rfin must be AC-coupled, because it sits at the inverter's self-bias level. The testbenches use 10 nF on the board between the 50 ohm port and the rfin pad. This capacitor charges through Rf1 + Rf2 at power-up, which sets the input's settling time.
+- The rfin pad (31 fF) and its route to the core (15 fF) are part of the LNA and are included in every figure.
+- vdd enters through a bondwire of 1 nH with Q 10 at 1 GHz (0.63 ohm in series). The supply figures are taken at VDDX, on the board side of the wire.
+- out drives the passive-mixer load directly, with no coupling capacitor. The figures assume 1 kohm (rppd) in parallel with 0.3 pF (cap_cmim). The 1 kohm to ground carries about 0.5 mA of out's DC level, so a mixer with a different DC path will move out.
+- The on-die decoupling uses 137,200 um2 of MIM. With the core and the bias, the LNA uses 153,600 um2, 88% of the kit's recommended MIM total per chip (rule MIM.gR), so a chip that holds the LNA has little MIM left for other blocks.
+
+Electrical characteristics
+--------------------------
+
+Min and max cover the four corners and, where the column Span says so, the nine crossings as well. Typ is tt. A limit is the specification's. The view says which netlist was simulated: "extracted" means lna_core extracted by Magic from the drawn layout, with lna_bias and lna_decap as schematics.
+
+============================================  ========  ========  ========  =====  ============  ==================  =========  ====
+Parameter                                     Min       Typ       Max       Unit   Limit         Span                View       Run
+============================================  ========  ========  ========  =====  ============  ==================  =========  ====
+S11, worst from 50 MHz to 2 GHz               -12.47    -12.03    -11.32    dB     at most -10   corners, crossings  extracted  B, C
+Gain into the load, worst 50 MHz to 2 GHz     12.85     14.11     15.21     dB     at least 12   corners, crossings  extracted  B, C
+Gain into the load at 1 GHz                   14.15     15.21     16.15     dB                   corners, crossings  extracted  A, C
+NF, worst from 200 MHz to 2 GHz               2.02      2.68      3.37      dB     at most 4.5   corners, crossings  extracted  B, C
+NF at 1 GHz                                   1.92      2.54      3.19      dB     stretch 3.5   corners, crossings  extracted  A, C
+NF, worst from 50 MHz to 200 MHz              2.75      3.22      3.86      dB                   corners             extracted  A
+IIP3, tones at 840 and 860 MHz                -3.15     0.37      0.37      dBm    at least -10  corners             schematic  D
+IIP3, tones at 840 and 860 MHz                -3.40     0.76      2.19      dBm                  corners, crossings  extracted  B, C
+Input P1dB, 1 GHz                             -14.28    -11.90    -11.11    dBm                  corners             extracted  A
+Input P1dB, 200 MHz                           -15.25    -12.79    -11.77    dBm                  corners             extracted  A
+Output amplitude at P1dB, 1 GHz               316       419       445       mV                   corners             extracted  A
+Supply margin, 10 MHz to 2 GHz                13.08     13.58     14.07     dB     at least 9    corners, crossings  extracted  B, C
+Supply-to-output gain, worst                  1.40      2.03      2.74      dB                   corners, crossings  extracted  A, C
+Reverse isolation S12, worst 50 MHz to 2 GHz  -29.41    -28.16    -26.90    dB                   corners             extracted  A
+Output impedance magnitude, 100 MHz           27.97     32.76     38.48     ohm                  corners             extracted  A
+Output impedance magnitude, 1 GHz             28.11     32.62     38.01     ohm                  corners             extracted  A
+Output impedance magnitude, 2 GHz             25.27     29.15     33.79     ohm                  corners             extracted  A
+S22, worst from 50 MHz to 2 GHz               -12.14    -10.43    -8.96     dB                   corners             extracted  A
+Idle power                                    7.35      11.63     17.82     mW     at most 14    corners, crossings  extracted  A, B, C
+Supply current 20 us after every ramp         6.83      9.65      13.46     mA                   corners, crossings  extracted  B, C
+Phase margin, source and open input           92.8      94.7      96.5      deg    at least 45   corners, crossings  extracted  B, C
+Gain of a 1 GHz tone after the supply ramp    14.16     15.21     16.15     dB     at least 12   corners, crossings  extracted  B, C
+Bias current after every ramp, smallest       124.3     169.4     223.8     uA     at least 10   corners, crossings  extracted  B, C
+============================================  ========  ========  ========  =====  ============  ==================  =========  ====
+
+Note the following about some of these rows.
+
+- The gain is the voltage gain from the rfin node into the load, as the specification defines it. The 50 ohm gain S21 of the two-port is lower (10.81 to 11.58 dB at 1 GHz over the corners, run A), because 50 ohm loads out far more than the mixer does.
+- The NF below 200 MHz rises towards 50 MHz, where the coupling corners of the input begin to show. The 50 MHz edge is interpolated between the noise sweep's points at 47.3 and 50.1 MHz.
+- IIP3 is bound on the schematic, which gives 0.37 / -2.20 / -3.15 / 0.00 dBm at tt / slow_cold / slow_hot / fast_hot (run D). The extracted core gives 0.76 / -1.74 / -2.71 / 0.35 dBm at the same corners (run B).
+- P1dB is measured on bursts of 25 tone periods from the operating point, with the fit over the last 10. The coupling networks settle in 0.2 to 5 us, which no transient run here covers, so a continuous tone that shifts their bias can compress at a different level. The sweep steps 2 dB from -20 to 0 dBm, and the point is interpolated between steps, with -30 dBm as the small-signal reference.
+- S12, S22 and the output impedance are taken with 50 ohm at both ports, rfin through the 10 nF board capacitor and out through a 1 uF block. The output impedance is that of the LNA alone, with rfin ended in 50 ohm, so it is what the mixer load sees.
+- The power limit holds at tt only. The power is taken from the function testbench, averaged over 500 ns before the tone, and reaches 17.82 mW at fast_hot (1.32 V).
+- The input match depends on the load at out through S12. With 50 ohm at out, S11 is -10.70 dB at slow_hot (run A), against -11.92 dB with the mixer load (run B).
+
+Mismatch
+~~~~~~~~
+
+Twelve fixed-seed mismatch samples at tt (run B) give these worst figures on the extracted core: S11 of -11.90 dB, gain of 13.99 dB, NF of 2.75 dB, IIP3 of 0.49 dBm and a supply margin of 13.17 dB. Twelve samples at slow_cold give a gain of 13.35 dB at worst.
+
+Runs
+~~~~
+
+====  ==================================================================================================  =======
+Run   Command                                                                                             Commit
+====  ==================================================================================================  =======
+A     ``make touchstone`` (sparam at each corner), ``make plots`` (rf, supply, sparam, startup, iip3 at      3c6e987
+      the corners that the plots name) and ``signoff sim signoff/lna.toml compression --corner C
+      --samples 0`` at each corner, ``signoff sim signoff/lna.toml function --corner C --samples 0`` at
+      slow_cold, slow_hot and fast_hot
+B     ``signoff run signoff/lna.toml`` (verdict SIGNOFF PASS)                                             f109c69
+C     ``make crossings``                                                                                  0c81804
+D     ``signoff sim signoff/lna.toml BENCH --corner C --schematic``                                       0c81804
+E     ``signoff sim signoff/lna.toml model --corner C --samples 0`` at each corner                        9b56dd3
+====  ==================================================================================================  =======
+
+The last ``make plots`` and ``make touchstone`` of run A ran on commit 73cbd5f, whose netlists, layout script and testbenches are those of 3c6e987. The netlists of 0c81804, 3c6e987, f109c69 and 9b56dd3 differ only in two comments, and run B gives the same transistor figures as the run at 0c81804 that the crossings run and the README first recorded. The rf, supply and function runs of run A give the same figures as run B at every corner where both ran, as does iip3 at tt.
+
+Frequency response
+------------------
+
+.. figure:: rf_corners.png
+
+   S11, gain into the load and NF against frequency at tt, slow_cold, fast_hot and slow_hot, extracted core (run A). The shaded bands are those of the limits.
+
+.. figure:: zout_tt.png
+
+   Output impedance as magnitude and as parallel R and C, and S21 and S12 in 50 ohm, at tt, extracted core (run A).
+
+.. figure:: supply_corners.png
+
+   Gain from rfin (solid) and from VDDX (dashed) to out at the four corners, extracted core (run A).
+
+S-parameter files
+~~~~~~~~~~~~~~~~~
+
+``make touchstone`` runs the sparam testbench at every corner of ``signoff/lna.toml`` and writes ``build/touchstone/lna_CORNER.s2p`` (10 MHz to 3 GHz, 50 ohm at both ports, rfin through the 10 nF board capacitor). The header of each file names its corner, commit and views. To predict the gain into another load, terminate port 2 of the file in that load. With an ideal 1 kohm in parallel with 0.3 pF, the tt file gives 15.24 dB at 1 GHz, against 15.21 dB from the rf testbench with the kit's rppd and MIM.
+
+Linearity
+---------
+
+.. figure:: twotone_tt.png
+
+   Fundamental and IM3 at out against the available power per tone, tones at 840 and 860 MHz, with the 1:1 and 3:1 lines through the upper level, at tt, extracted core (run A). Only the iip3 testbench's two levels are simulated.
+
+Power-on and start-up
+---------------------
+
+The beta multiplier has its own start-up device, and the LNA needs no power-on sequence. The startup testbench ramps vdd four ways and reads every bias current, out and the supply current 20 us after each event. At tt on the extracted core (run A) the bias comes up once vdd passes about 0.53 V. After a 100 ns ramp, out is within 5 mV of its final 0.492 V after 6.5 us. After a 2 us drop to 0.4 V it is back within 5 mV 1.2 us after vdd returns, and after a 10 us pause at 0.7 V it is within 5 mV 3.8 us after the ramp ends. The final currents are 169.4 uA (ib1), 225.8 uA (ib2) and 212.2 uA (ibp).
+
+The 10 nF board capacitor at rfin charges through Rf1 + Rf2 when vdd comes up. You should allow 10 us after the supply is up before you rely on the gain, as the function testbench does.
+
+.. figure:: startup_tt.png
+
+   vdd, out and the bias currents ib1, ib2 and ibp after a 100 us ramp, a 100 ns ramp, a 2 us drop to 0.4 V and a 10 us pause at 0.7 V, at tt, extracted core (run A).
+
+Layout
+------
+
+The drawn core lna_core covers 24,919 um2 (169.6 x 146.9 um), passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/core.toml``, commit 0c81804). The coupling capacitors C1, C2, C3 and Mp's filter capacitor fill the upper part. The inverter with its Rf units, M3 and the three matched arrays with their references sit in rows along the vdd and vss rails at the bottom. lna_bias and lna_decap stay schematics, as the specification asks.
+
+.. figure:: lna_core_layout.png
+
+   The drawn core lna_core, made by ``make plots`` from the built GDS.
+
+Using the model
+---------------
+
+A Verilog-A model (``model/lna.va``) stands in for the LNA in a system simulation. It has the ports of ``lna`` (rfin, out, vdd, vss) and is a two-port in Y parameters (input admittance, reverse admittance, transconductance and output admittance, with complex pole pairs where the transistors need them). It also contains the input-referred noise voltage and current with their correlation, the supply current, the on-die supply admittance, the coupling from vdd to out, and odd third- and fifth-order terms. Every parameter is fitted to the transistors at one corner.
+
+You compile it with ``make model``, which runs OpenVAF into ``build/model/lna.osdi``. The model testbench (``signoff sim signoff/lna.toml model --corner C``) simulates the extracted LNA at corner C, fits the model, and writes the model card ``lna_card.lib`` and the fitted values ``lna_fit.json`` in its run folder (``build/signoff/lna.sim.model/spec/model/C/``, or ``build/signoff/lna/spec/model/C/`` after ``signoff run``). To use the model in ngspice, load the compiled file and include the card of the corner you want::
+
+    .control
+    pre_osdi build/model/lna.osdi
+    .endc
+    .include lna_card.lib
+    Nlna rfin out vdd vss lna_card
+
+The ``pre_osdi`` block must come before the instance, as in the closed-form test of the model (``tests/cases/model_closed_form.spice``), or it can go in your ``.spiceinit``. Keep the board interface of this page around the instance, because the card holds the DC levels of rfin and out and the supply current of the fitted operating point.
+
+The table gives the model's errors against the extracted transistors at each corner (run E). Gain is compared at 1 GHz, S11 from 50 MHz to 2 GHz, NF from 200 MHz to 2 GHz, and the supply gain from 10 MHz to 2 GHz. The last two rows compare both into loads that the fit does not see.
+
+=======================================  =========  =========  ========  ========
+Error of the model                       slow_cold  slow_hot   tt        fast_hot
+=======================================  =========  =========  ========  ========
+Gain at 1 GHz (dB)                       0.002      0.001      0.0001    0.00002
+S11, worst difference (dB)               0.05       0.05       0.03      0.01
+NF, 50 ohm source (dB)                   0.04       0.04       0.02      0.10
+NF, 20, 100 and 250 ohm sources (dB)     0.09       0.09       0.06      0.18
+NF, 50 ohm plus 8 nH (dB)                0.03       0.03       0.02      0.09
+Supply-to-output gain (dB)               0.009      0.008      0.03      0.02
+IIP3 (dB)                                0.007      0.003      0.002     0.003
+Compression at -10 dBm, 1 GHz (dB)       0.02       0.007      0.007     0.0005
+Gain into 50 ohm at out (dB)             0.010      0.008      0.002     0.002
+S11 with 2 pF more at out (dB)           0.10       0.08       0.05      0.02
+=======================================  =========  =========  ========  ========
+
+The model holds within these limits, which the model file also states:
+
+- Frequency from 10 MHz to 3 GHz, the fitted sweep.
+- Input level up to a peak of about 0.12 V at rfin (one tone of -10 dBm or two of -20 dBm available). Beyond that the polynomial folds back instead of saturating.
+- Supply at the corner's own value. Off it, only the supply current, out's DC level and the supply coupling move, linearly.
+- Load fitted with 1 kohm in parallel with 0.3 pF. The reverse admittance carries gain and match to other loads (the testbench checks 50 ohm at out and 2 pF more at out, see the table), while out's DC level and the compression terms hold for the fitted load alone.
+- Temperature of the fit. For another temperature, fit the model there (``signoff sim signoff/lna.toml model --corner tt --at temp=T``), as ``make sweeps`` does.
+
+.. figure:: model_tt.png
+
+   S11, gain and NF of the model against the extracted transistors at tt (model testbench at tt, run E).
