@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf iip3 supply function stability startup
+BENCHES := rf iip3 supply function stability startup model
 
 .PHONY: run test pytest signoff sizing pending plots layout rules crossings clean model sweeps touchstone sim-devices $(addprefix sim-,$(BENCHES))
 

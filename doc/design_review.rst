@@ -160,7 +160,7 @@ The plan for the Verilog-A model, its fit, the fault that moves a model figure a
      - The pad fault was to fail the s11 row only. A fault simulates its row alone, so the model testbench never ran on the faulted copy, and no figure of the model was checked.
      - serious
      - A project row model_s11 holds the model's own S11 to at most -10 dB, and a second fault entry with the same patch must fail it. The model testbench must then fit the faulted input, which needed complex pole pairs in the fit (see the design failures).
-     - fault entries pad_capacitance_units (s11) and pad_capacitance_units_model (model_s11)
+     - fault entries pad_capacitance_units and pad_capacitance_units_model, both caught in `signoff run signoff/lna.toml` at commit f109c69: S11 of the transistors -0.06 to -0.03 dB and of the model -0.05 to -0.03 dB, with a fitted input capacitance of 29 to 35 pF
    * - R24
      - The model has no temperature or supply law, so model curves against temperature would be flat. The transistors' NF at tt moves from 2.26 to 3.19 dB between -40 and 85 C at 1.08 V.
      - serious
@@ -172,10 +172,10 @@ The plan for the Verilog-A model, its fit, the fault that moves a model figure a
      - A noise run behind 50 ohm plus 8 nH, and a quadrature noise term from the derivative of the shared noise node.
      - nf_reactive_source_error_max_db 0.028 / 0.028 / 0.019 / 0.090 dB
    * - R26
-     - The model has no reverse transmission, while |S12 S21| reaches 0.087 at 1 GHz, so the model's S11 does not follow the load.
+     - The model has no reverse transmission, while the magnitude of S12 S21 reaches 0.087 at 1 GHz, so the model's S11 does not follow the load.
      - moderate
      - The model is a two-port in Y parameters with a reverse admittance, fitted from the signal run and a run that drives out. The fit takes complex pole pairs, which the unloaded admittances need.
-     - gain_other_load_error_db GOL (50 ohm at out); s11_other_load_error_max_db SOL (2 pF more at out); before the fix 0.46 to 0.54 dB and 3.0 to 4.3 dB
+     - gain_other_load_error_db 0.010 / 0.008 / 0.002 / 0.002 dB (50 ohm at out); s11_other_load_error_max_db 0.10 / 0.08 / 0.05 / 0.02 dB (2 pF more at out), commit 9b56dd3; before the fix 0.46 to 0.54 dB and 3.0 to 4.3 dB
    * - R27
      - model_gain compares the model with the transistors where the transconductance was fitted, so it measures fit residual only.
      - moderate

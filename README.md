@@ -34,7 +34,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the guide for a user o
 
 ## Results
 
-The table is the output of `signoff run signoff/lna.toml` on the netlists and layout script of commit 0c81804, with lna_core drawn and extracted by Magic and lna_bias and lna_decap as schematics; its verdict was SIGNOFF OPEN, with only the model row open. "Extracted" means that the core's extracted netlist was simulated. The row iip3 is bound on the schematic by the specification, and is run here on the extracted core as well. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs, the project's own corner) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch rows run 12 fixed-seed samples at tt, and the project's own gain row at slow_cold.
+The table is the output of `signoff run signoff/lna.toml` at commit f109c69, with lna_core drawn and extracted by Magic and lna_bias and lna_decap as schematics; its verdict was SIGNOFF PASS. The transistor figures are those of the first run on the drawn core (commit 0c81804), because the netlists and the layout script have not changed since. The two model rows come from the model testbench at commit 9b56dd3 (`signoff sim signoff/lna.toml model --corner C`), after the model became a two-port; the fit is made against the extracted transistors at each corner. "Extracted" means that the core's extracted netlist was simulated. The row iip3 is bound on the schematic by the specification, and is run here on the extracted core as well. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs, the project's own corner) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch rows run 12 fixed-seed samples at tt, and the project's own gain row at slow_cold.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Worst | View |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The table is the output of `signoff run signoff/lna.toml` on the netlists and la
 | Function, 1 GHz tone after the supply ramp | at least 12 dB | 15.21 dB | 14.94 dB | 14.16 dB | 15.41 dB | 14.16 dB (slow_hot) | extracted |
 | Phase margin, source and open input | at least 45 deg | 94.7 deg | 92.8 deg | 93.4 deg | 96.5 deg | 92.8 deg (slow_cold) | extracted |
 | Bias current after every ramp | at least 10 uA | 169.4 uA | 124.3 uA | 151.4 uA | 223.8 uA | 124.3 uA (slow_cold) | extracted |
-| Model gain error at 1 GHz | at most 0.5 dB | MG_TT | MG_SC | MG_SH | MG_FH | MG_W | model against extracted |
+| Model gain error at 1 GHz | at most 0.5 dB | 0.0001 dB | 0.0022 dB | 0.0009 dB | 0.00002 dB | 0.0022 dB (slow_cold) | model against extracted |
 | S11 over mismatch (12 samples at tt) | at most -10 dB | -11.90 dB worst | | | | | extracted |
 | Gain over mismatch | at least 12 dB | 13.99 dB worst | | | | | extracted |
 | NF over mismatch | at most 4.5 dB | 2.75 dB worst | | | | | extracted |
@@ -59,7 +59,7 @@ The table is the output of `signoff run signoff/lna.toml` on the netlists and la
 | Gain over mismatch at slow_cold (project row, 12 samples) | at least 12 dB | | 13.35 dB worst | | | | extracted |
 | out after every ramp, highest (project row) | at most 0.8 V | 0.492 V | 0.349 V | 0.368 V | 0.630 V | 0.630 V (fast_hot) | extracted |
 | out after every ramp, lowest (project row) | at least 0.3 V | 0.492 V | 0.349 V | 0.368 V | 0.630 V | 0.349 V (slow_cold) | extracted |
-| Model S11, 50 MHz to 2 GHz (project row) | at most -10 dB | MS_TT | MS_SC | MS_SH | MS_FH | MS_W | model |
+| Model S11, 50 MHz to 2 GHz (project row) | at most -10 dB | -12.02 dB | -12.43 dB | -11.89 dB | -11.40 dB | -11.40 dB (fast_hot) | model |
 | Supply current after every ramp, lowest (project row) | at least 4 mA | 9.65 mA | 6.83 mA | 8.30 mA | 13.46 mA | 6.83 mA (slow_cold) | extracted |
 
 `signoff run signoff/core.toml` on the same commit passes DRC with no violation and LVS with a match, and gives core_gain (the gain row on lna_core alone, from the same extraction) of 14.11 / 13.53 / 14.58 dB at tt / slow_cold / fast_hot; its verdict is SIGNOFF PASS. `make rules` (`layout/rules.py`, the project's own check of LU.b and the wide-metal spacing) passes on the built core, with every N+ area within 9.96 um of a substrate tie.
@@ -89,6 +89,7 @@ The power at tt (11.63 mW) lies above the 11 mW planned for the drawn core and w
 
 You need:
 - ngspice 45 with OSDI support, and the IHP SG13G2 PDK (0.3.0) under `$PDK_ROOT/ihp-sg13g2`;
+- OpenVAF (`openvaf` on the PATH), which compiles the Verilog-A model;
 - KLayout with its Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), Magic and Netgen, which draw, check and extract the core;
 - `signoff`, the project's sign-off command, on the PATH (a required tool);
 - Python 3 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, pytest, matplotlib).
@@ -97,10 +98,10 @@ Two commands do all the work:
 
 | Command | What it does |
 |---|---|
-| `make run` | runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with the extracted core) and prints its figures, and the device figures on the schematic |
-| `make test` | runs the Python tests (pytest), draws the core, runs `layout/rules.py` on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
+| `make run` | compiles the model, runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with the extracted core) and prints its figures, and the device figures on the schematic |
+| `make test` | compiles the model, runs the Python tests (pytest), draws the core, runs `layout/rules.py` on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
 
-`make test` takes about 12 minutes on 8 cores, most of it in the 16 iip3 runs on the extracted core. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make plots` renews the committed plots, and `make crossings` runs the crossings (about 17 minutes on 8 cores, outside CI).
+`make test` takes about 12 minutes on 8 cores, most of it in the 16 iip3 runs on the extracted core. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make plots` renews the committed plots (about 7 minutes), `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (about 17 minutes on 8 cores). These last four are outside CI.
 
 ## Ports
 
@@ -143,7 +144,7 @@ Three planted faults are patches applied by signoff to a copy of the project. `t
 
 ## Model
 
-`model/lna.va` is a Verilog-A model of `lna` for system simulations, compiled by `make model` with OpenVAF into `build/model/lna.osdi`, which `signoff/lna.toml` loads. It is a two-port in Y parameters (input, reverse and output admittances and the transconductance, fitted with real poles and complex pole pairs), and contains the input-referred noise voltage and current with their correlation (in phase and in quadrature, white, rising and flicker), the supply current, the on-die supply admittance, the coupling from vdd to out, and odd third- and fifth-order terms. The model testbench (`python3 -m lna.model`, run by signoff at every corner) simulates the LNA with the extracted core, fits every parameter with scipy, writes the card in its run folder, simulates the model in the same circuits and prints its errors. MODELFIGURES It is fitted with the mixer load, and its reverse admittance carries gain and match to other loads, which the testbench checks with 50 ohm and with 2 pF more at out. It holds for input peaks up to about 0.12 V at rfin. The datasheet gives its use and limits. `make sweeps` (outside CI) fits the model at ten temperature and supply points and runs a two-tone level sweep, recorded in [doc/sweeps.rst](doc/sweeps.rst).
+`model/lna.va` is a Verilog-A model of `lna` for system simulations, compiled by `make model` with OpenVAF into `build/model/lna.osdi`, which `signoff/lna.toml` loads. It is a two-port in Y parameters (input, reverse and output admittances and the transconductance, fitted with real poles and complex pole pairs), and contains the input-referred noise voltage and current with their correlation (in phase and in quadrature, white, rising and flicker), the supply current, the on-die supply admittance, the coupling from vdd to out, and odd third- and fifth-order terms. The model testbench (`python3 -m lna.model`, run by signoff at every corner) simulates the LNA with the extracted core, fits every parameter with scipy, writes the card in its run folder, simulates the model in the same circuits and prints its errors. At the four corners the gain at 1 GHz is within 0.003 dB of the transistors, S11 within 0.06 dB, NF within 0.1 dB with the 50 ohm source, supply gain within 0.03 dB and IIP3 within 0.01 dB (model testbench, commit 9b56dd3); the datasheet has the table. It is fitted with the mixer load, and its reverse admittance carries gain and match to other loads, which the testbench checks with 50 ohm and with 2 pF more at out. It holds for input peaks up to about 0.12 V at rfin. The datasheet gives its use and limits. `make sweeps` (outside CI) fits the model at ten temperature and supply points and runs a two-tone level sweep, recorded in [doc/sweeps.rst](doc/sweeps.rst).
 
 ## Sizing script
 
