@@ -165,7 +165,7 @@ The plan for the Verilog-A model, its fit, the fault that moves a model figure a
      - The model has no temperature or supply law, so model curves against temperature would be flat. The transistors' NF at tt moves from 2.26 to 3.19 dB between -40 and 85 C at 1.08 V.
      - serious
      - `make sweeps` fits the model at every temperature and supply point and states so, with the model's error at each point.
-     - the sweeps record (gain within 0.003 dB and NF within 0.033 dB of the transistors at all ten points)
+     - the sweeps record at commit 9b56dd3 (gain within 0.002 dB and NF within 0.032 dB of the transistors at all ten points)
    * - R25
      - Only the real part of the noise correlation was to be fitted. Its imaginary part is -0.26 at 1 GHz and -0.46 at 2 GHz, which puts the NF behind 50 ohm plus j50 ohm 0.36 dB off.
      - moderate

@@ -790,7 +790,9 @@ def bench(folder, root):
 
 SWEEP_TEMPERATURES = (-40, -10, 27, 55, 85)
 SWEEP_SUPPLIES = (1.08, 1.32)
-SWEEP_LEVELS = (-45, -40, -35, -30, -25, -20, -15, -10)
+# Stop at two tones of -20 dBm, the model's stated level limit. At -10 dBm
+# the polynomial folds back and the transient stops.
+SWEEP_LEVELS = (-45, -40, -35, -30, -25, -20)
 SWEEP_OUT = Path("build/sweeps")
 SWEEP_RUNS = Path("build/signoff/model.sweeps")
 NOMINAL_RUN = Path("build/signoff/model.sweeps_tt")
