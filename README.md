@@ -101,7 +101,7 @@ Two commands do all the work:
 | `make run` | compiles the model, runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with the extracted core) and prints its figures, and the device figures on the schematic |
 | `make test` | compiles the model, runs the Python tests (pytest), draws the core, runs `layout/rules.py` on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
 
-`make test` takes about 12 minutes on 8 cores, most of it in the 16 iip3 runs on the extracted core. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make plots` renews the committed plots (about 7 minutes), `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (about 17 minutes on 8 cores). These last four are outside CI.
+`make test` takes about 16 minutes on 8 cores, most of it in the 16 iip3 runs and the model testbench on the extracted core. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make plots` renews the committed plots (about 7 minutes), `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (about 17 minutes on 8 cores). These last four are outside CI.
 
 ## Ports
 
