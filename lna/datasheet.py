@@ -1,12 +1,12 @@
 """Datasheet figures from ngspice tables"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from lna import measure as common
 from lna.measure import (GHZ, MHZ, NS, RS, MeasureError, band_rows, db20, exact_rows,
                          read_table, same_frequencies)
 
@@ -223,32 +223,11 @@ BENCHES = {
 
 
 def measure(bench, folder):
-    if bench not in BENCHES:
-        raise MeasureError(f"unknown bench '{bench}'")
-    with np.errstate(all="ignore"):
-        figures = BENCHES[bench](folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{bench}: {name} is not finite")
-    return figures
+    return common.measure(bench, folder, BENCHES)
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) not in (1, 2):
-        print("usage: python3 -m lna.datasheet BENCH [FOLDER]", file=sys.stderr)
-        return 2
-    bench = arguments[0]
-    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ".")
-    print(f"measuring {bench} in {folder}")
-    try:
-        figures = measure(bench, folder)
-    except MeasureError as error:
-        print(f"measure {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return common.main(argv, BENCHES, "lna.datasheet")
 
 
 if __name__ == "__main__":

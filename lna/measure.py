@@ -503,27 +503,28 @@ BENCHES = {
 }
 
 
-def measure(bench, folder):
-    if bench not in BENCHES:
+def measure(bench, folder, benches=None):
+    benches = BENCHES if benches is None else benches
+    if bench not in benches:
         raise MeasureError(f"unknown bench '{bench}'")
     with np.errstate(all="ignore"):
-        figures = BENCHES[bench](folder)
+        figures = benches[bench](folder)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{bench}: {name} is not finite")
     return figures
 
 
-def main(argv=None):
+def main(argv=None, benches=None, program="lna.measure"):
     arguments = sys.argv[1:] if argv is None else argv
     if len(arguments) not in (1, 2):
-        print("usage: python3 -m lna.measure BENCH [FOLDER]", file=sys.stderr)
+        print(f"usage: python3 -m {program} BENCH [FOLDER]", file=sys.stderr)
         return 2
     bench = arguments[0]
     folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ".")
     print(f"measuring {bench} in {folder}")
     try:
-        figures = measure(bench, folder)
+        figures = measure(bench, folder, benches)
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,6 @@
 """Datasheet measurement and Touchstone tests"""
 
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,25 +9,16 @@ import skrf
 from lna import datasheet, measure, touchstone
 from lna.measure import MeasureError
 from test_measure import SWEEP, write_rf, write_table
+from test_measure import assert_cli_fails as assert_measure_cli_fails
 
-ROOT = Path(__file__).resolve().parents[1]
 EDGES = [50e6, 100e6, 1e9, 2e9]
 
 # ngspice's log sweep misses 100 MHz and 1 GHz, so the synthetic one does too
 SPARAM_SWEEP = SWEEP[np.min(np.abs(SWEEP[:, None] / np.array(EDGES) - 1), axis=1) > 1e-6]
 
 
-def run_cli(bench, folder):
-    return subprocess.run([sys.executable, "-m", "lna.datasheet", bench, str(folder)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
 def assert_cli_fails(bench, folder):
-    result = run_cli(bench, folder)
-    print(f"  {bench} CLI exit {result.returncode}: {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert " = " not in result.stdout
-    assert result.stderr.strip()
+    assert_measure_cli_fails(bench, folder, "lna.datasheet")
 
 
 # Synthetic two-port

@@ -62,13 +62,13 @@ def write_rf(folder, s11_db=(), gain_db=(), nf_db=(), ac_edges=(50e6, 200e6, 1e9
     write_table(folder / "rf_noise.txt", "frequency", ["inoise_spectrum"], noise_blocks, False)
 
 
-def run_cli(bench, folder):
-    return subprocess.run([sys.executable, "-m", "lna.measure", bench, str(folder)],
+def run_cli(bench, folder, module="lna.measure"):
+    return subprocess.run([sys.executable, "-m", module, bench, str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
-def assert_cli_fails(bench, folder):
-    result = run_cli(bench, folder)
+def assert_cli_fails(bench, folder, module="lna.measure"):
+    result = run_cli(bench, folder, module)
     print(f"  {bench} CLI exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode != 0
     assert " = " not in result.stdout
