@@ -127,6 +127,11 @@ def db20(values, what):
 
 # rf bench
 
+def noise_figure(spectrum, resistance):
+    """NF from the added noise referred to the source EMF, with the source at 290 K."""
+    return 10 * np.log10(1 + spectrum ** 2 / (4 * BOLTZMANN * T0 * resistance))
+
+
 def measure_rf(folder):
     folder = Path(folder)
     ac = read_table(folder / "rf_ac.txt", "frequency",
@@ -147,8 +152,7 @@ def measure_rf(folder):
     # The noise analysis refers the output noise to the source EMF itself, so
     # no ac row is needed; ngspice's ac and noise log sweeps place their points
     # differently.
-    added = noise["inoise_spectrum"] ** 2
-    nf_db = 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * RS))
+    nf_db = noise_figure(noise["inoise_spectrum"], RS)
     noise_band = band_rows(noise["frequency"], 200 * MHZ, 2 * GHZ)
     noise_1g = exact_rows(noise["frequency"], 1 * GHZ, "rf_noise.txt")
     low_band = band_rows(noise["frequency"], 50 * MHZ, 200 * MHZ)

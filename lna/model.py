@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from lna import modelfit
-from lna.measure import (BOLTZMANN, GHZ, MHZ, NS, RS, T0, MeasureError, band_rows, db20,
-                         exact_rows, fit_amplitude, read_table, same_frequencies,
+from lna.measure import (GHZ, MHZ, NS, RS, MeasureError, band_rows, db20, exact_rows,
+                         fit_amplitude, noise_figure, read_table, same_frequencies,
                          tone_amplitudes)
 from lna.modelfit import FitError
 
@@ -613,10 +613,6 @@ def other_load_figures(name, table):
     return {f"s11_{name}_db": db20(2 * table["v(port)"] - 1, f"{what} S11")[band],
             f"gain_1g_{name}_db": float(db20(table["v(out)"][one_ghz] / table["v(rfin)"][one_ghz],
                                              f"{what} gain at 1 GHz"))}
-
-
-def noise_figure(spectrum, resistance):
-    return 10 * np.log10(1 + spectrum ** 2 / (4 * BOLTZMANN * T0 * resistance))
 
 
 def compare(transistor, model):
