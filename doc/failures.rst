@@ -119,3 +119,7 @@ Model input that did not see the load
 The first model fitted the input admittance, the output admittance and the transconductance with the mixer load in place, and had no path from out back to the input. The transistors' reverse admittance at 1 GHz is -0.53 mS and -142 fF at tt, and the magnitude of S12 S21 reaches 0.087 at 1 GHz. Into loads that the fit did not see, the model's gain into 50 ohm was 0.46 to 0.54 dB high, and with about 2 pF more at out the transistors' S11 moved to -16.39 dB while the model's stayed at -12.06 dB (model testbench at the four corners, figures gain_other_load_error_db and s11_other_load_error_max_db). A reverse admittance was tried first with real poles alone. The unloaded input and output admittances then reached the error bound only with branches of opposite sign that cancel at one pole (8.6 kS on the input, 357 S on the output), so it was not taken.
 
 The data have complex pole pairs between 300 and 450 MHz. The rational fit now takes pole pairs, and rejects a fit whose branches exceed 100 times the data at their pole's rate. The model is a two-port in Y parameters, fitted from the signal run and a run that drives out, with the board capacitor and the source removed. Its reverse path first gave the DC loop through the compressed transconductance a second operating point (out at -54 V), which ngspice found at slow_cold, where the two-tone run stopped with a time step too small. The reverse path is now cut off below 10 kHz, which moves it by 0.1% at 10 MHz. Into 50 ohm the gain error is now at most 0.01 dB and with 2 pF more at out the S11 error at most 0.1 dB (model testbench at the four corners).
+
+Model two-tone sweep beyond its level limit
+-------------------------------------------
+After the model became a two-port, `make sweeps` stopped at two tones of -10 dBm with a time step too small in the load resistor. That level is beyond the model's stated limit (a peak of about 0.12 V at rfin, two tones of -20 dBm), where the fifth-order polynomial folds back instead of saturating. The sweep now stops at -20 dBm a tone, and the record says why.
