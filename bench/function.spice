@@ -19,12 +19,15 @@ Vddx vddx 0 pwl(0 0 1u {vdd})
 Lbond vddx vddb 1n
 Rbond vddb vdd 0.63
 
+* en from a digital output on the same ramp, through its output resistance, never above vdd
+Ren vdd en 1k
+
 * tone source, noiseless, and board coupling
 Vsrc emf 0 dc 0 sin(0 {atone} 1g {ttone})
 Rsrc emf port 50 noisy=0
 Cboard port rfin 10n
 
-Xlna rfin out vdd 0 lna
+Xlna rfin out en vdd 0 lna
 
 * Mark 64 time points a tone period while the tone runs. With only the 2 ns
 * step limit the solver can stride whole tone periods and sample the sine at one

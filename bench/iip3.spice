@@ -22,13 +22,17 @@ Vddx vddx 0 {vdd}
 Lbond vddx vddb 1n
 Rbond vddb vdd 0.63
 
+* en held high by the digital core, through its output resistance
+Ven enx 0 dc {vdd}
+Ren enx en 1k
+
 * two-tone source, noiseless, and board coupling
 Vtone1 emf mid dc 0 sin(0 {atone} 840meg)
 Vtone2 mid 0 dc 0 sin(0 {atone} 860meg)
 Rsrc emf port 50 noisy=0
 Cboard port rfin 10n
 
-Xlna rfin out vdd 0 lna
+Xlna rfin out en vdd 0 lna
 
 * mixer load
 XRload out 0 0 rppd w=2u l=7.47u b=0

@@ -14,12 +14,16 @@ Vddx vddx 0 {vdd}
 Lbond vddx vddb 1n
 Rbond vddb vdd 0.63
 
+* en held high by the digital core, through its output resistance
+Ven enx 0 dc {vdd}
+Ren enx en 1k
+
 * source, noiseless, and board coupling
 Vsrc emf 0 dc 0 ac 1
 Rsrc emf port 50 noisy=0
 Cboard port rfin 10n
 
-Xlna rfin out vdd 0 lna
+Xlna rfin out en vdd 0 lna
 
 * mixer load
 XRload out 0 0 rppd w=2u l=7.47u b=0

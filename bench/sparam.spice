@@ -14,12 +14,16 @@ Vddx vddx 0 {vdd}
 Lbond vddx vddb 1n
 Rbond vddb vdd 0.63
 
+* en held high by the digital core, through its output resistance
+Ven enx 0 dc {vdd}
+Ren enx en 1k
+
 * port 1, noiseless, and board coupling
 Vport1 emf1 0 dc 0 ac 1
 Rport1 emf1 port1 50 noisy=0
 Cboard port1 rfin 10n
 
-Xlna rfin out vdd 0 lna
+Xlna rfin out en vdd 0 lna
 
 * The mixer load is left off, because port 2 stands in its place and the
 * output impedance is wanted without it. The 1 uF block keeps the 50 ohm port

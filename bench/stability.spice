@@ -13,6 +13,10 @@ Vddx vddx 0 {vdd}
 Lbond vddx vddb 1n
 Rbond vddb vdd 0.63
 
+* en held high by the digital core, through its output resistance
+Ven enx 0 dc {vdd}
+Ren enx en 1k
+
 * 50 ohm source through the board capacitor
 Vsrc emf 0 dc 0
 Rsrc emf port 50 noisy=0
@@ -20,8 +24,8 @@ Cboard port rfin 10n
 
 * leaves as in lna, with fb brought out to the probe
 Xwrfin rfin 0 cparasitic c=15f
-Xcore rfin fb out ib1 ib2 ibp vdd 0 lna_core
-Xbias ib1 ib2 ibp vdd 0 lna_bias
+Xcore rfin fb out ib1 ib2 ibp en vdd 0 lna_core
+Xbias ib1 ib2 ibp en vdd 0 lna_bias
 Xdecap vdd 0 lna_decap
 
 * probe: series voltage and shunt current injection at x

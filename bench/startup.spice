@@ -14,14 +14,17 @@ Vddx vddx 0 pwl(0 0 100u {vdd})
 Lbond vddx vddb 1n
 Rbond vddb vdd 0.63
 
+* en from a digital output on the same ramp, through its output resistance, never above vdd
+Ren vdd en 1k
+
 * source, noiseless, and board coupling
 Vsrc emf 0 dc 0
 Rsrc emf port 50 noisy=0
 Cboard port rfin 10n
 
 * leaves, fb tied to rfin at the pad
-Xcore rfin rfin out ib1 ib2 ibp vdd 0 lna_core
-Xbias bias1 bias2 biasp vdd 0 lna_bias
+Xcore rfin rfin out ib1 ib2 ibp en vdd 0 lna_core
+Xbias bias1 bias2 biasp en vdd 0 lna_bias
 Xdecap vdd 0 lna_decap
 
 * probe the bias currents, positive as delivered

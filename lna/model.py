@@ -67,7 +67,9 @@ def device_lines(root, card):
     if card is None:
         netlist = os.environ["SIGNOFF_NETLIST"]
         return [f".include {header}", f".include {netlist}",
-                f".include {root / 'netlist' / 'lna.spice'}", "", "Xlna rfin out vdd 0 lna"]
+                f".include {root / 'netlist' / 'lna.spice'}", "",
+                "* en held high by the digital core, through its output resistance",
+                "Ven enx 0 dc {vdd}", "Ren enx en 1k", "Xlna rfin out en vdd 0 lna"]
     return [f".include {header}", f".include {card}", "", "Nlna rfin out vdd 0 lna_card"]
 
 

@@ -1,5 +1,5 @@
 * lna_bias
-.subckt lna_bias ib1 ib2 ibp vdd vss
+.subckt lna_bias ib1 ib2 ibp en vdd vss
 
 * constant-gm pair, built from M2's own finger
 XMn1 nd nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M2 finger at M2's current density, so its gm tracks gm2
@@ -12,9 +12,16 @@ XCpg pg vdd cap_cmim w=26u l=26u $ 1 pF holds Vsg of every PMOS against supply r
 XCnb nb vss cap_cmim w=26u l=26u $ 1 pF filters the NMOS gate line
 
 * start-up, off once nb rises
-XMs1 sense vss vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ weak pull-up, under 0.5 uA when running
+XMs1 sense enb vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ weak pull-up, under 0.5 uA when running, off in power-down
 XMs2 sense nb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ overpowers Ms1 once nb reaches a Vgs
 XMs3 pg sense nb vss sg13_lv_nmos w=1u l=1u ng=1 $ kicks current from pg into nb, reverse biased when running
+
+* power-down: both gate lines and the start-up held off
+XMe1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input stage, the only load on en
+XMe1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input stage
+XMh1 nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the NMOS gates and the unit at zero current
+XMh2 pg en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds every PMOS gate at vdd
+XMh3 sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ keeps Ms3 off, so no kick fights the holds
 
 * output mirrors, one unit current per reference finger
 XMo1 ib1 pg vdd vdd sg13_lv_pmos w=96u l=1u ng=12 $ 3 units: four 1.5 um M1r fingers at M2's density

@@ -26,7 +26,7 @@ XMprc ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
 XMprd ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
 
 * Mp gate filter
-XRBp ibp gp vdd rhigh w=0.5u l=50u b=0 $ 160 kohm
+XRBp ibp gp vss rhigh w=0.5u l=50u b=0 $ 160 kohm
 XCp gp vdd cap_cmim w=30u l=30u $ 1.4 pF plus Cgs of Mp, corner below 0.7 MHz
 
 .ends lna_cancel
