@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := rf iip3 supply function stability startup model
 
-.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean model sweeps touchstone sim-devices $(addprefix sim-,$(BENCHES))
+.PHONY: run test pytest signoff sizing pending plots layout rules crossings clean model sweeps touchstone rc sim-devices $(addprefix sim-,$(BENCHES))
 
 # simulate the LNA at typical and print its figures
 run: model sizing layout $(addprefix sim-,$(BENCHES)) sim-devices
@@ -60,6 +60,13 @@ rules: build/gds/lna_core.gds
 # every testbench once at each crossing outside the corners, into doc/crossings.rst
 crossings: build/gds/lna_core.gds
 	$(PYTHON) -m lna.crossings
+
+# rf at slow_hot on the core extracted with wire resistance, then with capacitance only, outside CI
+rc: build/gds/lna_core.gds
+	@echo "== rf at slow_hot, wire resistance"
+	$(SIGNOFF) sim signoff/rc/core_rc.toml rf --corner slow_hot --samples 0 --out build/signoff/rc.wires
+	@echo "== rf at slow_hot, capacitance only"
+	$(SIGNOFF) sim signoff/lna.toml rf --corner slow_hot --samples 0 --out build/signoff/rc.capacitance
 
 pending:
 	@echo "== signoff/pending"
