@@ -343,6 +343,26 @@ def fit_amplitude(time, signal, frequency):
     return math.hypot(coefficients[1], coefficients[2])
 
 
+def tone_gain(time, output, source, tone_start, what):
+    """Gain in dB of the 1 GHz tone, fitted over whole periods from 20 ns after it starts."""
+    period = 1 * NS
+    end = time[-1]
+    periods = math.floor((end - (tone_start + 20 * NS)) / period + 1e-6)
+    if periods < 10:
+        raise MeasureError(f"{what}: only {max(periods, 0)} tone periods after settling")
+    fit = time >= end - periods * period - 1e-15
+
+    # A solver that strides whole tone periods samples the sine at one phase.
+    samples = np.count_nonzero(fit)
+    if samples < 16 * periods:
+        raise MeasureError(f"{what}: {samples} samples over {periods} tone periods, fewer than 16 a period")
+    output_amplitude = fit_amplitude(time[fit], output[fit], 1 * GHZ)
+    source_amplitude = fit_amplitude(time[fit], source[fit], 1 * GHZ)
+    if output_amplitude <= 0 or source_amplitude <= 0:
+        raise MeasureError(f"{what}: zero tone amplitude")
+    return 20 * math.log10(output_amplitude / source_amplitude)
+
+
 def measure_function(folder):
     names = ["v(vddx)", "i(vddx)", "v(emf)", "v(rfin)", "tap", "stg", "v(out)"]
     table = read_table(Path(folder) / "function_tran.txt", "time", names, False)
@@ -374,25 +394,8 @@ def measure_function(folder):
                                  [power[active[0]]]])
     power_mw = np.trapezoid(edge_power, edge_time) / (tone_start - window_start) * 1e3
 
-    # fit the gain over whole tone periods at the end
-    period = 1 * NS
-    end = time[-1]
-    periods = math.floor((end - (tone_start + 20 * NS)) / period + 1e-6)
-    if periods < 10:
-        raise MeasureError(f"function_tran.txt: only {max(periods, 0)} tone periods after settling")
-    fit = time >= end - periods * period - 1e-15
-
-    # A solver that strides whole tone periods samples the sine at one phase.
-    samples = np.count_nonzero(fit)
-    if samples < 16 * periods:
-        raise MeasureError(
-            f"function_tran.txt: {samples} samples over {periods} tone periods, fewer than 16 a period")
-    output = fit_amplitude(time[fit], table["v(out)"][fit], 1 * GHZ)
-    source = fit_amplitude(time[fit], table["v(rfin)"][fit], 1 * GHZ)
-    if output <= 0 or source <= 0:
-        raise MeasureError("function_tran.txt: zero tone amplitude")
     return {
-        "gain_db": 20 * math.log10(output / source),
+        "gain_db": tone_gain(time, table["v(out)"], table["v(rfin)"], tone_start, "function_tran.txt"),
         "power_mw": float(power_mw),
         "settle_mv": max(spans.values()) * 1e3,
     }
@@ -497,6 +500,108 @@ def measure_startup(folder):
     }
 
 
+# powerdown bench
+
+POWERDOWN_NAMES = ["v(en)", "i(vddx)", "v(emf)", "v(rfin)", "stg", "v(out)", "i(vp1)", "i(vp2)", "i(vp3)"]
+SLEEP_WINDOW = 2 * US
+EDGE_GUARD = 100 * NS
+SETTLE_BAND = 5e-3
+SETTLED_WINDOW = 1 * US
+SLEEP_DRIFT = 0.1e-3
+
+
+def en_edges(time, en, what):
+    """Rising and falling crossings of half the highest en level, interpolated."""
+    threshold = 0.5 * np.max(en)
+    if threshold < 0.3:
+        raise MeasureError(f"{what}: en never rises above {2 * threshold:.3f} V")
+    high = en > threshold
+    edges = []
+    for index in np.flatnonzero(high[:-1] != high[1:]):
+        fraction = (threshold - en[index]) / (en[index + 1] - en[index])
+        edges.append((time[index] + fraction * (time[index + 1] - time[index]), bool(high[index + 1])))
+    if high[0]:
+        raise MeasureError(f"{what}: en is high at the start, so there is no sleep to read")
+    if [rising for _, rising in edges] != [True, False, True]:
+        raise MeasureError(f"{what}: en must rise, fall and rise again, "
+                           f"found {len(edges)} edges")
+    return edges[0][0], edges[1][0], edges[2][0]
+
+
+def settle_time(time, values, start, end, what):
+    """Time from start until values stay within the band of their level in the last window."""
+    final = window_mean(time[time <= end], values[time <= end], SETTLED_WINDOW, what)
+    inside = (time >= start) & (time <= end)
+    outside = np.flatnonzero(inside & (np.abs(values - final) > SETTLE_BAND))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size or time[last] > end - 2 * SETTLED_WINDOW:
+        raise MeasureError(f"{what}: not settled within 5 mV by {(end - start) / US:.3f} us "
+                           f"after en rises, so the record is too short")
+
+    # interpolate where the deviation enters the band
+    before = abs(values[last] - final)
+    after = abs(values[last + 1] - final)
+    fraction = (before - SETTLE_BAND) / (before - after) if before != after else 0.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def measure_powerdown(folder):
+    name = "powerdown_tran.txt"
+    table = read_table(Path(folder) / name, "time", POWERDOWN_NAMES, False)
+    time = table["time"]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{name}: repeated time points, so the table holds more than one analysis")
+    wake_long, fall, wake_short = en_edges(time, table["v(en)"], name)
+
+    # find the tone start after the second wake-up
+    active = np.flatnonzero((np.abs(table["v(emf)"]) > 1e-9) & (time > wake_short))
+    if active.size == 0:
+        raise MeasureError(f"{name}: the tone never starts after the second wake-up")
+    tone_start = time[active[0]]
+    if np.any(np.abs(table["v(emf)"][time < tone_start]) > 1e-9):
+        raise MeasureError(f"{name}: the source is not quiet before the tone")
+
+    # read the supply current in the long sleep, with the board capacitor settled
+    sleep_end = wake_long - EDGE_GUARD
+    sleep = time <= sleep_end
+    if time[0] > sleep_end - SLEEP_WINDOW:
+        raise MeasureError(f"{name}: less than {SLEEP_WINDOW / US:g} us of sleep before en rises")
+    current_ua = -window_mean(time[sleep], table["i(vddx)"][sleep], SLEEP_WINDOW, name) * 1e6
+    if current_ua < -1e-3:
+        raise MeasureError(f"{name}: the supply takes {-current_ua:.4g} uA back in the sleep, "
+                           f"so the current probe is reversed")
+    held = sleep & (time >= time[sleep][-1] - SLEEP_WINDOW)
+    drift = float(np.ptp(table["v(rfin)"][held]))
+    if drift > SLEEP_DRIFT:
+        raise MeasureError(f"{name}: rfin moves {drift * 1e3:.3f} mV while the sleep current is read, "
+                           f"so the board capacitor is still charging")
+    rfin_sleep = float(table["v(rfin)"][sleep][-1])
+
+    # time each wake-up and read the bias currents after it
+    wakes = {}
+    bias = []
+    for label, start, end in (("long", wake_long, fall - EDGE_GUARD),
+                              ("short", wake_short, tone_start - EDGE_GUARD)):
+        times = [settle_time(time, table[node], start, end, f"{name} {node} after the {label} sleep")
+                 for node in ("v(rfin)", "stg", "v(out)")]
+        wakes[label] = max(times) / US
+        settled = time <= end
+        bias += [window_mean(time[settled], table[probe][settled], SETTLED_WINDOW, name)
+                 for probe in ("i(vp1)", "i(vp2)", "i(vp3)")]
+
+    return {
+        "sleep_ua": current_ua,
+        "wake_us": max(wakes.values()),
+        "wake_long_us": wakes["long"],
+        "wake_short_us": wakes["short"],
+        "bias_ua": min(bias) * 1e6,
+        "gain_db": tone_gain(time, table["v(out)"], table["v(rfin)"], tone_start, name),
+        "rfin_sleep_v": rfin_sleep,
+    }
+
+
 BENCHES = {
     "rf": measure_rf,
     "iip3": measure_iip3,
@@ -504,6 +609,7 @@ BENCHES = {
     "function": measure_function,
     "stability": measure_stability,
     "startup": measure_startup,
+    "powerdown": measure_powerdown,
 }
 
 

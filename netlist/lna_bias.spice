@@ -13,8 +13,8 @@ XCnb nb vss cap_cmim w=26u l=26u $ 1 pF filters the NMOS gate line
 
 * start-up, off once nb rises
 XMs1 sense enb vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ weak pull-up, under 0.5 uA when running, off in power-down
-XMs2 sense nb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ overpowers Ms1 once nb reaches a Vgs
-XMs3 pg sense nb vss sg13_lv_nmos w=1u l=1u ng=1 $ kicks current from pg into nb, reverse biased when running
+XMs2 sense nb vss vss sg13_lv_nmos w=0.3u l=4u ng=1 $ weak, so the kick lasts until nb is near 0.47 V and the loop starts fast at slow_cold
+XMs3 pg sense nb vss sg13_lv_nmos w=1u l=1u ng=1 $ kicks current from pg into nb, off once sense falls
 
 * power-down: both gate lines and the start-up held off
 XMe1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input stage, the only load on en

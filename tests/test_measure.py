@@ -792,3 +792,168 @@ def test_startup_sparse_window_fails(tmp_path):
     with pytest.raises(MeasureError, match="fewer than 10"):
         measure.measure("startup", tmp_path)
     assert_cli_fails("startup", tmp_path)
+
+
+# powerdown
+
+POWERDOWN_NAMES = ["v(en)", "i(vddx)", "v(emf)", "v(rfin)", "stg", "v(out)", "i(vp1)", "i(vp2)", "i(vp3)"]
+POWERDOWN_EDGES = (4e-6, 34e-6, 54e-6)
+POWERDOWN_TONE = 84e-6
+POWERDOWN_FINAL = {"v(rfin)": 0.56, "stg": 0.57, "v(out)": 0.49}
+POWERDOWN_SLEEP = {"v(rfin)": 1.10, "stg": 1.11, "v(out)": 0.0}
+EDGE = 2e-9
+
+
+def write_powerdown(path, settle_long, settle_short, bias_long, bias_short, sleep_current=0.5e-6,
+                    gain=6.0, tone_end=84.05e-6, rfin_drift=0.0, first_rise=POWERDOWN_EDGES[0],
+                    tone_points=40):
+    """Table of the powerdown bench. Each node moves from its sleep level to its final level
+    along a straight line, so it enters the 5 mV band at a known time."""
+    rise_long, fall, rise_short = first_rise, POWERDOWN_EDGES[1], POWERDOWN_EDGES[2]
+
+    # coarse grid, dense early in the sleep window so an unweighted mean would read wrong
+    time = np.concatenate([np.arange(0, 1.9e-6, 50e-9),
+                           np.linspace(1.9e-6, 2.4e-6, 400, endpoint=False),
+                           np.arange(2.4e-6, POWERDOWN_TONE, 10e-9),
+                           np.arange(POWERDOWN_TONE, tone_end, 1e-9 / tone_points),
+                           [tone_end]])
+    for edge in (rise_long, fall, rise_short):
+        time = np.concatenate([time, [edge, edge + EDGE]])
+    time = np.unique(np.round(time, 13))
+
+    # en with 2 ns edges, crossing half its level 1 ns into each edge
+    high = np.interp(time, [0, rise_long, rise_long + EDGE, fall, fall + EDGE, rise_short, rise_short + EDGE],
+                     [0, 0, 1, 1, 0, 0, 1], right=1.0)
+    en = 1.2 * high
+
+    # supply current: higher before the sleep window, then the sleep current, then awake
+    supply = np.full(time.size, sleep_current)
+    supply[time < 1.5e-6] = 50e-6
+    supply[high > 0] = 9e-3
+    supply[(time > fall + EDGE) & (time < rise_short)] = 30e-6
+
+    columns = {"v(en)": en, "i(vddx)": -supply}
+    for index, node in enumerate(("v(rfin)", "stg", "v(out)")):
+        final, asleep = POWERDOWN_FINAL[node], POWERDOWN_SLEEP[node]
+        values = np.full(time.size, asleep)
+        if node == "v(rfin)":
+            values = values + rfin_drift * time / POWERDOWN_EDGES[0]
+        for start, end, settle in ((rise_long + EDGE / 2, fall, settle_long[index]),
+                                   (rise_short + EDGE / 2, time[-1] + 1, settle_short[index])):
+            # a straight line from the sleep level to final that enters the band at settle
+            span = settle * abs(asleep - final) / (abs(asleep - final) - 5e-3)
+            awake = (time >= start) & (time < end)
+            progress = np.clip((time[awake] - start) / span, 0, 1)
+            values[awake] = asleep + (final - asleep) * progress
+        columns[node] = values
+    for index, probe in enumerate(("i(vp1)", "i(vp2)", "i(vp3)")):
+        current = np.zeros(time.size)
+        current[(time > rise_long + 1e-6) & (time < fall)] = bias_long[index]
+        current[time > rise_short + 1e-6] = bias_short[index]
+        columns[probe] = current
+
+    # tone after the second wake-up
+    on = time >= POWERDOWN_TONE
+    phase = 2 * np.pi * 1e9 * (time - POWERDOWN_TONE)
+    columns["v(emf)"] = np.where(on, 0.02 * np.sin(phase), 0.0)
+    columns["v(rfin)"] = columns["v(rfin)"] + np.where(on, 0.01 * np.sin(phase + 0.2), 0.0)
+    columns["v(out)"] = columns["v(out)"] + np.where(on, gain * 0.01 * np.cos(phase - 0.4), 0.0)
+    write_table(path, "time", POWERDOWN_NAMES, [(time, columns)], False)
+    return time, columns
+
+
+POWERDOWN_SETTLE = {"long": (6e-6, 8e-6, 3e-6), "short": (2e-6, 4e-6, 7e-6)}
+POWERDOWN_BIAS = {"long": (150e-6, 40e-6, 120e-6), "short": (160e-6, 130e-6, 90e-6)}
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_powerdown_known_answer(tmp_path, order):
+    if order == "as given":
+        settle_long, settle_short = POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"]
+        bias_long, bias_short = POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"]
+    else:
+        settle_long, settle_short = POWERDOWN_SETTLE["short"][::-1], POWERDOWN_SETTLE["long"][::-1]
+        bias_long, bias_short = POWERDOWN_BIAS["short"][::-1], POWERDOWN_BIAS["long"][::-1]
+    print(f"powerdown: sleep 0.5 uA, wakes {max(settle_long) * 1e6:g} and {max(settle_short) * 1e6:g} us, "
+          f"bias 40 uA least, gain 6x ({order})")
+    write_powerdown(tmp_path / "powerdown_tran.txt", settle_long, settle_short, bias_long, bias_short)
+    figures = measure.measure("powerdown", tmp_path)
+    print(f"  {figures}")
+    assert figures["sleep_ua"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["wake_long_us"] == pytest.approx(max(settle_long) * 1e6, abs=1e-3)
+    assert figures["wake_short_us"] == pytest.approx(max(settle_short) * 1e6, abs=1e-3)
+    assert figures["wake_us"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["bias_ua"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(6), abs=1e-3)
+    assert figures["rfin_sleep_v"] == pytest.approx(1.10, abs=1e-9)
+
+
+@pytest.mark.parametrize("slowest", ["v(rfin)", "stg", "v(out)"])
+def test_powerdown_each_node_counts(tmp_path, slowest):
+    print(f"powerdown: {slowest} alone settles late, at 9 us after the long sleep")
+    settle = tuple(9e-6 if node == slowest else 1e-6 for node in ("v(rfin)", "stg", "v(out)"))
+    write_powerdown(tmp_path / "powerdown_tran.txt", settle, (1e-6, 1e-6, 1e-6),
+                    POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"])
+    figures = measure.measure("powerdown", tmp_path)
+    print(f"  {figures}")
+    assert figures["wake_us"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["wake_short_us"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_powerdown_sign_and_scale(tmp_path):
+    print("powerdown: 7 uA delivered reads +7 uA; a gain of 1/4 reads -12.04 dB")
+    write_powerdown(tmp_path / "powerdown_tran.txt", POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"],
+                    POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"], sleep_current=7e-6, gain=0.25)
+    figures = measure.measure("powerdown", tmp_path)
+    print(f"  {figures}")
+    assert figures["sleep_ua"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-3)
+
+
+def test_powerdown_cli_prints_figures(tmp_path):
+    print("powerdown: the CLI prints every figure")
+    write_powerdown(tmp_path / "powerdown_tran.txt", POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"],
+                    POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"])
+    result = run_cli("powerdown", tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "wake_us = 8" in result.stdout
+    assert "sleep_ua = 0.5" in result.stdout
+
+
+POWERDOWN_FAILURES = ["missing", "garbled", "short", "never settles", "charging", "no sleep",
+                      "strided", "two analyses", "reversed supply"]
+
+
+@pytest.mark.parametrize("case", POWERDOWN_FAILURES)
+def test_powerdown_failures(tmp_path, case):
+    print(f"powerdown: {case} must fail")
+    path = tmp_path / "powerdown_tran.txt"
+    settle_long, settle_short = POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"]
+    options = {}
+    if case == "never settles":
+        settle_long = (6e-6, 29e-6, 3e-6)
+    elif case == "charging":
+        options["rfin_drift"] = 2e-3
+    elif case == "no sleep":
+        options["first_rise"] = 0.0
+    elif case == "strided":
+        options["tone_points"] = 8
+    elif case == "reversed supply":
+        options["sleep_current"] = -0.5e-6
+    if case != "missing":
+        write_powerdown(path, settle_long, settle_short, POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"],
+                        **options)
+    if case == "garbled":
+        lines = path.read_text().splitlines()
+        lines[3000] = lines[3000].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif case == "short":
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:6000]) + "\n")
+    elif case == "two analyses":
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines + lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.measure("powerdown", tmp_path)
+    assert_cli_fails("powerdown", tmp_path)
