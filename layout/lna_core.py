@@ -2,22 +2,29 @@
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
-import klayout.db as db
+# klayout.db, imported by load_kit so that the current table can be checked without KLayout
+db = None
 
 # device sizes as in the schematic (w and l in um); one entry sizes every copy, so M2 sizes M2, M2b, M2c and M2d
 SIZES = {
     "M1n": dict(w=18, l=0.13, ng=12),
     "M1r": dict(w=1.5, l=0.13, ng=1),
     "M1p": dict(w=112, l=0.13, ng=28),
-    "M2": dict(w=56, l=0.13, ng=28),
+    "M2": dict(w=52, l=0.13, ng=26),
     "M2r": dict(w=2, l=0.13, ng=1),
     "M3": dict(w=80, l=0.13, ng=20),
     "M3r": dict(w=6, l=0.13, ng=2),
     "Mp": dict(w=36, l=0.3, ng=18),
     "Mpr": dict(w=2, l=0.3, ng=1),
-    "Rf": dict(w=4, l=1.43),
+    "Me1n": dict(w=0.5, l=0.13, ng=1),
+    "Me1p": dict(w=1, l=0.13, ng=1),
+    "Me2n": dict(w=0.5, l=0.13, ng=1),
+    "Me2p": dict(w=2, l=0.13, ng=1),
+    "Rf2": dict(w=4, l=1.43),
+    "Rf1": dict(w=4, l=1.6),
     "RB1": dict(w=0.5, l=12),
     "RB2": dict(w=0.5, l=4),
     "RB3": dict(w=0.5, l=26),
@@ -28,7 +35,7 @@ SIZES = {
     "Cp": dict(w=30, l=30),
 }
 
-# matched arrays, left to right; D is a dummy finger
+# matched arrays, left to right; D is a dummy finger, and each reference finger is drawn between two dummy gates
 M1N_ARRAY = "D M1r M1n M1rb M1nb M1nc M1rc M1nd M1rd D"
 M2_ARRAY = "D M2r M2 M2rb M2b M2c M2rc M2d M2rd D"
 MP_ARRAY = "D Mpr Mp Mprb Mpb Mpc Mprc Mpd Mprd D"
@@ -41,6 +48,108 @@ RF_UNITS = [
 ]
 
 OUTPUT = Path("build/gds/lna_core.gds")
+
+
+# Current density
+
+# kit limits (SG13G2 Process Specification, Section 2.15, 11 years at 105 C):
+# narrowest width (um), widest narrow line (um), mA on a narrow line, mA per um above it
+METAL_LIMITS = {
+    "m1": (0.16, 0.36, 0.36, 1.0),
+    "m2": (0.2, 0.3, 0.6, 2.0),
+    "m3": (0.2, 0.3, 0.6, 2.0),
+    "m4": (0.2, 0.3, 0.6, 2.0),
+    "m5": (0.2, 0.3, 0.6, 2.0),
+    "tm1": (1.64, 1.64, 24.6, 15.0),
+}
+CUT_LIMITS = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
+
+# currents at fast_hot in mA (devices testbench on the schematic); the mirror ratios give the references
+INVERTER = 2.86
+M2_CURRENT = 8.36
+MP_CURRENT = 5.11
+M3_CURRENT = 3.96
+IB1 = INVERTER / 12
+IB2 = M2_CURRENT / 26
+IBP = MP_CURRENT / 18
+
+Segment = namedtuple("Segment", "current metals width cuts")
+
+
+def segment(current, metals="", width=0.0, **cuts):
+    return Segment(current, tuple(metals.split()), width, cuts)
+
+
+# each segment's worst current, the metals that carry it side by side, their width, and cuts per via level
+CURRENTS = {
+    # inverter
+    "M1n drain strip": segment(INVERTER / 24, "m2", 0.2, via1=1, via2=1),
+    "M1n drain bar": segment(INVERTER / 4, "m3", 0.4),
+    "stg riser": segment(INVERTER / 2, "m5", 0.8, via3=4, via4=4),
+    "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, via1=1, via2=1),
+    "M1p drain bar": segment(INVERTER / 4, "m3", 0.4),
+    "stg spine": segment(0.0, "m4", 0.6, via3=4),
+    "M1n source stack": segment(INVERTER + IB1, via1=8, via2=8, via3=8, via4=8),
+    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 4.5),
+    "M1p source stack": segment(INVERTER, via1=8, via2=8, via3=8, via4=8),
+
+    # canceller and follower
+    "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, via1=1, via2=1),
+    "M2 source stack": segment(M2_CURRENT + IB2, via1=24, via2=24, via3=24, via4=24),
+    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2 m3 m4 m5 tm1", 5.2),
+    "M3 source strip": segment(M3_CURRENT / 10, "m2", 0.2, via1=2, via2=2),
+    "M3 drain strip": segment(M3_CURRENT / 10, "m2", 0.2, via1=2, via2=2),
+    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12, via4=12),
+    "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0),
+    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12),
+    "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, via1=1, via2=1),
+    "Mp drain bar": segment(MP_CURRENT / 8, "m3", 1.2),
+    "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, via3=4),
+    "Mp source stack": segment(MP_CURRENT + IBP, via1=14, via2=14, via3=14, via4=14),
+
+    # vdd strap, fed over M3
+    "vdd strap, M1p side": segment(INVERTER, "m2 m3 m5", 4.1),
+    "vdd strap, Mp side": segment(MP_CURRENT + IBP, "m2 m3 m5", 4.1),
+
+    # reference tracks, ib1, r2, r2d and ibp
+    "bias tracks": segment(max(IB1, IB2, IBP), "m3", 0.5),
+}
+
+
+def capacity(metal, width):
+    narrowest, narrow, narrow_current, per_um = METAL_LIMITS[metal]
+    if width < narrowest - 1e-9:
+        return 0.0
+    if width <= narrow + 1e-9:
+        return narrow_current
+    return per_um * width
+
+
+def shortfalls(table):
+    found = []
+    for name, entry in table.items():
+        if entry.metals:
+            carried = sum(capacity(metal, entry.width) for metal in entry.metals)
+            if carried < entry.current - 1e-9:
+                found.append(f"{name}: {entry.width:g} um of {'+'.join(entry.metals)} carries {carried:.2f} mA, "
+                             f"{entry.current:.2f} mA flows")
+        for via, count in entry.cuts.items():
+            if count * CUT_LIMITS[via] < entry.current - 1e-9:
+                found.append(f"{name}: {count} {via} cuts carry {count * CUT_LIMITS[via]:.2f} mA, "
+                             f"{entry.current:.2f} mA flows")
+    return found
+
+
+def check_currents(table):
+    found = shortfalls(table)
+    for line in found:
+        print(f"lna_core: current density: {line}")
+    if found:
+        raise SystemExit(f"lna_core: {len(found)} segments fall short of the kit's current-density limits")
+    print(f"lna_core: {len(table)} segments within the kit's current-density limits at fast_hot")
+
+
+# Drawing
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
@@ -64,17 +173,35 @@ ACTIVE_BASE = 2.0
 BUS_TOP = 1.7
 DEVICE_GAP = 0.8
 ARRAY_GAP = 2.6
-TRACK_WIDTH = 0.5
+TRACK_WIDTH = CURRENTS["bias tracks"].width
 TRACK_PITCH = 1.0
-DRAIN_BAR = 0.2
+RING_WIDTH = 1.0
+RING_GAP = 1.0
+
+# top of the Metal3 gate straps above the active
+STRAP_TOP = 0.45
 
 # Metal2 drain jumper length, the shortest 0.2 um wide piece that meets M2.d
 JUMPER = 0.72
 
+# drain bars: centre above the active base (um), the segment that sizes the bar
+BARS = {
+    "stg_n": (0.75, "M1n drain bar"),
+    "stg_n2": (0.75, "M1n drain bar"),
+    "out": (0.6, "out bar"),
+    "vdd_m3": (0.8, "M3 drain bar"),
+    "out_m3": (3.0, "out bar"),
+    "stg_p": (2.0, "M1p drain bar"),
+    "out_p": (1.0, "Mp drain bar"),
+}
+
 
 def load_kit():
+    global db
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("lna_core: PDK_ROOT is not set")
+    import klayout.db
+    db = klayout.db
     klayout_root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
     sys.path.append(str(klayout_root / "python"))
     sys.path.append(str(klayout_root / "python/pycell4klayout-api/source/python"))
@@ -89,6 +216,14 @@ def size(value):
     return f"{value:.4g}u"
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -98,34 +233,58 @@ class Drawing:
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.cache = {}
 
-    # draw one box, cut arrays and via stacks
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         self.top.shapes(self.index[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
         return (x0, y0, x1, y1)
 
-    def cuts(self, via, x0, y0, x1, y1):
+    # fill a box with cuts; a named segment's cut count is the least allowed
+    def cuts(self, via, x0, y0, x1, y1, name=None):
         cut, space, _, _ = CUTS[via]
         pitch = cut + space
-        columns = max(1, int((x1 - x0 - cut) / pitch + 1e-6) + 1)
-        rows = max(1, int((y1 - y0 - cut) / pitch + 1e-6) + 1)
-        left = (x0 + x1) / 2 - ((columns - 1) * pitch + cut) / 2
-        bottom = (y0 + y1) / 2 - ((rows - 1) * pitch + cut) / 2
+        columns = int((x1 - x0 - cut) / pitch + 1e-6) + 1
+        rows = int((y1 - y0 - cut) / pitch + 1e-6) + 1
+        if columns < 1 or rows < 1:
+            raise SystemExit(f"lna_core: no room for a {via} cut in {x1 - x0:.2f} x {y1 - y0:.2f} um ({name})")
+        need = CURRENTS[name].cuts.get(via, 0) if name else 0
+        if columns * rows < need:
+            raise SystemExit(f"lna_core: {name} has {columns * rows} {via} cuts, its current needs {need}")
+        left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + cut) / 2)
+        bottom = snap((y0 + y1) / 2 - ((rows - 1) * pitch + cut) / 2)
         for column in range(columns):
             for row in range(rows):
                 x = left + column * pitch
                 y = bottom + row * pitch
                 self.box(via, x, y, x + cut, y + cut)
+        return columns * rows
 
-    def stack(self, bottom, top, x0, y0, x1, y1):
+    # a column of exactly the segment's cuts, centred in a strip
+    def cut_column(self, via, x, y0, y1, name):
+        cut, space, enclosure, _ = CUTS[via]
+        count = CURRENTS[name].cuts[via]
+        height = count * cut + (count - 1) * space
+        if height > y1 - y0 - 2 * enclosure + 1e-6:
+            raise SystemExit(f"lna_core: {name} needs {count} {via} cuts, its bar is {y1 - y0:.2f} um tall")
+        bottom = snap((y0 + y1) / 2 - height / 2)
+        for index in range(count):
+            y = bottom + index * (cut + space)
+            self.box(via, x - cut / 2, y, x + cut / 2, y + cut)
+
+    def stack(self, bottom, top, x0, y0, x1, y1, name=None):
         low, high = METALS.index(bottom), METALS.index(top)
         for level in range(low, high + 1):
             self.box(METALS[level], x0, y0, x1, y1)
         for level in range(low, high):
             via = VIAS[level]
             margin = max(CUTS[via][2], CUTS[via][3])
-            self.cuts(via, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+            self.cuts(via, x0 + margin, y0 + margin, x1 - margin, y1 - margin, name)
+        return (x0, y0, x1, y1)
+
+    # a vertical wire whose width comes from the current table
+    def wire(self, metal, name, x, y0, y1):
+        width = CURRENTS[name].width
+        return self.box(metal, x - width / 2, y0, x + width / 2, y1)
 
     def label(self, metal, net, x0, y0, x1, y1):
         number = LAYERS[metal][0]
@@ -147,7 +306,23 @@ class Drawing:
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return cell, trans
 
-    # measure the active width of a MOS PCell without placing it
+    # substrate or well tie over a box
+    def tie(self, kind, x0, y0, x1, y1):
+        name = "ptap1" if kind == "n" else "ntap1"
+        self.pcell(name, {"w": size(x1 - x0), "l": size(y1 - y0)}, x0, y0)
+
+    # a tie ring of four sides; its bottom side is the row's tie under the bus
+    def ring(self, kind, x0, y0, x1, y1):
+        self.tie(kind, x0, y0, x1, y0 + TIE_HEIGHT)
+        self.tie(kind, x0, y0 + TIE_HEIGHT, x0 + RING_WIDTH, y1 - RING_WIDTH)
+        self.tie(kind, x1 - RING_WIDTH, y0 + TIE_HEIGHT, x1, y1 - RING_WIDTH)
+        self.tie(kind, x0, y1 - RING_WIDTH, x1, y1)
+        for side in ((x0, y0, x1, y0 + TIE_HEIGHT), (x0, y0, x0 + RING_WIDTH, y1),
+                     (x1 - RING_WIDTH, y0, x1, y1), (x0, y1 - RING_WIDTH, x1, y1)):
+            self.box("m1", side[0] + 0.08, side[1] + 0.08, side[2] - 0.08, side[3] - 0.08)
+        if kind == "p":
+            self.box("nwell", x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+
     def active_width(self, kind, params):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.cache:
@@ -173,66 +348,76 @@ def is_reference(name):
     return base_name(name).endswith("r")
 
 
+def mos_params(params):
+    return {"w": size(params["w"]), "l": size(params["l"]), "ng": str(params["ng"])}
+
+
 class Row:
-    def __init__(self, drawing, kind, y, tie_net, levels):
+    def __init__(self, drawing, kind, y, levels):
         self.d = drawing
         self.kind = kind
         self.y = y
-        self.tie_net = tie_net
         self.level = {name: index for index, names in enumerate(levels) for name in names}
         self.devices = []
         self.group = 0
         self.tallest = 0.0
         self.spans = {}
+        self.ringed = set()
 
     @property
     def base(self):
         return self.y + ACTIVE_BASE
 
-    def place(self, x, name, roles, params, side=None):
-        cell, trans = self.d.pcell(
-            "nmos" if self.kind == "n" else "pmos",
-            {"w": size(params["w"]), "l": size(params["l"]), "ng": str(params["ng"])},
-            x, self.base)
-        device = dict(name=name, roles=roles, side=side, group=self.group,
+    # strips: one role a diffusion strip; gates: one role a gate, or one for all
+    def place(self, x, name, params, strips, gates):
+        cell, trans = self.d.pcell("nmos" if self.kind == "n" else "pmos", mos_params(params), x, self.base)
+        polys = self.d.shapes_of(cell, trans, "poly")
+        device = dict(name=name, group=self.group, params=params,
                       active=self.d.shapes_of(cell, trans, "activ")[0],
                       strips=[(s[0] + s[2]) / 2 for s in self.d.shapes_of(cell, trans, "m1")],
-                      gates=self.d.shapes_of(cell, trans, "poly"),
+                      gates=[(g[0] + g[2]) / 2 for g in polys],
                       width=params["w"] / params["ng"])
+        device["strip_roles"] = strips
+        device["gate_roles"] = gates if len(gates) == len(polys) else gates * len(polys)
         self.devices.append(device)
         self.tallest = max(self.tallest, device["width"])
         return device
 
-    # place one matched array of dummies, reference fingers and the main device's quarters
-    def array(self, x, order, rail, drain, gate, reference):
+    # one matched array of dummies, references between dummy gates and the main device's quarters
+    def array(self, x, order, drain, gate, reference, bars, strip):
         self.group += 1
         names = order.split()
         main = SIZES[base_name(next(n for n in names if n != "D" and not is_reference(n)))]
-        dummy = dict(w=main["w"] / main["ng"], l=main["l"], ng=1)
-        for position, name in enumerate(names):
+        finger = dict(w=main["w"] / main["ng"], l=main["l"], ng=1)
+        for name in names:
             if name == "D":
-                roles = dict(even=("bus", rail), odd=("bus", rail), gate=("dummy", rail))
-                side = "left" if position == 0 else "right"
-                device = self.place(x, name, roles, dummy, side)
+                device = self.place(x, name, finger, [("bus",), ("bus",)], [("foot",)])
             elif is_reference(name):
-                roles = dict(even=("bus", rail), odd=("track", reference[0]), gate=("track", reference[1]))
-                device = self.place(x, name, roles, SIZES[base_name(name)])
+                # the reference finger sits between two dummy gates, source on the rail side as in the quarters
+                one = SIZES[base_name(name)]
+                three = dict(w=3 * one["w"], l=one["l"], ng=3)
+                drain_role = ("track", reference[0])
+                device = self.place(x, name, three, [("bus",), ("bus",), drain_role, drain_role],
+                                    [("foot",), ("track", reference[1]), ("tied",)])
             else:
-                roles = dict(even=("bus", rail), odd=("over", drain), gate=("strap", gate))
-                device = self.place(x, name, roles, SIZES[base_name(name)])
+                params = SIZES[base_name(name)]
+                bar = ("bar", drain, bars[name] if isinstance(bars, dict) else bars, strip)
+                roles = [("bus",) if index % 2 == 0 else bar for index in range(params["ng"] + 1)]
+                device = self.place(x, name, params, roles, [("strap", gate)])
             x = device["active"][2] + DEVICE_GAP
         return x - DEVICE_GAP
 
-    def single(self, x, name, even, odd, gate):
-        self.group += 1
-        roles = dict(even=even, odd=odd, gate=gate)
-        return self.place(x, name, roles, SIZES[base_name(name)])["active"][2]
+    def single(self, x, name, even, odd, gate, params=None, join=False):
+        if not join:
+            self.group += 1
+        params = params or SIZES[base_name(name)]
+        roles = [even if index % 2 == 0 else odd for index in range(params["ng"] + 1)]
+        return self.place(x, name, params, roles, [gate])
 
-    # drain bar across the middle of the fingers, kept narrow for low capacitance
-    def drain_bar(self, width):
-        height = min(DRAIN_BAR, width - 0.5)
-        middle = self.base + width / 2
-        return middle - height / 2, middle + height / 2
+    def bar_y(self, bar):
+        middle, name = BARS[bar]
+        height = CURRENTS[name].width
+        return self.base + middle - height / 2, self.base + middle + height / 2
 
     def track_y(self, name):
         low = self.base + self.tallest + 1.2 + self.level[name] * TRACK_PITCH
@@ -246,94 +431,121 @@ class Row:
         d, base, top = self.d, self.base, self.base + device["width"]
         if role[0] == "bus":
             d.box("m1", x - 0.08, self.y + BUS_TOP - 0.1, x + 0.08, base + 0.1)
-            self.extend(("bus", role[1], device["group"]), device["active"][0] - 0.3, device["active"][2] + 0.3)
-        elif role[0] == "over":
-            low, high = self.drain_bar(device["width"])
-            d.box("m1", x - 0.105, low - 0.05, x + 0.105, high + 0.05)
+            self.extend(("bus", device["group"]), device["active"][0] - 0.3, device["active"][2] + 0.3)
+        elif role[0] == "bar":
+            # the jumper is only as tall as its cuts, since it faces the gates on both sides
+            low, high = self.bar_y(role[2])
             middle = (low + high) / 2
-            d.box("m2", x - 0.1, middle - JUMPER / 2, x + 0.1, middle + JUMPER / 2)
-            d.cuts("via1", x - 0.095, low, x + 0.095, high)
-            d.cuts("via2", x - 0.095, low, x + 0.095, high)
-            self.extend(("over", role[1]), x - 0.15, x + 0.15)
+            count = CURRENTS[role[3]].cuts["via1"]
+            half = max(JUMPER, count * 0.19 + (count - 1) * 0.29 + 0.1) / 2
+            d.box("m1", x - 0.105, middle - half - 0.05, x + 0.105, middle + half + 0.05)
+            d.box("m2", x - 0.1, middle - half, x + 0.1, middle + half)
+            d.cut_column("via1", x, low, high, role[3])
+            d.cut_column("via2", x, low, high, role[3])
+            self.extend(("bar", role[1], role[2]), x - 0.15, x + 0.15)
         elif role[0] == "track":
             low, high = self.track_y(role[1])
             d.box("m1", x - 0.105, top - 0.5, x + 0.105, top - 0.05)
             d.box("via1", x - 0.095, top - 0.3, x + 0.095, top - 0.11)
             d.box("m2", x - 0.1, top - 0.36, x + 0.1, high)
-            if device["roles"]["gate"] != role:
+            if role not in device["gate_roles"]:
                 d.box("via2", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
             self.extend(("track", role[1]), x - 0.3, x + 0.3)
 
-    def route_gate(self, device):
-        d, top, strips = self.d, self.base + device["width"], device["strips"]
-        gates = device["gates"]
-        centres = [(g[0] + g[2]) / 2 for g in gates]
-        left, right = centres[0] - 0.25, centres[-1] + 0.25
-
-        # join the fingers with a poly bar, contacts and a first-metal strap
+    # gates joined over the top by a poly bar, contacts and a strap on Metal1 to Metal3
+    def route_strap(self, device, role):
+        d, top = self.d, self.base + device["width"]
+        left, right = device["gates"][0] - 0.25, device["gates"][-1] + 0.25
         d.box("poly", left + 0.08, top + 0.11, right - 0.08, top + 0.53)
-        for x in centres:
+        for x in device["gates"]:
             d.box("cont", x - 0.08, top + 0.24, x + 0.08, top + 0.40)
         d.box("m1", left, top + 0.19, right, top + 0.45)
+        d.box("m2", left, top + 0.19, right, top + 0.45)
+        for x in device["gates"]:
+            d.box("via1", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
+            d.box("via2", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
+        self.extend(("strap", role[1], top), left, right)
 
-        role = device["roles"]["gate"]
-        if role[0] == "strap":
-            d.box("m2", left, top + 0.19, right, top + 0.45)
-            for x in centres:
-                d.box("via1", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
-                d.box("via2", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
-            self.extend(("strap", role[1], top), left, right)
-        elif role[0] == "track":
-            low, high = self.track_y(role[1])
-            x = centres[0]
-            d.box("m1", x - 0.13, top + 0.19, x + 0.13, high)
-            d.box("m2", x - 0.15, low, x + 0.15, high)
-            d.box("via1", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
-            d.box("via2", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
-            self.extend(("track", role[1]), x - 0.3, x + 0.3)
+    # gates up to their track over one poly bar; a diode joins its drain jumpers at the track
+    def route_gate_track(self, device, role):
+        d, top = self.d, self.base + device["width"]
+        gates = [x for x, own in zip(device["gates"], device["gate_roles"]) if own == role]
+        x = gates[0]
+        low, high = self.track_y(role[1])
+        d.box("poly", gates[0] - 0.15, top + 0.11, gates[-1] + 0.15, top + 0.53)
+        for gate in gates:
+            d.box("cont", gate - 0.08, top + 0.24, gate + 0.08, top + 0.40)
+        d.box("m1", gates[0] - 0.13, top + 0.19, gates[-1] + 0.13, top + 0.45)
+        d.box("m1", x - 0.13, top + 0.19, x + 0.13, high)
+        d.box("m2", x - 0.15, low, x + 0.15, high)
+        d.box("via1", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
+        d.box("via2", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
+        self.extend(("track", role[1]), x - 0.3, x + 0.3)
+        for strip, strip_role in zip(device["strips"], device["strip_roles"]):
+            if strip_role == role:
+                d.box("m2", min(x, strip) - 0.1, low, max(x, strip) + 0.1, high)
 
-            # a diode joins its drain jumper at the track
-            for index, strip in enumerate(strips):
-                if device["roles"]["odd" if index % 2 else "even"] == role:
-                    d.box("m2", min(x, strip) - 0.1, low, max(x, strip) + 0.1, high)
-        elif role[0] == "dummy":
-            outer = strips[0] if device["side"] == "left" else strips[-1]
-            d.box("m1", outer - 0.08, top - 0.1, outer + 0.08, top + 0.45)
-            d.box("m1", min(outer, left) - 0.08, top + 0.19, max(outer, right) + 0.08, top + 0.45)
+    # a dummy gate contacted below the active, into the rail's bus
+    def route_foot(self, device, index):
+        d, base = self.d, self.base
+        x = device["gates"][index]
+        half = max(0.17, device["params"]["l"] / 2 + 0.05)
+        d.box("poly", x - half, base - 0.53, x + half, base - 0.11)
+        d.box("cont", x - 0.08, base - 0.40, x + 0.08, base - 0.24)
+        left, right = device["strips"][index], device["strips"][index + 1]
+        roles = device["strip_roles"]
+        if roles[index] == ("bus",) and roles[index + 1] == ("bus",):
+            d.box("m1", left - 0.08, self.y + BUS_TOP - 0.1, right + 0.08, base - 0.19)
+        else:
+            d.box("m1", x - 0.13, self.y + BUS_TOP - 0.1, x + 0.13, base - 0.19)
+
+    # a dummy gate tied over the top to the outer strip on its right, whose net it shares
+    def route_tied(self, device, index):
+        d, top = self.d, self.base + device["width"]
+        x, outer = device["gates"][index], device["strips"][index + 1]
+        d.box("poly", x - 0.15, top + 0.11, x + 0.15, top + 0.53)
+        d.box("cont", x - 0.08, top + 0.24, x + 0.08, top + 0.40)
+        d.box("m1", x - 0.13, top + 0.19, outer + 0.105, top + 0.45)
+        d.box("m1", outer - 0.105, top - 0.5, outer + 0.105, top + 0.45)
 
     def route(self):
         for device in self.devices:
-            for index, x in enumerate(device["strips"]):
-                self.route_strip(device, x, device["roles"]["odd" if index % 2 else "even"])
-            self.route_gate(device)
+            for x, role in zip(device["strips"], device["strip_roles"]):
+                self.route_strip(device, x, role)
+            roles = device["gate_roles"]
+            if roles[0][0] == "strap":
+                self.route_strap(device, roles[0])
+            for role in dict.fromkeys(role for role in roles if role[0] == "track"):
+                self.route_gate_track(device, role)
+            for index, role in enumerate(roles):
+                if role[0] == "foot":
+                    self.route_foot(device, index)
+                elif role[0] == "tied":
+                    self.route_tied(device, index)
 
-        # draw the rails, drain bars, gate straps and tracks, with ties under the rails on tie_net
+        # draw the buses, drain bars, gate straps and tracks, with a tie under each bus outside a ring
         self.nets = {}
         for key, (x0, x1) in self.spans.items():
-            kind, net = key[0], key[1]
+            kind = key[0]
             if kind == "bus":
                 shape = self.d.box("m1", x0, self.y + 0.1, x1, self.y + BUS_TOP)
-                if net == self.tie_net:
+                if key[1] not in self.ringed:
                     self.tie(x0, x1)
-            elif kind == "over":
-                members = [dev for dev in self.devices if ("over", net) in dev["roles"].values()]
-                low, high = self.drain_bar(min(dev["width"] for dev in members))
-                shape = self.d.box("m3", x0, low - 0.05, x1, high + 0.05)
-                for dev in members:
-                    own_low, own_high = self.drain_bar(dev["width"])
-                    self.d.box("m3", dev["strips"][1] - 0.15, min(low, own_low) - 0.05,
-                               dev["strips"][-2] + 0.15, max(high, own_high) + 0.05)
-            elif kind == "strap":
-                shape = self.d.box("m3", x0, key[2] + 0.19, x1, key[2] + 0.45)
-            else:
-                low, high = self.track_y(net)
+                self.nets.setdefault(("bus", key[1]), []).append(shape)
+                continue
+            if kind == "bar":
+                low, high = self.bar_y(key[2])
                 shape = self.d.box("m3", x0, low, x1, high)
-            self.nets.setdefault((kind, net), []).append(shape)
+            elif kind == "strap":
+                shape = self.d.box("m3", x0, key[2] + 0.19, x1, key[2] + STRAP_TOP)
+            else:
+                low, high = self.track_y(key[1])
+                shape = self.d.box("m3", x0, low, x1, high)
+            self.nets.setdefault(("bar", key[2]) if kind == "bar" else (kind, key[1]), []).append(shape)
         return self.nets
 
     def tie(self, x0, x1):
-        name = "ptap1" if self.kind == "n" else "ntap1"
-        self.d.pcell(name, {"w": size(x1 - x0), "l": size(TIE_HEIGHT)}, x0, self.y)
+        self.d.tie(self.kind, x0, self.y, x1, self.y + TIE_HEIGHT)
         if self.kind == "p":
             self.d.box("nwell", x0 - 0.5, self.y - 0.24, x1 + 0.5, self.base + self.tallest + 0.6)
 
@@ -375,66 +587,119 @@ class Capacitor:
         return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
 
     # bring the top plate out through a TopMetal1 tab onto a Metal5 island, down to Metal4
-    def top(self, side, at, reach=3.2):
-        self.d.box("tm1", *self.frame(side, at - 0.9, -2.0, at + 0.9, reach))
-        island = self.frame(side, at - 0.8, 1.2, at + 0.8, reach - 0.1)
+    def top(self, side, at, reach=3.2, half=0.9):
+        self.d.box("tm1", *self.frame(side, at - half, -2.0, at + half, reach))
+        island = self.frame(side, at - half + 0.1, 1.2, at + half - 0.1, reach - 0.1)
         self.d.box("m5", *island)
         self.d.box("m4", *island)
-        inner = self.frame(side, at - 0.48, 1.3, at + 0.48, reach - 0.42)
-        self.d.cuts("topvia1", *inner)
-        self.d.cuts("via4", *self.frame(side, at - 0.75, 1.25, at + 0.75, reach - 0.15))
+        self.d.cuts("topvia1", *self.frame(side, at - half + 0.42, 1.3, at + half - 0.42, reach - 0.42))
+        self.d.cuts("via4", *self.frame(side, at - half + 0.15, 1.25, at + half - 0.15, reach - 0.15))
         return island
 
     # bring the bottom plate out through a Metal5 tab, down to Metal4
-    def bottom(self, side, at, reach=2.2):
-        self.d.box("m5", *self.frame(side, at - 0.8, 0.0, at + 0.8, reach))
-        pad = self.frame(side, at - 0.8, 0.6, at + 0.8, reach)
+    def bottom(self, side, at, reach=2.2, half=0.8):
+        self.d.box("m5", *self.frame(side, at - half, 0.0, at + half, reach))
+        pad = self.frame(side, at - half, 0.6, at + half, reach)
         self.d.box("m4", *pad)
         self.d.cuts("via4", pad[0] + 0.05, pad[1] + 0.05, pad[2] - 0.05, pad[3] - 0.05)
         return pad
 
-
-def centre(box):
-    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    # bring the bottom plate up to TopMetal1, clear of the top plate, for a gate that must not see the plate
+    def bottom_up(self, side, at, half=1.2, reach=5.0):
+        self.d.box("m5", *self.frame(side, at - half, 0.0, at + half, reach))
+        self.d.cuts("topvia1", *self.frame(side, at - half + 0.42, 2.12, at + half - 0.42, reach - 0.42))
+        return self.d.box("tm1", *self.frame(side, at - half, 1.7, at + half, reach))
 
 
 def device(row, name):
     return next(dev for dev in row.devices if dev["name"] == name)
 
 
+def active_centre(row, name):
+    return centre(device(row, name)["active"])[0]
+
+
+# a gate reached from TopMetal1: a Metal3 to TopMetal1 stack standing on the strap
+def gate_landing(d, x, strap, half=1.3):
+    return d.stack("m3", "tm1", x - half, strap[1], x + half, strap[1] + 2 * half)
+
+
 # whole core
 
-def build(left):
+def build():
     d = Drawing()
+    edge = 1.0
 
-    # place the matching stage and canceller transistors
-    nrow = Row(d, "n", 0.0, "vss", [["ib1", "r2d"], ["r2"], ["vdd"]])
-    x = nrow.array(left, M1N_ARRAY, "vss", "stg", "g1", ("ib1", "ib1"))
-    spine = x + ARRAY_GAP / 2
-    x = nrow.single(x + ARRAY_GAP, "M3", ("bus", "vdd"), ("over", "out"), ("strap", "g3"))
-    x = nrow.single(x + DEVICE_GAP, "M3r", ("track", "r2d"), ("track", "r2"), ("track", "vdd"))
-    canceller = x + ARRAY_GAP
-    nrow_right = nrow.array(canceller, M2_ARRAY, "vss", "out", "g2", ("r2d", "r2"))
+    # NMOS row: en driver, M1n array in its ring, M3, M3r, M2 array
+    nrow = Row(d, "n", 0.0, [["ib1", "r2d", "r3"], ["r2", "enb"], ["vdd", "en"]])
+    me1n = nrow.single(edge, "Me1n", ("bus",), ("track", "enb"), ("track", "en"))
+    me2n = nrow.single(me1n["active"][2] + DEVICE_GAP, "Me2n", ("bus",), ("track", "r3"), ("track", "enb"),
+                       join=True)
+    ring_left = me2n["active"][2] + 0.3 + RING_GAP
+    m1n_left = ring_left + RING_WIDTH + RING_GAP + 0.3
+    bars = {"M1n": "stg_n", "M1nb": "stg_n", "M1nc": "stg_n2", "M1nd": "stg_n2"}
+    m1n_right = nrow.array(m1n_left, M1N_ARRAY, "stg", "g1", ("ib1", "ib1"), bars, "M1n drain strip")
+    nrow.ringed.add(nrow.group)
+    ring_right = m1n_right + 0.3 + RING_GAP + RING_WIDTH
+    spine = ring_right + 1.3
+    m3 = nrow.single(ring_right + ARRAY_GAP, "M3", ("bar", "vdd", "vdd_m3", "M3 drain strip"),
+                     ("bar", "out", "out_m3", "M3 source strip"), ("strap", "g3"))
+    m3r = nrow.single(m3["active"][2] + DEVICE_GAP, "M3r", ("track", "r2d"), ("track", "r2"), ("track", "vdd"))
+    canceller = m3r["active"][2] + ARRAY_GAP
+    m2_right = nrow.array(canceller, M2_ARRAY, "out", "g2", ("r2d", "r2"), "out", "M2 drain strip")
     nrow.route()
+    ring_top = nrow.track_y("vdd")[1]
+    d.ring("n", ring_left, 0.0, ring_right, ring_top)
 
-    prow = Row(d, "p", nrow.track_y("vdd")[1] + 0.8, "vdd", [["ibp"]])
-    # put M1p beside the spine so that its drain bar meets stg without a long run
-    params = SIZES["M1p"]
-    width = d.active_width("pmos", {"w": size(params["w"]), "l": size(params["l"]), "ng": str(params["ng"])})
-    prow.single(spine - ARRAY_GAP / 2 - width, "M1p", ("bus", "vdd"), ("over", "stg"), ("strap", "rfin"))
-    prow.array(canceller, MP_ARRAY, "vdd", "out", "gp", ("ibp", "ibp"))
+    # vdd strap between the rows, over the PMOS buses
+    vdd_low = nrow.track_y("vdd")[1] + 0.4
+    vdd_high = vdd_low + CURRENTS["vdd strap, Mp side"].width
+
+    # PMOS row: en driver, M1p halves over the middle of the M1n array in their ring, Mp array
+    prow = Row(d, "p", vdd_high - BUS_TOP, [["ibp", "r3"], ["enb"], ["en"]])
+    me1p = prow.single(edge, "Me1p", ("bus",), ("track", "enb"), ("track", "en"))
+    prow.single(me1p["active"][2] + DEVICE_GAP, "Me2p", ("bus",), ("track", "r3"), ("track", "enb"), join=True)
+    half = dict(w=SIZES["M1p"]["w"] / 2, l=SIZES["M1p"]["l"], ng=SIZES["M1p"]["ng"] // 2)
+    half_width = d.active_width("pmos", mos_params(half))
+    middle = (active_centre(nrow, "M1rb") + active_centre(nrow, "M1rc")) / 2
+    risers = [middle - DEVICE_GAP / 2 - half_width / 2, middle + DEVICE_GAP / 2 + half_width / 2]
+    stg_bar = ("bar", "stg", "stg_p", "M1p drain strip")
+    for index, (name, x) in enumerate(zip(("M1p", "M1pb"), risers)):
+        prow.single(x - half_width / 2, name, ("bus",), stg_bar, ("strap", "rfin"), half, join=index == 1)
+    prow.ringed.add(prow.group)
+    prow.array(canceller, MP_ARRAY, "out", "gp", ("ibp", "ibp"), "out_p", "Mp drain strip")
     prow.route()
+    p_ring = (risers[0] - half_width / 2 - 0.3 - RING_GAP - RING_WIDTH, prow.y,
+              risers[1] + half_width / 2 + 0.3 + RING_GAP + RING_WIDTH,
+              prow.base + SIZES["M1p"]["w"] / SIZES["M1p"]["ng"] + STRAP_TOP + 0.5 + RING_WIDTH)
+    d.ring("p", *p_ring)
+    crossings = []
+    quiet = []
+
+    # join each M1p half's drain bar to its M1n pair's bar through a riser, and M1p to the spine
+    # with a narrow bar, which carries no DC current
+    p_bar = prow.bar_y("stg_p")
+    middle = (p_bar[0] + p_bar[1]) / 2
+    d.box("m3", risers[1], middle - 0.15, spine + 0.2, middle + 0.15)
+    for x, bar in zip(risers, ("stg_n", "stg_n2")):
+        low = nrow.bar_y(bar)
+        width = CURRENTS["stg riser"].width
+        d.stack("m3", "m5", x - 0.6, low[0] - 0.45, x + 0.6, low[1] + 0.45, "stg riser")
+        d.stack("m3", "m5", x - 0.6, p_bar[0] - 0.45, x + 0.6, p_bar[1] + 0.45, "stg riser")
+        d.wire("m5", "stg riser", x, low[0] - 0.45, p_bar[1] + 0.45)
+        crossings.append((x - width / 2, x + width / 2))
+        quiet.append(crossings[-1])
 
     # place the Rf units with Rf1d over the stg spine, and join their heads
-    unit = SIZES["Rf"]
+    unit = dict(w=SIZES["Rf2"]["w"], l=max(SIZES["Rf1"]["l"], SIZES["Rf2"]["l"]))
     pitch = unit["w"] + 0.4
     rf_left = spine - (len(RF_UNITS) - 1) * pitch - unit["w"] / 2
     if rf_left < 0.2:
-        return None, 0.2 - rf_left
-    rf_y = prow.track_y("ibp")[1] + 2.8
+        raise SystemExit(f"lna_core: the Rf row reaches {rf_left:.2f} um, move the rows right")
+    rf_y = max(prow.track_y("en")[1], p_ring[3]) + 3.6
     heads = {}
     for index, (name, lower, upper) in enumerate(RF_UNITS):
-        bottom_head, top_head = sorted(resistor(d, "rppd", "Rf", rf_left + index * pitch, rf_y),
+        bottom_head, top_head = sorted(resistor(d, "rppd", name[:3], rf_left + index * pitch, rf_y),
                                        key=lambda box: box[1])
         heads.setdefault(("lower", lower), []).append(bottom_head)
         heads.setdefault(("upper", upper), []).append(top_head)
@@ -450,101 +715,114 @@ def build(left):
     tap_head = heads[("lower", "tap")][0]
     stg_head = heads[("lower", "stg")][0]
 
-    # place the capacitors, C2b above C2a so that they join
+    # strap each group of heads on Metal2 and Metal3 away from the bodies, since Rf2 is only 15.8 ohm;
+    # the tap's own stack to TopMetal1 holds the cuts over its first head
+    tap_stack = (tap_head[0] - 2.0, tap_head[1] - 1.9, tap_head[0] + 2.0, tap_head[3])
+    straps = {}
+    # the straps open under the rfin riser, which crosses the row
+    rfin_x = (risers[0] + risers[1]) / 2
+    opening = (rfin_x - 1.2, rfin_x + 1.2)
+    for (side, net), group in heads.items():
+        if len(group) < 2:
+            continue
+        low = group[0][1] - 1.0 if side == "lower" else group[0][1]
+        high = group[0][3] if side == "lower" else group[0][3] + 1.0
+        straps[net] = strap = (group[0][0], low, group[-1][2], high)
+        start = tap_stack[2] + 0.3 if net == "tap" else strap[0]
+        pieces = [(strap[0], strap[2])]
+        if strap[0] < opening[0] and opening[1] < strap[2]:
+            pieces = [(strap[0], opening[0]), (opening[1], strap[2])]
+        for head in group:
+            for x0, x1 in pieces:
+                x0, x1 = max(head[0] + 0.05, start, x0 + 0.05), min(head[2], x1) - 0.05
+                if x1 - x0 > 0.3:
+                    d.cuts("via1", x0, head[1], x1, head[3])
+        for x0, x1 in pieces:
+            d.box("m2", x0, low, x1, high)
+            d.box("m3", x0, low, x1, high)
+            d.cuts("via2", max(x0, start) + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
+
+    # place the capacitors clear of the tap's TopMetal1 on the left, C2b above C2a so that they join
     region_b = rf_y + unit["l"] + 3.5
-    c1 = Capacitor(d, "C1", left + 0.6, region_b)
+    cap_left = tap_head[0] + 2.0 + 1.64 + 0.8
+    c1 = Capacitor(d, "C1", cap_left, region_b)
     c3 = Capacitor(d, "C3", c1.mim[2] + 5.4, region_b)
     c2a = Capacitor(d, "C2", c3.mim[2] + 3.0, region_b)
     region_c = max(c1.mim[3], c3.mim[3], c2a.mim[3]) + 2.4
-    c2c = Capacitor(d, "C2", left + 0.6, region_c)
+    c2c = Capacitor(d, "C2", cap_left, region_c)
     c2b = Capacitor(d, "C2", c2c.mim[2] + 3.0, region_c)
     cp = Capacitor(d, "Cp", c2b.mim[2] + 3.0, region_c)
     if c2b.mim[2] < c2a.mim[0] + 4:
         raise SystemExit("lna_core: C2b no longer overlaps C2a, rearrange the C2 units")
     column = max(c2a.plate[2], cp.plate[2]) + 1.0
 
-    # draw the supply rails
-    rail_right = column + 5.0
-    vss_rail = (0.0, -2.0, rail_right, 0.7)
-    d.box("m2", *vss_rail)
-    d.box("m3", *vss_rail)
-    d.cuts("via2", vss_rail[0] + 0.05, vss_rail[1] + 0.05, vss_rail[2] - 0.05, vss_rail[3] - 0.05)
-    for x0, y0, x1, y1 in nrow.nets.get(("bus", "vss"), []):
-        d.cuts("via1", x0 + 0.1, 0.15, x1 - 0.1, 0.65)
-    vdd_rail = (0.0, nrow.track_y("vdd")[1] + 0.25, rail_right, prow.y + 0.9)
-    d.box("m2", *vdd_rail)
-    d.box("m3", *vdd_rail)
-    d.cuts("via2", vdd_rail[0] + 0.05, vdd_rail[1] + 0.05, vdd_rail[2] - 0.05, vdd_rail[3] - 0.05)
-    for x0, y0, x1, y1 in prow.nets[("bus", "vdd")]:
-        d.cuts("via1", x0 + 0.1, prow.y + 0.15, x1 - 0.1, vdd_rail[3] - 0.05)
-
-    # tie the M3 drain rail and the M3r gate track to vdd; M3 has no tie below, the ties beside it are within LU.b
-    m3 = device(nrow, "M3")
-    x = m3["active"][0] + 1.2
-    d.stack("m1", "m4", x - 0.3, 1.0, x + 0.3, 1.6)
-    d.box("m4", x - 0.3, 1.0, x + 0.3, vdd_rail[3])
-    d.stack("m3", "m4", x - 0.3, vdd_rail[1], x + 0.3, vdd_rail[3])
-    low, high = nrow.track_y("vdd")
-    d.box("m3", x - 0.3, low, nrow.shape("track", "vdd")[2], high)
-    d.cuts("via3", x - 0.25, low + 0.05, x + 0.25, high - 0.05)
-
-    # run stg up the spine from the inverter drains to Rf1d and the top of C3
-    stg_low = nrow.shape("over", "stg")
-    d.box("m3", stg_low[2], stg_low[1], spine + 0.4, stg_low[3])
-    d.stack("m3", "m4", spine - 0.3, stg_low[1], spine + 0.3, stg_low[3])
-    stg_high = prow.shape("over", "stg")
-    d.box("m3", stg_high[2], stg_high[1], spine + 0.4, stg_high[1] + 0.9)
-    d.stack("m3", "m4", spine - 0.3, stg_high[1], spine + 0.3, stg_high[1] + 0.9)
+    # run stg up the spine from the M1p bar to Rf1d and the top of C3
+    width = CURRENTS["stg spine"].width
+    d.stack("m3", "m4", spine - 0.4, middle - 0.4, spine + 0.4, middle + 0.4, "stg spine")
     d.box("m1", spine - 0.6, stg_head[1] - 0.7, spine + 0.6, stg_head[3])
     d.stack("m1", "m4", spine - 0.6, stg_head[1] - 0.7, spine + 0.6, stg_head[1])
     stg_pad = c3.top("bottom", c3.mim[0] + 1.5)
-    d.box("m4", spine - 0.3, stg_low[1], spine + 0.3, stg_pad[1] + 0.8)
-    d.box("m4", spine - 0.3, stg_pad[1], stg_pad[2], stg_pad[1] + 0.8)
+    d.wire("m4", "stg spine", spine, middle - 0.4, stg_pad[1] + 0.8)
+    d.box("m4", spine - width / 2, stg_pad[1], stg_pad[2], stg_pad[1] + 0.4)
 
     # wire rfin from the top of C1 to the M1p gate strap
     strap = prow.shape("strap", "rfin")
-    x = strap[0] + 4.0
-    rfin_pad = c1.top("bottom", x)
-    d.box("m3", x - 0.6, strap[1], x + 0.6, strap[1] + 0.9)
-    d.stack("m3", "m4", x - 0.6, strap[1], x + 0.6, strap[1] + 0.9)
-    d.box("m4", x - 0.3, strap[1], x + 0.3, rfin_pad[3])
+    x = rfin_x
+    rfin_pad = c1.top("bottom", x, half=1.5)
+    d.stack("m3", "m4", x - 1.0, strap[1], x + 1.0, strap[3])
+    d.box("m4", x - 0.6, strap[1], x + 0.6, rfin_pad[3])
 
-    # wire g1 from the bottom of C1 to the M1n gate strap, with RB1 from ib1
-    x = centre(device(nrow, "M1nd")["active"])[0]
-    g1_pad = c1.bottom("bottom", x)
+    # wire g1 from the bottom of C1 on TopMetal1 to both outer quarters' strap, so that the plate meets
+    # the gate only once TopMetal1 is etched (Ant.b)
     strap = nrow.shape("strap", "g1")
-    d.stack("m3", "m4", x - 0.4, strap[1], x + 0.4, strap[1] + 0.66)
-    d.box("m4", x - 0.3, strap[1], x + 0.3, g1_pad[3])
-    rb1_y = prow.track_y("ibp")[0] + 0.6
-    ib1_head, g1_head = resistor(d, "rhigh", "RB1", x - 0.3 - SIZES["RB1"]["l"], rb1_y, across=True)
-    d.box("m1", g1_head[0], g1_head[1], x + 0.3, g1_head[3])
-    d.stack("m1", "m4", x - 0.3, g1_head[1] - 0.1, x + 0.3, g1_head[3] + 0.1)
-    track = nrow.shape("track", "ib1")
-    x = (ib1_head[0] + ib1_head[2]) / 2
-    d.stack("m1", "m4", x - 0.3, ib1_head[1] - 0.1, x + 0.3, ib1_head[3] + 0.1)
-    d.box("m4", x - 0.3, track[1], x + 0.3, ib1_head[3] + 0.1)
-    d.stack("m3", "m4", x - 0.3, track[1], x + 0.3, track[3])
+    x = active_centre(nrow, "M1n")
+    g1_tab = c1.bottom_up("bottom", max(x, tap_head[0] + 2.0 + 1.64 + 1.4))
+    x = (g1_tab[0] + g1_tab[2]) / 2
+    ends = [gate_landing(d, x, strap), gate_landing(d, active_centre(nrow, "M1nd"), strap)]
+    d.box("tm1", ends[0][0], ends[0][1], ends[1][2], ends[0][3])
+    d.box("tm1", x - 0.9, ends[0][1], x + 0.9, g1_tab[3])
+    crossings.append((x - 0.9, x + 0.9))
+    quiet.append(crossings[-1])
 
-    # wire g3 from the bottom of C3 to the M3 gate strap, with RB3 from vdd
-    # lay RB3 right of the spine above the ibp track, with its g3 end under the C3 pad
-    x = m3["active"][2] - 3.0
-    turn = prow.track_y("ibp")[1] + 1.0
-    rb3_y = prow.track_y("ibp")[1] + 0.4
-    vdd_head, g3_head = resistor(d, "rhigh", "RB3", spine + 2.8, rb3_y, across=True)
-    riser = g3_head[0] + 0.3
-    g3_pad = c3.bottom("bottom", riser)
+    # RB1 lies over the middle quarters, from the ib1 track down to the g1 strap
+    rb1_y = strap[3] + 1.3
+    length = SIZES["RB1"]["l"]
+    ib1_head, g1_head = resistor(d, "rhigh", "RB1", (risers[0] + risers[1]) / 2 - length / 2, rb1_y, across=True)
+    track = nrow.shape("track", "ib1")
+    x = centre(ib1_head)[0]
+    d.stack("m1", "m3", x - 0.3, ib1_head[1] - 0.05, x + 0.3, ib1_head[3] + 0.05)
+    d.box("m3", x - 0.3, ib1_head[1], x + 0.3, track[3])
+    x = centre(g1_head)[0]
+    d.stack("m1", "m3", x - 0.3, g1_head[1] - 0.05, x + 0.3, g1_head[3] + 0.05)
+    d.box("m3", x - 0.3, strap[1], x + 0.3, g1_head[3])
+
+    # wire g3 from the bottom of C3 to the M3 gate strap, with RB3 from r3
     strap = nrow.shape("strap", "g3")
-    d.stack("m3", "m4", x - 0.3, strap[1], x + 0.3, strap[1] + 0.66)
-    d.box("m4", x - 0.3, strap[1], x + 0.3, turn + 0.6)
-    d.box("m4", x - 0.3, turn, riser + 0.3, turn + 0.6)
-    d.box("m4", riser - 0.3, g3_head[1] - 0.1, riser + 0.3, g3_pad[3])
-    d.stack("m1", "m4", riser - 0.3, g3_head[1] - 0.1, riser + 0.3, g3_head[3] + 0.1)
-    x = (vdd_head[0] + vdd_head[2]) / 2
-    d.box("m1", x - 0.15, vdd_rail[1], x + 0.15, vdd_head[3])
-    d.cuts("via1", x - 0.1, vdd_rail[1] + 0.05, x + 0.1, vdd_rail[3] - 0.05)
+    x = m3["active"][2] - 0.5
+    r3_y = prow.track_y("en")[1] + 0.5
+    turn = prow.track_y("en")[1] + 1.5
+    rb3_y = turn + 1.2
+    r3_head, g3_head = resistor(d, "rhigh", "RB3", spine + 3.5, rb3_y, across=True)
+    riser = g3_head[0] + 0.3
+    g3_pad = c3.bottom("bottom", riser, reach=2.4, half=1.0)
+    d.stack("m3", "m4", x - 0.5, strap[1], x + 0.5, strap[3] + 0.7)
+    d.box("m4", x - 0.5, strap[1], x + 0.5, turn + 1.0)
+    d.box("m4", x - 0.5, turn, riser + 0.5, turn + 1.0)
+    d.box("m4", riser - 0.5, turn, riser + 0.5, g3_pad[3])
+    d.stack("m1", "m4", riser - 0.5, g3_head[1] - 0.1, riser + 0.5, g3_head[3] + 0.1)
+    crossings.append((x - 0.5, x + 0.5))
+    quiet.append(crossings[-1])
+
+    # r3 from the en driver over the M1p ring to RB3, clear of the rfin strap
+    r3_x = edge + 2.3
+    d.box("m4", r3_x - 0.3, prow.shape("track", "r3")[1], r3_x + 0.3, r3_y + 0.5)
+    d.stack("m3", "m4", r3_x - 0.3, r3_y, r3_x + 0.3, r3_y + 0.5)
+    x = centre(r3_head)[0]
+    d.box("m3", r3_x - 0.3, r3_y, x + 0.3, r3_y + 0.5)
+    d.stack("m1", "m3", x - 0.3, r3_head[1] - 0.05, x + 0.3, r3_head[3] + 0.05)
+    d.box("m3", x - 0.3, r3_y, x + 0.3, r3_head[3])
 
     # wire tap from Rf2 and Rf1a to the tops of C2, and join the C2 units
-    tap_stack = (tap_head[0], tap_head[1] - 1.9, tap_head[0] + 2.0, tap_head[3])
     d.box("m1", *tap_stack)
     d.stack("m1", "tm1", *tap_stack)
     d.box("tm1", tap_stack[0], tap_stack[1], tap_stack[2], c2c.mim[1] + 4.0)
@@ -555,30 +833,67 @@ def build(left):
     d.box("tm1", overlap[0], c2a.mim[3] - 0.5, overlap[1], c2b.mim[1] + 0.5)
     d.box("m5", overlap[0], c2a.plate[3] - 0.2, overlap[1], c2b.plate[1] + 0.2)
 
-    # wire g2 from the bottom of C2a to the M2 gate strap, with RB2 from ib2
-    x = c2a.mim[0] + 2.0
-    g2_pad = c2a.bottom("bottom", x)
+    # wire g2 from the bottom of C2a on TopMetal1 to the M2 gate strap for Ant.b as g1, with RB2 from r2
+    # land midway between each pair of Mp risers, far from out, and join the landings on TopMetal1
     strap = nrow.shape("strap", "g2")
-    d.stack("m3", "m4", x - 0.4, strap[1], x + 0.4, strap[1] + 0.66)
-    d.box("m4", x - 0.3, strap[1], x + 0.3, g2_pad[3])
-    rb2_y = prow.track_y("ibp")[1] + 2.6
-    g2_head, r2_head = resistor(d, "rhigh", "RB2", x + 0.8, rb2_y, across=True)
-    d.box("m1", x - 0.3, g2_head[1], g2_head[2], g2_head[3])
-    d.stack("m1", "m4", x - 0.3, g2_head[1] - 0.1, x + 0.3, g2_head[3] + 0.1)
+    quarters = [active_centre(prow, name) for name in ("Mp", "Mpb", "Mpc", "Mpd")]
+    ends = [gate_landing(d, (left + right) / 2, strap) for left, right in zip(quarters, quarters[1:])]
+    x = (quarters[2] + quarters[3]) / 2
+    g2_tab = c2a.bottom_up("bottom", x)
+    d.box("tm1", ends[0][0], ends[0][1], ends[-1][2], ends[0][3])
+    d.box("tm1", x - 0.9, ends[0][1], x + 0.9, g2_tab[3])
+    crossings.append((x - 0.9, x + 0.9))
+    quiet.append(crossings[-1])
+    rb2_y = strap[3] + 1.3
+    length = SIZES["RB2"]["l"]
+    g2_head, r2_head = resistor(d, "rhigh", "RB2", active_centre(nrow, "M2b") - length / 2, rb2_y, across=True)
+    x = centre(g2_head)[0]
+    d.stack("m1", "m3", x - 0.3, g2_head[1] - 0.05, x + 0.3, g2_head[3] + 0.05)
+    d.box("m3", x - 0.3, strap[1], x + 0.3, g2_head[3])
     track = nrow.shape("track", "r2")
-    x = (r2_head[0] + r2_head[2]) / 2 + 0.4
-    d.box("m1", r2_head[0], r2_head[1], x + 0.3, r2_head[3])
-    d.stack("m1", "m4", x - 0.3, r2_head[1] - 0.1, x + 0.3, r2_head[3] + 0.1)
-    d.box("m4", x - 0.3, track[1], x + 0.3, r2_head[3] + 0.1)
-    d.stack("m3", "m4", x - 0.3, track[1], x + 0.3, track[3])
+    x = centre(r2_head)[0]
+    d.stack("m1", "m2", x - 0.3, r2_head[1] - 0.05, x + 0.3, r2_head[3] + 0.05)
+    d.box("m2", x - 0.3, r2_head[1], x + 0.3, track[3])
+    d.box("m3", min(x - 0.3, track[0]), track[1], max(x + 0.3, track[2]), track[3])
+    d.cuts("via2", x - 0.25, track[1] + 0.05, x + 0.25, track[3] - 0.05)
 
-    # join the canceller drains on out over each Mp quarter
-    low, high = nrow.shape("over", "out"), prow.shape("over", "out")
+    # M3's drains: bar on Metal3 and Metal4, cut arrays up to a Metal5 sheet down from the vdd strap
+    low, high = nrow.bar_y("vdd_m3")
+    bar = nrow.shape("bar", "vdd_m3")
+    d.box("m4", bar[0], low, bar[2], high)
+    d.cuts("via3", bar[0] + 0.05, low + 0.05, bar[2] - 0.05, high - 0.05, "M3 drain bar")
+    sheet = CURRENTS["M3 drain sheet"].width
+    middle = (bar[0] + bar[2]) / 2
+    if sheet > bar[2] - bar[0]:
+        raise SystemExit("lna_core: M3 drain sheet is wider than M3")
+    d.box("m5", middle - sheet / 2, low, middle + sheet / 2, vdd_low)
+    d.cuts("via4", middle - sheet / 2 + 0.05, low + 0.05, middle + sheet / 2 - 0.05, high - 0.05, "M3 drain bar")
+
+    # out bar on Metal3 and Metal4 from M3's sources over M3r, down beside the M2 array and across it,
+    # with the Mp risers landing on it
+    upper, out_bar = nrow.shape("bar", "out_m3"), nrow.shape("bar", "out")
+    width = CURRENTS["out bar"].width
+    jog = canceller - ARRAY_GAP / 2
+    # Metal4 runs lower than Metal3 across the array, away from the g2 strap
+    low = out_bar[1] - 0.3
+    for metal in ("m3", "m4"):
+        d.box(metal, upper[0], upper[1], jog + width / 2, upper[3])
+        d.box(metal, jog - width / 2, low if metal == "m4" else out_bar[1], jog + width / 2, upper[3])
+    d.box("m4", jog - width / 2, low, out_bar[2], low + width)
+    d.box("m3", jog - width / 2, out_bar[1], out_bar[2], out_bar[3])
+    d.cuts("via3", upper[0] + 0.05, upper[1] + 0.05, jog + width / 2 - 0.05, upper[3] - 0.05, "out bar")
+    d.cuts("via3", jog - width / 2 + 0.05, out_bar[1] + 0.05, out_bar[2] - 0.05, low + width - 0.05, "out bar")
+    p_bar = prow.bar_y("out_p")
+    width = CURRENTS["Mp riser"].width
     for name in ("Mp", "Mpb", "Mpc", "Mpd"):
-        x = centre(device(prow, name)["active"])[0]
-        d.box("m4", x - 0.5, low[1], x + 0.5, high[3])
-        d.cuts("via3", x - 0.45, low[1] + 0.05, x + 0.45, low[3] - 0.05)
-        d.cuts("via3", x - 0.45, high[1] + 0.05, x + 0.45, high[3] - 0.05)
+        x = active_centre(prow, name)
+        d.stack("m3", "m4", x - 0.6, p_bar[0], x + 0.6, p_bar[1], "Mp riser")
+        d.wire("m4", "Mp riser", x, low, p_bar[1])
+        crossings.append((x - width / 2, x + width / 2))
+
+    # M3r's gate on the vdd track joins the strap
+    track = nrow.shape("track", "vdd")
+    d.box("m3", track[0], track[1], track[2], vdd_low + 0.5)
 
     # wire gp from the top of Cp and RBp to the Mp gate strap, and ibp from RBp to its track
     gp_x = column + 0.3
@@ -596,41 +911,113 @@ def build(left):
     d.box("m3", strap[2] - 1.0, strap[1], strap[2] - 0.2, turn + 0.6)
     d.stack("m3", "m4", strap[2] - 1.0, turn, strap[2] - 0.2, turn + 0.6)
     track = prow.shape("track", "ibp")
-    ibp_y = rb2_y - 1.4
+    ibp_y = track[3] + 1.0
     d.stack("m1", "m3", ibp_head[0], ibp_head[1] - 0.1, ibp_head[2], ibp_head[3] + 0.1)
     d.box("m3", track[2] - 0.6, ibp_y, ibp_head[2], ibp_y + 0.5)
     d.box("m3", ibp_head[0], ibp_y, ibp_head[2], ibp_head[3])
     d.box("m3", track[2] - 0.6, track[1], track[2], ibp_y + 0.5)
 
+    # en driver: join the NMOS and PMOS tracks of en, enb and r3 with risers
+    for index, net in enumerate(("en", "enb", "r3")):
+        low, high = nrow.shape("track", net), prow.shape("track", net)
+        x = edge + 0.3 + index * 1.0
+        for track in (low, high):
+            d.box("m3", min(track[0], x - 0.3), track[1], max(track[2], x + 0.3), track[3])
+            d.stack("m3", "m4", x - 0.3, track[1], x + 0.3, track[3])
+        d.box("m4", x - 0.3, low[1], x + 0.3, high[3])
+        crossings.append((x - 0.3, x + 0.3))
+
+    # vss: M2's strap under its array, fed at its centre, and M1n's own return under the rows to that point
+    rail_right = column + 5.0
+    # Metal3 to Metal5 stop under the bus, away from the drain bars, and Metal2 reaches up over it for Via1
+    strap_top = BUS_TOP - 0.5
+    strap_low = strap_top - CURRENTS["M2 vss strap"].width
+    m2_strap = (canceller - 0.5, strap_low, m2_right + 0.5, strap_top)
+    for metal in ("m2", "m3", "m4", "m5"):
+        d.box(metal, *m2_strap)
+    bus = nrow.spans[("bus", device(nrow, "M2")["group"])]
+    d.box("m2", bus[0], strap_top - 0.1, bus[1], BUS_TOP)
+    d.cuts("via1", bus[0] + 0.1, 0.15, bus[1] - 0.1, BUS_TOP - 0.05, "M2 source stack")
+    for via in ("via2", "via3", "via4"):
+        d.cuts(via, m2_strap[0] + 0.05, m2_strap[1] + 0.05, m2_strap[2] - 0.05, m2_strap[3] - 0.05,
+               "M2 source stack")
+    port = (canceller + m2_right) / 2
+    return_high = strap_low - 0.5
+    return_low = return_high - CURRENTS["M1n return"].width
+    m1n_strap = (edge - 0.5, return_low, ring_right, strap_top)
+    run = (edge - 0.5, return_low, port + 2.0, return_high)
+    join = (port - 2.0, return_high, port + 2.0, strap_low)
+    for metal in ("m2", "m3", "m4", "m5"):
+        for shape in (m1n_strap, run, join):
+            d.box(metal, *shape)
+    d.box("m2", m1n_strap[0], strap_top - 0.1, m1n_strap[2], BUS_TOP)
+    for shape in (m1n_strap, run, (m2_strap[0], return_low, m2_strap[2], strap_top)):
+        d.box("tm1", *shape)
+    for shape in (m2_strap, m1n_strap, (m1n_strap[2] + 0.5, run[1], run[2], run[3])):
+        d.cuts("topvia1", shape[0] + 0.42, shape[1] + 0.42, shape[2] - 0.42, shape[3] - 0.42)
+    for group, name in ((device(nrow, "M1n")["group"], "M1n source stack"), (me1n["group"], None)):
+        bus = nrow.spans[("bus", group)]
+        d.cuts("via1", bus[0] + 0.1, 0.15, bus[1] - 0.1, BUS_TOP - 0.05, name)
+    for via in ("via2", "via3", "via4"):
+        d.cuts(via, m1n_strap[0] + 0.05, m1n_strap[1] + 0.05, m1n_strap[2] - 0.05, m1n_strap[3] - 0.05,
+               "M1n source stack")
+        d.cuts(via, m1n_strap[2] + 0.5, run[1] + 0.05, run[2] - 0.05, run[3] - 0.05)
+    d.label("m5", "vss", port - 1.0, return_high, port + 1.0, strap_low)
+
+    # vdd strap: Metal2 and Metal3 whole, Metal4 between the risers that cross it, and Metal5 open
+    # over stg, g3 and the gate routes on TopMetal1 to keep their capacitance down
+    strap = (edge - 0.5, vdd_low, rail_right, vdd_high)
+    for metal in ("m2", "m3"):
+        d.box(metal, *strap)
+    start = strap[0]
+    for x0, x1 in sorted(quiet) + [(strap[2] + 1.0, strap[2] + 1.0)]:
+        d.box("m5", start, strap[1], min(x0 - 1.0, strap[2]), strap[3])
+        start = x1 + 1.0
+    d.cuts("via2", strap[0] + 0.05, strap[1] + 0.05, strap[2] - 0.05, strap[3] - 0.05)
+    start = strap[0]
+    for x0, x1 in sorted(crossings) + [(strap[2] + 0.3, strap[2] + 0.3)]:
+        if x0 - 1.0 - start > 1.0:
+            piece = (start, strap[1], x0 - 1.0, strap[3])
+            d.box("m4", *piece)
+            d.cuts("via3", piece[0] + 0.05, piece[1] + 0.05, piece[2] - 0.05, piece[3] - 0.05)
+            d.cuts("via4", piece[0] + 0.05, piece[1] + 0.05, piece[2] - 0.05, piece[3] - 0.05)
+        start = max(start, x1 + 1.0)
+    for key, (x0, x1) in prow.spans.items():
+        if key[0] == "bus":
+            name = "Mp source stack" if key[1] == device(prow, "Mp")["group"] else None
+            name = "M1p source stack" if key[1] == device(prow, "M1p")["group"] else name
+            d.cuts("via1", x0 + 0.1, prow.y + 0.15, x1 - 0.1, vdd_high - 0.05, name)
+    # vdd enters over M3, whose drain current then reaches the port without passing M1p's sources
+    x = centre(m3["active"])[0]
+    d.label("m5", "vdd", x - 1.0, vdd_low, x + 1.0, vdd_high)
+
     # take vdd from the bottom of Cp down the right edge
     vdd_x = column + 4.0
     vdd_pad = cp.bottom("right", cp.mim[1] + 20.0, reach=vdd_x + 0.9 - cp.mim[2])
-    d.box("m4", vdd_x - 0.3, vdd_rail[1], vdd_x + 0.3, vdd_pad[3])
-    d.stack("m3", "m4", vdd_x - 0.3, vdd_rail[1], vdd_x + 0.3, vdd_rail[3])
+    d.box("m4", vdd_x - 0.3, vdd_low, vdd_x + 0.3, vdd_pad[3])
 
     # label the ports
-    d.label("m1", "fb", fb_bar[0], fb_bar[1], fb_bar[0] + 1.0, fb_bar[3])
+    x = centre(straps["fb"])[0]
+    d.label("m3", "fb", x - 0.5, straps["fb"][1], x + 0.5, straps["fb"][3])
     d.label("m4", "rfin", *rfin_pad)
-    out_bar = nrow.shape("over", "out")
-    d.label("m3", "out", out_bar[2] - 1.0, out_bar[1], out_bar[2], out_bar[3])
+    d.label("m4", "out", jog - 0.6, out_bar[1], jog + 0.6, out_bar[3])
     for net, row, name in (("ib1", nrow, "ib1"), ("ib2", nrow, "r2"), ("ibp", prow, "ibp")):
         track = row.shape("track", name)
-        d.label("m3", net, track[0], track[1], track[0] + 1.0, track[3])
-    d.label("m2", "vss", vss_rail[0], vss_rail[1], vss_rail[0] + 1.0, vss_rail[3])
-    d.label("m2", "vdd", vdd_rail[0], vdd_rail[1], vdd_rail[0] + 1.0, vdd_rail[3])
-    return d, 0.0
+        d.label("m3", net, track[0], track[1], track[0] + 0.6, track[3])
+
+    # en enters at the core's left edge
+    track = nrow.shape("track", "en")
+    left = d.top.dbbox().left
+    d.box("m3", left, track[1], track[2], track[3])
+    d.label("m3", "en", left, track[1], left + 0.6, track[3])
+    return d
 
 
 def main():
+    check_currents(CURRENTS)
     load_kit()
     print("lna_core: placing PCells and wiring")
-    left = 8.0
-    drawing, shift = build(left)
-
-    # widen the left margin where the Rf row no longer fits beside the spine
-    if drawing is None:
-        print(f"lna_core: moving the rows {shift:.2f} um right to fit the Rf row")
-        drawing, shift = build(left + shift)
+    drawing = build()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
     box = drawing.top.bbox()

@@ -1,12 +1,12 @@
 * lna_cancel
 .subckt lna_cancel g2 g3 out r2 ibp vdd vss
 
-* common source, 112 fingers, with its reference
-XM2 out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2, 6.4 mA and 58 mS in all at tt
-XM2b out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2
-XM2c out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2
-XM2d out g2 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ quarter of M2
-XM2r r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger, four between the M2 quarters set 28:1
+* common source, 104 fingers, with its reference
+XM2 out g2 vss vss sg13_lv_nmos w=52u l=0.13u ng=26 $ quarter of M2, 26 fingers instead of 28 to keep S11 at fast_hot once Rf1 grew
+XM2b out g2 vss vss sg13_lv_nmos w=52u l=0.13u ng=26 $ quarter of M2
+XM2c out g2 vss vss sg13_lv_nmos w=52u l=0.13u ng=26 $ quarter of M2
+XM2d out g2 vss vss sg13_lv_nmos w=52u l=0.13u ng=26 $ quarter of M2
+XM2r r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger, four between the M2 quarters set 26:1
 XM2rb r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
 XM2rc r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
 XM2rd r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
