@@ -1,12 +1,25 @@
 * lna_match
-.subckt lna_match rfin fb tap stg g1 vdd vss
+.subckt lna_match rfin fb tap stg g1 enb vdd vss
 
 * inverter
 XM1n stg g1 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 $ quarter of M1n, 48 fingers at 1.96 mA and 18 mS in all
 XM1nb stg g1 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 $ quarter of M1n
 XM1nc stg g1 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 $ quarter of M1n
 XM1nd stg g1 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 $ quarter of M1n
-XM1p stg rfin vdd vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 16 mS at Vsg 0.63 V, puts stg near 0.57 V
+XM1p stg rfin vp vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 16 mS at Vsg 0.63 V, puts stg near 0.57 V
+
+* M1p's supply switch, open in power-down
+* Nothing else stops M1p, which would charge the 10 nF board capacitor toward vdd and leave
+* rfin 0.35 to 0.5 V away from its operating level, so the wake-up would take 11 to 13 us.
+XMsw vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter of 1600 um, 1 ohm in all costs 0.1 dB of gain; l=0.2 keeps its leakage near 1 uA at fast_hot
+XMswb vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter
+XMswc vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter
+XMswd vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter
+XMvp vp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sinks the switch's leakage in power-down, so none of it reaches rfin
+
+* rfin hold in power-down
+XMhp rfin rfin vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ diode, Vsg at its 0.3 uA near M1p's at 2 mA, so rfin sleeps near its operating level
+XMhn rfin enb vss vss sg13_lv_nmos w=0.15u l=40u ng=1 $ 0.3 uA sink, off when enabled
 
 * Rf2, seven units in parallel
 XRf2a fb tap vss rppd w=4u l=1.43u b=0 $ 110 ohm unit, Rf2 = 15.8 ohm, gm1 Rf2 near 0.53
