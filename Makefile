@@ -58,35 +58,9 @@ build/gds/lna_core.gds: layout/lna_core.py
 rules: build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/rules.py build/gds/lna_core.gds --top lna_core
 
-# run the kit's antenna deck on the drawn core, since signoff leaves antennas out; a missing or unreadable
-# report fails as a violation does
+# run the kit's antenna deck on the drawn core, since signoff leaves antennas out
 antenna: build/gds/lna_core.gds
-	rm -rf build/antenna && mkdir -p build/antenna
-	$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/lna_core.gds \
-		--topcell=lna_core --antenna_only --mp=1 --run_dir=build/antenna > build/antenna/run.log 2>&1; \
-		status=$$?; tail -n 3 build/antenna/run.log; $(PYTHON) -c "$$ANTENNA_REPORT" build/antenna $$status
-
-define ANTENNA_REPORT
-import glob, sys
-import xml.etree.ElementTree as tree
-folder, status = sys.argv[1], int(sys.argv[2])
-reports = glob.glob(folder + "/*.lyrdb")
-if len(reports) != 1:
-    sys.exit(f"antenna: expected one report in {folder}, found {len(reports)}, FAIL")
-try:
-    items = tree.parse(reports[0]).getroot().find("items")
-except (OSError, tree.ParseError) as error:
-    sys.exit(f"antenna: cannot read {reports[0]}: {error}, FAIL")
-if items is None:
-    sys.exit(f"antenna: {reports[0]} has no items, FAIL")
-rules = [item.findtext("category", "").strip("'") for item in items]
-for rule in sorted(set(rules)):
-    print(f"antenna: {rules.count(rule)} of {rule}")
-if rules or status:
-    sys.exit(f"antenna: {len(rules)} violations, deck exit status {status}, FAIL")
-print(f"antenna: {reports[0]}, no violations, PASS")
-endef
-export ANTENNA_REPORT
+	$(PYTHON) layout/antenna.py build/gds/lna_core.gds --top lna_core --out build/antenna
 
 # every testbench once at each crossing outside the corners, into doc/crossings.rst
 crossings: build/gds/lna_core.gds

@@ -34,9 +34,9 @@ CROSSINGS = [
 
 # Run the shortest bench of each block, then the whole-LNA benches, then the
 # device probes, which need the schematic view.
-BENCHES = ["rf", "startup", "supply", "iip3", "function", "stability", "devices"]
+BENCHES = ["rf", "startup", "supply", "iip3", "function", "stability", "powerdown", "devices"]
 SCHEMATIC_ONLY = {"devices"}
-LONGEST_FIRST = ["iip3", "function", "startup", "stability", "rf", "supply", "devices"]
+LONGEST_FIRST = ["iip3", "function", "startup", "powerdown", "stability", "rf", "supply", "devices"]
 
 COPIED = ("vars", "spice", "corner", "cell", "bench", "spec")
 PAIR = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
@@ -233,7 +233,7 @@ def write_doc(run, rows, path):
         "The crossings run simulates the LNA once at each crossing of process, supply, temperature "
         "and passives that the locked corners leave out. At every crossing it runs each block's "
         "shortest testbench (rf for lna_core, startup for lna_bias, supply for lna_decap), the iip3, "
-        "function and stability testbenches, and the devices testbench on the schematic, with no "
+        "function, stability and powerdown testbenches, and the devices testbench on the schematic, with no "
         "mismatch. Each row is met or missed as signoff judged it, against the locked limits and the "
         "project's own rows that hold at every corner. You regenerate this page with "
         f"``make crossings`` (``{run['command']}``), which runs outside CI. The run below took "
