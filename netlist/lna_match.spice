@@ -1,5 +1,5 @@
 * lna_match
-.subckt lna_match rfin fb tap stg g1 enb vdd vss
+.subckt lna_match rfin fb tap stg g1 enb r3 vdd vss
 
 * inverter
 XM1n stg g1 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 $ quarter of M1n, 48 fingers at 1.96 mA and 18 mS in all
@@ -11,15 +11,17 @@ XM1p stg rfin vp vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 16 mS at Vsg 0.63 V, pu
 * M1p's supply switch, open in power-down
 * Nothing else stops M1p, which would charge the 10 nF board capacitor toward vdd and leave
 * rfin 0.35 to 0.5 V away from its operating level, so the wake-up would take 11 to 13 us.
-XMsw vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter of 1600 um, 1 ohm in all costs 0.1 dB of gain; l=0.2 keeps its leakage near 1 uA at fast_hot
-XMswb vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter
-XMswc vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter
-XMswd vp enb vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 $ quarter
-XMvp vp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sinks the switch's leakage in power-down, so none of it reaches rfin
+XMsw vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter of 1584 um in 22 um fingers, about 1 ohm in all for 0.12 dB of gain; l=0.2 keeps its leakage near 1 uA at fast_hot
+XMswb vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
+XMswc vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
+XMswd vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
 
 * rfin hold in power-down
 XMhp rfin rfin vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ diode, Vsg at its 0.3 uA near M1p's at 2 mA, so rfin sleeps near its operating level
-XMhn rfin enb vss vss sg13_lv_nmos w=0.15u l=40u ng=1 $ 0.3 uA sink, off when enabled
+XMhn rfin enb hn1 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ quarter of a 0.3 uA sink into r3, which is vss in power-down and vdd when enabled
+XMhnb hn1 enb hn2 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ quarter
+XMhnc hn2 enb hn3 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ quarter
+XMhnd hn3 enb r3 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ quarter
 
 * Rf2, seven units in parallel
 XRf2a fb tap vss rppd w=4u l=1.43u b=0 $ 110 ohm unit, Rf2 = 15.8 ohm, gm1 Rf2 near 0.53
