@@ -23,8 +23,11 @@ SIZES = {
     "Me1p": dict(w=1, l=0.13, ng=1),
     "Me2n": dict(w=0.5, l=0.13, ng=1),
     "Me2p": dict(w=2, l=0.13, ng=1),
+    "Msw": dict(w=396, l=0.2, ng=18),
+    "Mhp": dict(w=0.15, l=2, ng=1),
+    "Mhn": dict(w=0.15, l=10, ng=1),
     "Rf2": dict(w=4, l=1.43),
-    "Rf1": dict(w=4, l=1.6),
+    "Rf1": dict(w=4, l=1.69),
     "RB1": dict(w=0.5, l=12),
     "RB2": dict(w=0.5, l=4),
     "RB3": dict(w=0.5, l=26),
@@ -88,10 +91,11 @@ CURRENTS = {
     "stg riser": segment(INVERTER / 2, "m5", 0.8, via3=4, via4=4),
     "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, via1=1, via2=1),
     "M1p drain bar": segment(INVERTER / 4, "m3", 0.4),
+    "M1p source strip": segment(INVERTER / 14, "m1", 0.16, via1=1),
+    "M1p vp bus": segment(INVERTER / 2, "m1 m2 m3", 0.65, via1=16, via2=16),
     "stg spine": segment(0.0, "m4", 0.6, via3=4),
     "M1n source stack": segment(INVERTER + IB1, via1=8, via2=8, via3=8, via4=8),
     "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 4.5),
-    "M1p source stack": segment(INVERTER, via1=8, via2=8, via3=8, via4=8),
 
     # canceller and follower
     "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, via1=1, via2=1),
@@ -106,6 +110,15 @@ CURRENTS = {
     "Mp drain bar": segment(MP_CURRENT / 8, "m3", 1.2),
     "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, via3=4),
     "Mp source stack": segment(MP_CURRENT + IBP, via1=14, via2=14, via3=14, via4=14),
+
+    # supply switch and its vp and vdd paths
+    "switch drain strip": segment(INVERTER / 36, "m1", 0.16),
+    "switch source strip": segment(INVERTER / 36, "m2", 0.2, via1=8, via2=8),
+    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, via1=8, via2=8),
+    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, via3=8, via4=8),
+    "vp riser neck": segment(INVERTER / 2, "m5", 1.0),
+    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, via3=8, via4=8),
+    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, via4=8),
 
     # vdd strap, fed over M3
     "vdd strap, M1p side": segment(INVERTER, "m2 m3 m5", 4.1),
@@ -181,8 +194,15 @@ RING_GAP = 1.0
 # top of the Metal3 gate straps above the active
 STRAP_TOP = 0.45
 
+# switch row: space between quarters, and between the halves for the rfin riser (um)
+SWITCH_GAP = 0.3
+SWITCH_SPLIT = 2.5
+
 # Metal2 drain jumper length, the shortest 0.2 um wide piece that meets M2.d
 JUMPER = 0.72
+
+# a Metal1 bus under the active for strips dropped onto it inside a ring: its bottom and top, below the base
+DROP = (0.85, 0.2)
 
 # drain bars: centre above the active base (um), the segment that sizes the bar
 BARS = {
@@ -192,6 +212,7 @@ BARS = {
     "vdd_m3": (0.8, "M3 drain bar"),
     "out_m3": (3.0, "out bar"),
     "stg_p": (2.0, "M1p drain bar"),
+    "vdd_sw": (11.0, "switch vdd bar"),
     "out_p": (1.0, "Mp drain bar"),
 }
 
@@ -443,6 +464,15 @@ class Row:
             d.cut_column("via1", x, low, high, role[3])
             d.cut_column("via2", x, low, high, role[3])
             self.extend(("bar", role[1], role[2]), x - 0.15, x + 0.15)
+        elif role[0] == "drop":
+            # the strip also reaches the bus's Metal2 through a column of cuts at its foot
+            count = CURRENTS[role[2]].cuts["via1"]
+            height = count * 0.19 + (count - 1) * 0.29
+            d.box("m1", x - 0.08, base - DROP[0], x + 0.08, base + 0.1)
+            d.box("m1", x - 0.105, base, x + 0.105, base + height + 0.2)
+            d.box("m2", x - 0.1, base - DROP[1] - 0.1, x + 0.1, base + height + 0.15)
+            d.cut_column("via1", x, base + 0.05, base + height + 0.15, role[2])
+            self.extend(("drop", role[1]), x - 0.15, x + 0.15)
         elif role[0] == "track":
             low, high = self.track_y(role[1])
             d.box("m1", x - 0.105, top - 0.5, x + 0.105, top - 0.05)
@@ -538,6 +568,8 @@ class Row:
                 shape = self.d.box("m3", x0, low, x1, high)
             elif kind == "strap":
                 shape = self.d.box("m3", x0, key[2] + 0.19, x1, key[2] + STRAP_TOP)
+            elif kind == "drop":
+                shape = self.d.box("m1", x0, self.base - DROP[0], x1, self.base - DROP[1])
             else:
                 low, high = self.track_y(key[1])
                 shape = self.d.box("m3", x0, low, x1, high)
@@ -624,6 +656,69 @@ def gate_landing(d, x, strap, half=1.3):
     return d.stack("m3", "tm1", x - half, strap[1], x + half, strap[1] + 2 * half)
 
 
+# rfin hold
+
+# the diode turned upright, source at the foot into the ring, gate and drain at the head on the rfin strap
+def hold_diode(d, x, y, ring_inner, strap):
+    cell, trans = d.pcell("pmos", mos_params(SIZES["Mhp"]), x, y, rotation=1)
+    source, drain = sorted(d.shapes_of(cell, trans, "m1"), key=lambda box: box[1])
+    poly = d.shapes_of(cell, trans, "poly")[0]
+
+    # contact the gate on a pad beside the drain end
+    cx, cy = poly[2] + 0.15, poly[3] - 0.15
+    d.box("poly", poly[2] - 0.05, poly[3] - 0.3, poly[2] + 0.3, poly[3])
+    d.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    d.box("m1", drain[0], cy - 0.13, cx + 0.13, drain[3])
+
+    # join the drain to the strap and the source to the ring
+    d.box("m1", drain[0], drain[1], drain[2], strap[3])
+    d.box("m1", drain[0], strap[1], strap[0] + 0.3, strap[3])
+    d.box("m1", ring_inner - 0.2, source[1] - 0.05, source[2], source[3] + 0.05)
+
+
+# the sink: four devices stacked at a 1 um pitch and joined end to end, r3 at the lower right and rfin at
+# the upper right, next to the rfin strap, with their gates on a poly spine over the field at the left
+def hold_sink(d, x, y, r3_y, enb_track, strap):
+    ends, gates = [], []
+    for index in range(4):
+        cell, trans = d.pcell("nmos", mos_params(SIZES["Mhn"]), x, y + index * 1.0)
+        ends.append(d.shapes_of(cell, trans, "m1"))
+        gates.append(d.shapes_of(cell, trans, "poly")[0])
+
+    # join the inner nodes, alternately at the left and the right
+    for index, side in ((0, 0), (1, 1), (2, 0)):
+        lower, upper = ends[index][side], ends[index + 1][side]
+        d.box("m1", lower[0], lower[1], lower[2], upper[3])
+
+    # gates up to the enb track
+    cx, cy = gates[0][0] + 0.25, gates[-1][3] + 0.18
+    d.box("poly", gates[0][0], gates[0][1], gates[0][0] + 0.5, cy + 0.15)
+    d.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    d.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+    d.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    d.box("m2", cx - 0.145, cy - 0.145, cx + 0.145, enb_track[3])
+    d.box("via2", cx - 0.095, enb_track[1] + 0.155, cx + 0.095, enb_track[1] + 0.345)
+    d.box("m3", enb_track[0], enb_track[1], cx + 0.3, enb_track[3])
+
+    # upper end straight up to the rfin strap
+    cx, cy = centre(ends[3][1])
+    top = (strap[1] + strap[3]) / 2
+    d.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+    d.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    d.box("m2", cx - 0.145, cy - 0.145, cx + 0.145, top + 0.145)
+    d.box("via2", cx - 0.095, top - 0.095, cx + 0.095, top + 0.095)
+    d.box("m3", cx - 0.145, top - 0.145, cx + 0.145, top + 0.145)
+    d.box("m3", cx - 0.145, strap[1], strap[0] + 0.3, strap[3])
+
+    # lower end out to the right and up to the r3 line
+    lower = ends[0][1]
+    cx, cy = lower[2] + 0.6, centre(lower)[1]
+    d.box("m1", lower[0], cy - 0.145, cx + 0.145, cy + 0.145)
+    d.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    d.box("m2", cx - 0.145, cy - 0.145, cx + 0.145, r3_y + 0.5)
+    d.box("via2", cx - 0.095, r3_y + 0.155, cx + 0.095, r3_y + 0.345)
+
+
 # whole core
 
 def build():
@@ -665,14 +760,26 @@ def build():
     risers = [middle - DEVICE_GAP / 2 - half_width / 2, middle + DEVICE_GAP / 2 + half_width / 2]
     stg_bar = ("bar", "stg", "stg_p", "M1p drain strip")
     for index, (name, x) in enumerate(zip(("M1p", "M1pb"), risers)):
-        prow.single(x - half_width / 2, name, ("bus",), stg_bar, ("strap", "rfin"), half, join=index == 1)
-    prow.ringed.add(prow.group)
+        prow.single(x - half_width / 2, name, ("drop", "vp", "M1p source strip"), stg_bar, ("strap", "rfin"), half,
+                    join=index == 1)
     prow.array(canceller, MP_ARRAY, "out", "gp", ("ibp", "ibp"), "out_p", "Mp drain strip")
     prow.route()
     p_ring = (risers[0] - half_width / 2 - 0.3 - RING_GAP - RING_WIDTH, prow.y,
               risers[1] + half_width / 2 + 0.3 + RING_GAP + RING_WIDTH,
               prow.base + SIZES["M1p"]["w"] / SIZES["M1p"]["ng"] + STRAP_TOP + 0.5 + RING_WIDTH)
     d.ring("p", *p_ring)
+
+    # M1p's sources drop onto a vp bus of their own, strapped on Metal2 and Metal3 over the vdd strap,
+    # which is lower under M1p; the ring reaches the strap through cuts of its own
+    vp_span = prow.spans[("drop", "vp")]
+    notch = (vp_span[0] - 0.6, vp_span[1] + 0.6, prow.y - 0.5)
+    for x0, x1 in ((p_ring[0], notch[0]), (notch[1], p_ring[2])):
+        d.cuts("via1", x0 + 0.1, prow.y + 0.13, x1 - 0.3, prow.y + TIE_HEIGHT - 0.13)
+    vp_low, vp_high = notch[2] + 0.3, prow.base - DROP[1]
+    for metal in ("m2", "m3"):
+        d.box(metal, vp_span[0], vp_low, vp_span[1], vp_high)
+    d.cuts("via1", vp_span[0] + 0.05, prow.base - DROP[0] + 0.05, vp_span[1] - 0.05, vp_high - 0.05, "M1p vp bus")
+    d.cuts("via2", vp_span[0] + 0.05, vp_low + 0.05, vp_span[1] - 0.05, vp_high - 0.05, "M1p vp bus")
     crossings = []
     quiet = []
 
@@ -690,13 +797,70 @@ def build():
         crossings.append((x - width / 2, x + width / 2))
         quiet.append(crossings[-1])
 
+    # switch row above the r3 line: M1p's supply switch in its own ring, split for the rfin riser
+    r3_y = prow.track_y("en")[1] + 0.5
+    switch = Row(d, "p", r3_y + 0.8, [])
+    switch_left = edge - 0.6
+    x = switch_left + RING_WIDTH + RING_GAP + 0.3
+    source_bar = ("bar", "vdd", "vdd_sw", "switch source strip")
+    for index, name in enumerate(("Msw", "Mswb", "Mswc", "Mswd")):
+        quarter = switch.single(x, name, ("bus",), source_bar, ("strap", "enb"), join=index > 0)
+        x = quarter["active"][2] + (SWITCH_SPLIT if index == 1 else SWITCH_GAP)
+    switch.ringed.add(switch.group)
+    switch.route()
+    switch_ring = (switch_left, switch.y - 1.05, quarter["active"][2] + 0.3 + RING_GAP + RING_WIDTH,
+                   switch.base + switch.tallest + STRAP_TOP + 0.5 + RING_WIDTH)
+    if switch_ring[2] > spine - 1.3:
+        raise SystemExit(f"lna_core: the switch row reaches {switch_ring[2]:.2f} um, next to the stg spine")
+    d.ring("p", *switch_ring)
+
+    rfin_x = (device(switch, "Mswb")["active"][2] + device(switch, "Mswc")["active"][0]) / 2
+
+    # strap the vp bus on Metal2 and Metal3
+    bus = switch.spans[("bus", switch.group)]
+    if BUS_TOP - 0.1 < CURRENTS["switch bus"].width - 1e-6:
+        raise SystemExit("lna_core: the switch bus is narrower than its current needs")
+    for metal in ("m2", "m3"):
+        d.box(metal, bus[0], switch.y + 0.1, bus[1], switch.y + BUS_TOP)
+    for via in ("via1", "via2"):
+        d.cuts(via, bus[0] + 0.1, switch.y + 0.15, bus[1] - 0.1, switch.y + BUS_TOP - 0.05, "switch bus")
+
+    # vp risers from the bus down to M1p's vp bus, clear of the stg stacks and the rfin landing
+    # Over M1p and its gate strap only a narrow Metal5 neck runs, since wider metal there couples into rfin.
+    # At the top, Metal3 pads reach up over the switch fingers to hold more Via3 cuts.
+    width, narrow = CURRENTS["vp riser"].width, CURRENTS["vp riser neck"].width
+    landing = (switch.y + 0.1, switch.base + 3.0)
+    neck = prow.shape("strap", "rfin")[3] + 1.2
+    slots = [(vp_span[0], risers[0] - 0.9), (rfin_x + 1.2, risers[1] - 0.9), (risers[1] + 0.9, vp_span[1])]
+    for left, right in slots:
+        if right - left < width - 1e-6:
+            raise SystemExit(f"lna_core: no room for a vp riser between {left:.2f} and {right:.2f} um")
+        x0, x1 = (left + right) / 2 - width / 2, (left + right) / 2 + width / 2
+        d.box("m5", x0, vp_low, x1, vp_high)
+        d.box("m5", (x0 + x1) / 2 - narrow / 2, vp_high, (x0 + x1) / 2 + narrow / 2, neck)
+        d.box("m5", x0, neck, x1, landing[1])
+        d.box("m3", x0, landing[0], x1, landing[1])
+        for low, high in ((vp_low, vp_high), (neck, landing[1])):
+            d.box("m4", x0, low, x1, high)
+            d.cuts("via4", x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05, "vp riser")
+        d.cuts("via3", max(x0, vp_span[0]) + 0.05, vp_low + 0.05, min(x1, vp_span[1]) - 0.05, vp_high - 0.05,
+               "vp riser")
+        d.cuts("via3", x0 + 0.05, landing[0] + 0.05, x1 - 0.05, landing[1] - 0.05, "vp riser")
+
+    # rfin hold: the diode in M1p's ring, left of M1p, and the sink left of the ring
+    # The diode's pSD is merged with M1p's, because the gap between them is under the pSD spacing.
+    strap = prow.shape("strap", "rfin")
+    d.box("psd", p_ring[0] + RING_WIDTH + 0.3, prow.base + 0.7, risers[0] - half_width / 2, prow.base + 4.3)
+    hold_diode(d, p_ring[0] + RING_WIDTH + 0.76, prow.base + 1.0, p_ring[0] + RING_WIDTH, strap)
+    hold_sink(d, edge + 5.2, prow.base + 0.5, r3_y, prow.shape("track", "enb"), strap)
+
     # place the Rf units with Rf1d over the stg spine, and join their heads
     unit = dict(w=SIZES["Rf2"]["w"], l=max(SIZES["Rf1"]["l"], SIZES["Rf2"]["l"]))
     pitch = unit["w"] + 0.4
     rf_left = spine - (len(RF_UNITS) - 1) * pitch - unit["w"] / 2
     if rf_left < 0.2:
         raise SystemExit(f"lna_core: the Rf row reaches {rf_left:.2f} um, move the rows right")
-    rf_y = max(prow.track_y("en")[1], p_ring[3]) + 3.6
+    rf_y = switch_ring[3] + 3.5
     heads = {}
     for index, (name, lower, upper) in enumerate(RF_UNITS):
         bottom_head, top_head = sorted(resistor(d, "rppd", name[:3], rf_left + index * pitch, rf_y),
@@ -720,7 +884,6 @@ def build():
     tap_stack = (tap_head[0] - 2.0, tap_head[1] - 1.9, tap_head[0] + 2.0, tap_head[3])
     straps = {}
     # the straps open under the rfin riser, which crosses the row
-    rfin_x = (risers[0] + risers[1]) / 2
     opening = (rfin_x - 1.2, rfin_x + 1.2)
     for (side, net), group in heads.items():
         if len(group) < 2:
@@ -742,18 +905,25 @@ def build():
             d.box("m3", x0, low, x1, high)
             d.cuts("via2", max(x0, start) + 0.05, low + 0.05, x1 - 0.05, high - 0.05)
 
-    # place the capacitors clear of the tap's TopMetal1 on the left, C2b above C2a so that they join
+    # place the capacitors clear of the tap's TopMetal1 on the left, C2b above C2a so that they join;
+    # C1 and C2c stand above the Rf row, while C3 and C2a stay low beside the switch row, which keeps
+    # g3, g2 and the stg tab short
     region_b = rf_y + unit["l"] + 3.5
+    turn = r3_y + 1.0
+    rb3_y = turn + 1.2
+    region_low = rb3_y + 6.0
     cap_left = tap_head[0] + 2.0 + 1.64 + 0.8
     c1 = Capacitor(d, "C1", cap_left, region_b)
-    c3 = Capacitor(d, "C3", c1.mim[2] + 5.4, region_b)
-    c2a = Capacitor(d, "C2", c3.mim[2] + 3.0, region_b)
-    region_c = max(c1.mim[3], c3.mim[3], c2a.mim[3]) + 2.4
-    c2c = Capacitor(d, "C2", cap_left, region_c)
-    c2b = Capacitor(d, "C2", c2c.mim[2] + 3.0, region_c)
-    cp = Capacitor(d, "Cp", c2b.mim[2] + 3.0, region_c)
+    c3 = Capacitor(d, "C3", c1.mim[2] + 5.4, region_low)
+    c2a = Capacitor(d, "C2", c3.mim[2] + 3.0, region_low)
+    c2c = Capacitor(d, "C2", cap_left, c1.mim[3] + 2.4)
+    c2b = Capacitor(d, "C2", c2c.mim[2] + 3.0, max(c3.mim[3], c2a.mim[3]) + 2.4)
+    cp = Capacitor(d, "Cp", c2b.mim[2] + 3.0, c2b.mim[1])
     if c2b.mim[2] < c2a.mim[0] + 4:
         raise SystemExit("lna_core: C2b no longer overlaps C2a, rearrange the C2 units")
+    beside = (max(c2c.mim[1], c2b.mim[1]) + 8, min(c2c.mim[3], c2b.mim[3]) - 8)
+    if beside[1] - beside[0] < 10:
+        raise SystemExit("lna_core: C2c and C2b no longer stand side by side, rearrange the C2 units")
     column = max(c2a.plate[2], cp.plate[2]) + 1.0
 
     # run stg up the spine from the M1p bar to Rf1d and the top of C3
@@ -762,15 +932,23 @@ def build():
     d.box("m1", spine - 0.6, stg_head[1] - 0.7, spine + 0.6, stg_head[3])
     d.stack("m1", "m4", spine - 0.6, stg_head[1] - 0.7, spine + 0.6, stg_head[1])
     stg_pad = c3.top("bottom", c3.mim[0] + 1.5)
-    d.wire("m4", "stg spine", spine, middle - 0.4, stg_pad[1] + 0.8)
+    d.wire("m4", "stg spine", spine, middle - 0.4, max(stg_pad[1] + 0.8, stg_head[3]))
     d.box("m4", spine - width / 2, stg_pad[1], stg_pad[2], stg_pad[1] + 0.4)
 
     # wire rfin from the top of C1 to the M1p gate strap
     strap = prow.shape("strap", "rfin")
     x = rfin_x
-    rfin_pad = c1.top("bottom", x, half=1.5)
+    rfin_pad = c1.frame("bottom", x - 0.82, 1.2, x + 0.82, 3.1)
+    d.box("tm1", *c1.frame("bottom", x - 1.5, -2.0, x + 1.5, 3.2))
     d.stack("m3", "m4", x - 1.0, strap[1], x + 1.0, strap[3])
-    d.box("m4", x - 0.6, strap[1], x + 0.6, rfin_pad[3])
+
+    # climb on TopMetal1 from just over the strap, far above the switch row and the Rf straps
+    landing = (x - 0.82, strap[3] + 0.3, x + 0.82, strap[3] + 1.6)
+    d.box("m4", landing[0], strap[1], landing[2], landing[3])
+    d.box("m5", *landing)
+    d.cuts("via4", landing[0] + 0.05, landing[1] + 0.05, landing[2] - 0.05, landing[3] - 0.05)
+    d.cuts("topvia1", x - 0.4, landing[1] + 0.42, x + 0.4, landing[3] - 0.42)
+    d.box("tm1", x - 0.82, landing[1], x + 0.82, rfin_pad[3])
 
     # wire g1 from the bottom of C1 on TopMetal1 to both outer quarters' strap, so that the plate meets
     # the gate only once TopMetal1 is etched (Ant.b)
@@ -780,8 +958,9 @@ def build():
     x = (g1_tab[0] + g1_tab[2]) / 2
     ends = [gate_landing(d, x, strap), gate_landing(d, active_centre(nrow, "M1nd"), strap)]
     d.box("tm1", ends[0][0], ends[0][1], ends[1][2], ends[0][3])
-    d.box("tm1", x - 0.9, ends[0][1], x + 0.9, g1_tab[3])
-    crossings.append((x - 0.9, x + 0.9))
+    d.box("tm1", x - 0.82, ends[0][1], x + 0.82, g1_tab[3])
+    crossings.append((x - 0.82, x + 0.82))
+    g1_route = crossings[-1]
     quiet.append(crossings[-1])
 
     # RB1 lies over the middle quarters, from the ib1 track down to the g1 strap
@@ -799,9 +978,6 @@ def build():
     # wire g3 from the bottom of C3 to the M3 gate strap, with RB3 from r3
     strap = nrow.shape("strap", "g3")
     x = m3["active"][2] - 0.5
-    r3_y = prow.track_y("en")[1] + 0.5
-    turn = prow.track_y("en")[1] + 1.5
-    rb3_y = turn + 1.2
     r3_head, g3_head = resistor(d, "rhigh", "RB3", spine + 3.5, rb3_y, across=True)
     riser = g3_head[0] + 0.3
     g3_pad = c3.bottom("bottom", riser, reach=2.4, half=1.0)
@@ -813,7 +989,7 @@ def build():
     crossings.append((x - 0.5, x + 0.5))
     quiet.append(crossings[-1])
 
-    # r3 from the en driver over the M1p ring to RB3, clear of the rfin strap
+    # r3 from the en driver along the foot of the switch row to RB3, clear of the rfin strap
     r3_x = edge + 2.3
     d.box("m4", r3_x - 0.3, prow.shape("track", "r3")[1], r3_x + 0.3, r3_y + 0.5)
     d.stack("m3", "m4", r3_x - 0.3, r3_y, r3_x + 0.3, r3_y + 0.5)
@@ -827,8 +1003,8 @@ def build():
     d.stack("m1", "tm1", *tap_stack)
     d.box("tm1", tap_stack[0], tap_stack[1], tap_stack[2], c2c.mim[1] + 4.0)
     d.box("tm1", tap_stack[0], c2c.mim[1] + 2.0, c2c.mim[0] + 0.5, c2c.mim[1] + 4.0)
-    d.box("tm1", c2c.mim[2] - 0.5, c2c.mim[1] + 8, c2b.mim[0] + 0.5, c2c.mim[3] - 8)
-    d.box("m5", c2c.plate[2] - 0.2, c2c.mim[1] + 8, c2b.plate[0] + 0.2, c2c.mim[3] - 8)
+    d.box("tm1", c2c.mim[2] - 0.5, beside[0], c2b.mim[0] + 0.5, beside[1])
+    d.box("m5", c2c.plate[2] - 0.2, beside[0], c2b.plate[0] + 0.2, beside[1])
     overlap = (max(c2a.mim[0], c2b.mim[0]) + 1.0, min(c2a.mim[2], c2b.mim[2]) - 1.0)
     d.box("tm1", overlap[0], c2a.mim[3] - 0.5, overlap[1], c2b.mim[1] + 0.5)
     d.box("m5", overlap[0], c2a.plate[3] - 0.2, overlap[1], c2b.plate[1] + 0.2)
@@ -927,6 +1103,14 @@ def build():
         d.box("m4", x - 0.3, low[1], x + 0.3, high[3])
         crossings.append((x - 0.3, x + 0.3))
 
+    # carry enb on up the left edge to the switch gates
+    strap = switch.shape("strap", "enb")
+    x = edge + 1.3
+    pad = (x - 0.3, strap[1] - 0.17, x + 0.3, strap[3] + 0.17)
+    d.stack("m3", "m4", *pad)
+    d.box("m3", pad[0], strap[1], strap[0] + 0.3, strap[3])
+    d.box("m4", pad[0], prow.shape("track", "enb")[1], pad[2], pad[3])
+
     # vss: M2's strap under its array, fed at its centre, and M1n's own return under the rows to that point
     rail_right = column + 5.0
     # Metal3 to Metal5 stop under the bus, away from the drain bars, and Metal2 reaches up over it for Via1
@@ -967,29 +1151,76 @@ def build():
     # vdd strap: Metal2 and Metal3 whole, Metal4 between the risers that cross it, and Metal5 open
     # over stg, g3 and the gate routes on TopMetal1 to keep their capacitance down
     strap = (edge - 0.5, vdd_low, rail_right, vdd_high)
-    for metal in ("m2", "m3"):
-        d.box(metal, *strap)
+
+    def parts(x0, x1):
+        found = []
+        for left, right, top in ((x0, min(x1, notch[0]), vdd_high), (max(x0, notch[0]), min(x1, notch[1]), notch[2]),
+                                 (max(x0, notch[1]), x1, vdd_high)):
+            if right - left > 1e-6:
+                found.append((left, vdd_low, right, top))
+        return found
+
+    # cut arrays stop short of the step, so that those of two parts never meet
+    def fill(via, piece):
+        d.cuts(via, piece[0] + 0.2, piece[1] + 0.05, piece[2] - 0.2, piece[3] - 0.05)
+
+    for piece in parts(strap[0], strap[2]):
+        for metal in ("m2", "m3"):
+            d.box(metal, *piece)
+        fill("via2", piece)
     start = strap[0]
     for x0, x1 in sorted(quiet) + [(strap[2] + 1.0, strap[2] + 1.0)]:
-        d.box("m5", start, strap[1], min(x0 - 1.0, strap[2]), strap[3])
+        for piece in parts(start, min(x0 - 1.0, strap[2])):
+            d.box("m5", *piece)
         start = x1 + 1.0
-    d.cuts("via2", strap[0] + 0.05, strap[1] + 0.05, strap[2] - 0.05, strap[3] - 0.05)
     start = strap[0]
     for x0, x1 in sorted(crossings) + [(strap[2] + 0.3, strap[2] + 0.3)]:
         if x0 - 1.0 - start > 1.0:
-            piece = (start, strap[1], x0 - 1.0, strap[3])
-            d.box("m4", *piece)
-            d.cuts("via3", piece[0] + 0.05, piece[1] + 0.05, piece[2] - 0.05, piece[3] - 0.05)
-            d.cuts("via4", piece[0] + 0.05, piece[1] + 0.05, piece[2] - 0.05, piece[3] - 0.05)
+            for piece in parts(start, x0 - 1.0):
+                d.box("m4", *piece)
+                fill("via3", piece)
+                fill("via4", piece)
         start = max(start, x1 + 1.0)
     for key, (x0, x1) in prow.spans.items():
         if key[0] == "bus":
             name = "Mp source stack" if key[1] == device(prow, "Mp")["group"] else None
-            name = "M1p source stack" if key[1] == device(prow, "M1p")["group"] else name
             d.cuts("via1", x0 + 0.1, prow.y + 0.15, x1 - 0.1, vdd_high - 0.05, name)
     # vdd enters over M3, whose drain current then reaches the port without passing M1p's sources
     x = centre(m3["active"])[0]
     d.label("m5", "vdd", x - 1.0, vdd_low, x + 1.0, vdd_high)
+
+    # switch sources: a vdd bar on Metal3 across the row, tying the ring at its left side, on Metal4 and
+    # Metal5 each side of the rfin riser, fed from the strap by a riser near each end; Metal4 and Metal5
+    # open under g1
+    low, high = switch.bar_y("vdd_sw")
+    d.box("m3", switch_ring[0], low, switch.spans[("bar", "vdd", "vdd_sw")][1], high)
+    x0 = switch_ring[0]
+    d.box("m2", x0 + 0.08, low, x0 + RING_WIDTH - 0.08, high)
+    for via in ("via1", "via2"):
+        d.cuts(via, x0 + 0.13, low + 0.05, x0 + RING_WIDTH - 0.13, high - 0.05)
+    width = CURRENTS["switch vdd riser"].width
+    # the right feed keeps 5 um inside the ring's edge, away from the stg spine
+    feeds = [(edge + 3.6, edge + 3.6 + width), (switch_ring[2] - 5.5 - width, switch_ring[2] - 5.5)]
+    if feeds[0][1] > g1_route[0] - 1.0:
+        raise SystemExit("lna_core: the left vdd riser runs into the g1 route")
+    gap = SWITCH_SPLIT / 2 + 0.3
+    pieces = [(feeds[0][0], rfin_x - gap), (rfin_x + gap, feeds[1][1])]
+    for x0, x1 in [(pieces[0][0], g1_route[0] - 2.0), (g1_route[1] + 2.0, pieces[0][1]), pieces[1]]:
+        for metal in ("m4", "m5"):
+            d.box(metal, x0, low, x1, high)
+        d.cuts("via3", x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05, "switch vdd bar")
+        d.cuts("via4", x0 + 0.05, low + 0.05, x1 - 0.05, high - 0.05, "switch vdd bar")
+
+    # feed the bar from the strap; the right feed's Metal4 opens over the stg link to M1p, and Metal5
+    # bridges it
+    stg_y = prow.bar_y("stg_p")
+    stg_link = (stg_y[0] - 0.25, stg_y[1] + 0.25)
+    for index, (x0, x1) in enumerate(feeds):
+        d.box("m5", x0, vdd_low, x1, low)
+        spans = [(vdd_high, stg_link[0]), (stg_link[1], low)] if index == 1 else [(vdd_high, low)]
+        for y0, y1 in spans:
+            d.box("m4", x0, y0, x1, y1)
+            d.cuts("via4", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, "switch vdd riser")
 
     # take vdd from the bottom of Cp down the right edge
     vdd_x = column + 4.0
@@ -999,7 +1230,7 @@ def build():
     # label the ports
     x = centre(straps["fb"])[0]
     d.label("m3", "fb", x - 0.5, straps["fb"][1], x + 0.5, straps["fb"][3])
-    d.label("m4", "rfin", *rfin_pad)
+    d.label("tm1", "rfin", *rfin_pad)
     d.label("m4", "out", jog - 0.6, out_bar[1], jog + 0.6, out_bar[3])
     for net, row, name in (("ib1", nrow, "ib1"), ("ib2", nrow, "r2"), ("ibp", prow, "ibp")):
         track = row.shape("track", name)

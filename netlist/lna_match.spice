@@ -33,9 +33,9 @@ XRf2f fb tap vss rppd w=4u l=1.43u b=0 $ unit
 XRf2g fb tap vss rppd w=4u l=1.43u b=0 $ unit
 
 * Rf1, four units in series
-XRf1a tap rf1a vss rppd w=4u l=1.6u b=0 $ unit, Rf1 near 480 ohm, raised from 441 ohm to hold the gain at slow_hot with the drawn core's risers and rails
-XRf1b rf1a rf1b vss rppd w=4u l=1.6u b=0 $ unit
-XRf1c rf1b rf1c vss rppd w=4u l=1.6u b=0 $ unit
-XRf1d rf1c stg vss rppd w=4u l=1.6u b=0 $ unit
+XRf1a tap rf1a vss rppd w=4u l=1.69u b=0 $ unit, Rf1 near 500 ohm, raised from 441 ohm to hold the gain at slow_hot with the drawn core's wiring and M1p's supply switch
+XRf1b rf1a rf1b vss rppd w=4u l=1.69u b=0 $ unit
+XRf1c rf1b rf1c vss rppd w=4u l=1.69u b=0 $ unit
+XRf1d rf1c stg vss rppd w=4u l=1.69u b=0 $ unit
 
 .ends lna_match

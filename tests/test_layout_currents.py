@@ -65,3 +65,11 @@ def test_narrow_line_edge(metal, width, current, short):
     found = lna_core.shortfalls({"line": segment(current, metal, width)})
     print(f"{width} um of {metal} at {current} mA: {found or 'within the limit'}")
     assert bool(found) == short
+
+
+def test_switch_path_is_in_the_table():
+    names = ["M1p source strip", "M1p vp bus", "switch drain strip", "switch source strip", "switch bus",
+             "vp riser", "vp riser neck", "switch vdd bar", "switch vdd riser"]
+    print(f"{len(names)} segments of the supply switch's path checked")
+    table = {name: lna_core.CURRENTS[name] for name in names}
+    assert lna_core.shortfalls(table) == []
