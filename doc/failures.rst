@@ -123,3 +123,34 @@ The data have complex pole pairs between 300 and 450 MHz. The rational fit now t
 Model two-tone sweep beyond its level limit
 -------------------------------------------
 After the model became a two-port, `make sweeps` stopped at two tones of -10 dBm with a time step too small in the load resistor. That level is beyond the model's stated limit (a peak of about 0.12 V at rfin, two tones of -20 dBm), where the fifth-order polynomial folds back instead of saturating. The sweep now stops at -20 dBm a tone, and the record says why.
+
+Slow bias start after en rises
+------------------------------
+The first power-down bias started 2.04 us after en rose at slow_cold (powerdown testbench, schematic). Ms2 (2/1 um) ended the start-up kick when nb had reached only 0.33 V, and the loop then crept up in weak inversion. Ms2 is now 0.3/4 um, so the kick lasts until nb is near 0.47 V, and the bias starts within 0.32 us at every corner. While running, sense stays at or below 34 mV at every corner, so Ms3 stays off.
+
+Wake-up from the long sleep beyond 10 us
+----------------------------------------
+With nothing to stop M1p in power-down, it charged the 10 nF board capacitor until rfin sat at 0.90 V at slow_cold, 1.11 V at tt and 1.24 V at fast_hot, against 0.39 to 0.72 V in operation. From there rfin must slew and then settle through the board capacitor with a time constant of 1.8 to 2.2 us, and stg, which moves 2.2 times as much as rfin at these frequencies, was the last node inside 5 mV. The wake-up took 11.0 / 13.1 / 12.5 / 9.1 us at tt / slow_cold / slow_hot / fast_hot (powerdown testbench, schematic). The bias block cannot hold rfin, so the mend is in the core. Four variants were simulated on copies of the schematic:
+
+- A transmission gate between the tap and Rf1 with a resistive hold on rfin woke in 3.9 to 8.6 us, but its 85 to 110 ohm mid-rail resistance sat in the feedback, S11 lost up to 0.4 dB, NF rose by 0.09 to 0.24 dB, and the iip3 testbench failed its 3:1 slope check at tt. It was not taken.
+- A PMOS switch in M1p's source with a resistive divider on rfin woke in 6.7 to 9.7 us, depending on the divider ratio, because a fixed fraction of vdd cannot follow rfin's operating level (0.37 to 0.54 of vdd over the corners). The divider also needed about 1000 um of rhigh.
+- The same switch at l = 0.13 um with its source side pulled to vss leaked 6.0 uA at fast_hot, because the whole supply then stands across it. At l = 0.2 um the leakage fell to about 1 uA.
+- A resistor in the switch's gate, to turn M1p on only after the bias, gave no shorter wake-up.
+
+The switch now in lna_match is 1600 um at l = 0.2 um. Its side toward M1p is pulled to vss in power-down, and rfin is held by a small PMOS diode and a 0.3 uA sink, so it sleeps at vdd less about one Vsg, as it runs. The wake-up is 4.7 / 6.0 / 5.7 / 6.8 us and the sleep current 0.53 / 0.41 / 0.37 / 3.07 uA at tt / slow_cold / slow_hot / fast_hot (powerdown testbench, schematic). The switch's resistance in M1p's source cost 0.10 dB of gain and 0.04 dB of NF at slow_hot on the schematic, and improved S11 at fast_hot by 0.07 dB.
+
+Gain and NF lost to the redrawn core's wiring
+---------------------------------------------
+The first redraw for current density gave 12.60 dB of gain and an NF of 3.39 dB at slow_hot (rf testbench, extracted core), below the 12.85 dB of the first release. Two risers on stg, a larger g3 and wider out bars beside the g2 strap had added capacitance. Single Metal5 risers on stg, narrow drain bars, holes in the vdd Metal5 over the quiet crossings and the Metal4 out bar moved away from the g2 strap brought it to about 12.70 dB and 3.38 dB, where the wide risers and rails that the current density needs set the limit. Rf1's unit then grew from 1.43 to 1.6 um and M2 went from 112 to 104 fingers, so that S11 at fast_hot held, which gave 12.92 dB and 3.35 dB at slow_hot and -11.49 dB of S11 at fast_hot. The longer Rf1 costs 0.33 dB of supply margin at slow_hot (13.07 to 12.75 dB) and IIP3 moved from -2.71 to -2.91 dBm there (supply and iip3 testbenches, extracted core).
+
+LVS mismatch of the new reference cells
+---------------------------------------
+The first three-finger reference cells did not match, because their gate tracks had no Via2 and LVS did not drop a drain-side dummy whose gate was on the rail. Via2 was added, and the drain-side dummy now has its gate on the drain net, where LVS drops it as a shorted device.
+
+Wire resistance in series with Rf2
+----------------------------------
+The first redraw still lost 0.34 dB of gain and 0.37 dB of NF at slow_hot with wire resistance extracted. The Rf head bars were Metal1 only, in series with Rf2's 15.8 ohm, and the gate routes had few cuts. The heads are now strapped on Metal2 and Metal3 and the gate routes run on TopMetal1, which brought the difference to 0.19 dB of gain and 0.20 dB of NF (rf testbench at slow_hot, capacitance only against wire resistance).
+
+S11 lost to gate landings
+-------------------------
+A gate route that landed on the M2 and M1n gate straps at several points reached -11.29 dB of S11 at fast_hot (rf testbench, extracted core), because the landings added Miller capacitance from g2 to out and capacitance on g1. The landings now sit midway between the Mp risers.

@@ -99,17 +99,17 @@ Two commands do all the work:
 | Command | What it does |
 |---|---|
 | `make run` | compiles the model, runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (`signoff sim signoff/lna.toml BENCH --corner tt --samples 0`, with the extracted core) and prints its figures, and the device figures on the schematic |
-| `make test` | compiles the model, runs the Python tests (pytest), draws the core, runs `layout/rules.py` on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
+| `make test` | compiles the model, runs the Python tests (pytest), draws the core, runs `layout/rules.py` and the kit's antenna deck on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
 
-`make test` takes about 16 minutes on 8 cores, most of it in the 16 iip3 runs and the model testbench on the extracted core. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make plots` renews the committed plots (about 7 minutes), `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (about 17 minutes on 8 cores). These last four are outside CI.
+`make test` takes about 16 minutes on 8 cores, most of it in the 16 iip3 runs and the model testbench on the extracted core. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it, `make antenna` runs the kit's antenna deck on it, `make rc` runs the rf testbench at slow_hot on the core extracted with wire resistance and then with capacitance only, `make plots` renews the committed plots (about 7 minutes), `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (about 17 minutes on 8 cores). These last five are outside CI.
 
 ## Ports
 
 | Cell | Ports | View |
 |---|---|---|
-| lna | rfin out vdd vss | schematic, top level, with the rfin pad (31 fF) and its route (15 fF) |
-| lna_core | rfin fb out ib1 ib2 ibp vdd vss | drawn (`layout/lna_core.py`), extracted for every row |
-| lna_bias | ib1 ib2 ibp vdd vss | schematic |
+| lna | rfin out en vdd vss | schematic, top level, with the rfin pad (31 fF) and its route (15 fF) |
+| lna_core | rfin fb out ib1 ib2 ibp en vdd vss | drawn (`layout/lna_core.py`), extracted for every row |
+| lna_bias | ib1 ib2 ibp en vdd vss | schematic |
 | lna_decap | vdd vss | schematic |
 
 In `lna`, fb is tied to rfin at the pad, so the feedback return includes the pad route. fb exists as a pin so that the stability testbench can break the loop at the input. lna_bias delivers currents: ib1 and ib2 flow into the core's NMOS references, and ibp flows out of the core's PMOS reference.
@@ -128,13 +128,14 @@ Each testbench is a plain ngspice deck in `bench/` that includes the leaf netlis
 | function | .tran: 1 us supply ramp, settling, then a -30 dBm tone at 1 GHz with 64 time points a period | gain_db, power_mw |
 | stability | .ac with a Tian probe between fb and rfin, 1 MHz to 30 GHz | phase_margin_deg, worst over every unity crossing, with the 50 ohm source and with the input open |
 | startup | .tran after slow (100 us), fast (100 ns), brown-out (0.4 V for 2 us) and paused (10 us at 0.7 V) ramps | bias_ua, the smallest bias current 20 us after each event; out_min_v, out_max_v, supply_min_ma, supply_max_ma after each event |
-| devices | operating point, schematic only (`--schematic`), used by no row | gm1_ms, gm2_ms, gm3_ms, i3_ma, inverter_ma, m2_vds_v, out_dc_v |
+| powerdown | .tran from the long-sleep state (the operating point with en low), a wake-up, 20 us of sleep, a second wake-up, then a -30 dBm tone at 1 GHz | sleep_ua, the supply current asleep; wake_us, the later of the two wake-ups (wake_long_us, wake_short_us) until out, rfin and stg stay within 5 mV; bias_ua after each wake-up; gain_db; rfin_sleep_v |
+| devices | operating point, schematic only (`--schematic`), used by no row | gm1_ms, gm2_ms, gm3_ms, i2_ma, i3_ma, ip_ma, inverter_ma, supply_ma, m2_vds_v, out_dc_v |
 | model | command (`python3 -m lna.model`): transistor runs at the corner, the fit, then the model in the same circuits | gain_error_db, model_s11_max_db, the errors of S11, NF, supply gain, IIP3 and compression, the errors into loads that the fit does not see, and the fitted parameters |
 | sparam | .ac, two-port with 50 ohm at both ports, 10 MHz to 3 GHz, used by no row | output impedance, S22, reverse isolation S12, and the table for `make touchstone` |
 | compression | .tran, bursts of one tone at 1 GHz and 200 MHz from -30 to 0 dBm, used by no row | p1db_dbm |
 | sizing | the sizing script, no corner | current_ratio |
 
-Every testbench uses a noiseless 50 ohm source whose noise is added at 290 K in the noise figure, 10 nF of board coupling at the input, the 1 nH + 0.63 ohm bondwire in the supply, and the 1 kohm rppd with 0.3 pF cap_cmim load. Idle power is taken from a transient, never from an operating point.
+Every testbench uses a noiseless 50 ohm source whose noise is added at 290 K in the noise figure, 10 nF of board coupling at the input, the 1 nH + 0.63 ohm bondwire in the supply, and the 1 kohm rppd with 0.3 pF cap_cmim load. Idle power is taken from a transient, never from an operating point. en is driven through 1 kohm, the output resistance of a digital driver: from a source held high in the testbenches that start from an operating point, from the on-die vdd in the startup and function testbenches, so that en follows the supply ramp and never rises above vdd, and with 2 ns edges scaled to the on-die vdd in the powerdown testbench. The model testbench holds the transistor LNA's en high in the same way, and the model itself has no en pin yet.
 
 ## Layout
 
@@ -156,7 +157,7 @@ Three planted faults are patches applied by signoff to a copy of the project. `t
 |---|---|
 | `netlist/` | hand-written SPICE, one block a file |
 | `bench/` | ngspice testbenches |
-| `layout/` | the core's layout script, its picture script and the own rule check |
+| `layout/` | the core's layout script with its current table, its picture script, the own rule check and the antenna check |
 | `model/` | the Verilog-A model |
 | `lna/` | sizing script, measurement code, the model's fit and testbench, the Touchstone writer and the crossings run |
 | `tests/` | pytest tests; project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
