@@ -4,21 +4,23 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := rf iip3 supply function stability startup model
+BENCHES := rf iip3 supply function stability startup powerdown model
+JOBS ?= $(shell nproc)
 
-.PHONY: run test pytest signoff sizing pending plots layout rules antenna crossings clean model sweeps touchstone rc sim-devices $(addprefix sim-,$(BENCHES))
+.PHONY: run test pytest signoff sizing pending plots layout rules antenna crossings clean model sweeps touchstone rc sim sim-devices
 
 # simulate the LNA at typical and print its figures
-run: model sizing layout $(addprefix sim-,$(BENCHES)) sim-devices
+run: model sizing layout sim sim-devices
 
-$(addprefix sim-,$(BENCHES)): sim-%:
-	@echo "== $* at tt"
-	$(SIGNOFF) sim signoff/lna.toml $* --corner tt --samples 0
+# Run every testbench side by side, one core each; signoff gives each its own run folder.
+sim: model layout
+	@echo "== $(BENCHES) at tt, $(JOBS) at once"
+	$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/run
 
 # device figures exist on the schematic only, since extraction renumbers devices
 sim-devices:
 	@echo "== devices at tt (schematic)"
-	$(SIGNOFF) sim signoff/lna.toml devices --corner tt --samples 0 --schematic
+	$(SIGNOFF) sim signoff/lna.toml devices --corner tt --samples 0 --schematic --out build/signoff/run.devices
 
 sizing:
 	@echo "== sizing"
