@@ -38,10 +38,13 @@ SIZES = {
     "Cp": dict(w=30, l=30),
 }
 
-# matched arrays, left to right; D is a dummy finger, and each reference finger is drawn between two dummy gates
-M1N_ARRAY = "D M1r M1n M1rb M1nb M1nc M1rc M1nd M1rd D"
-M2_ARRAY = "D M2r M2 M2rb M2b M2c M2rc M2d M2rd D"
-MP_ARRAY = "D Mpr Mp Mprb Mpb Mpc Mprc Mpd Mprd D"
+# matched arrays, left to right, in two islands of shared diffusion split by "|"; D is an end dummy, a
+# reference finger is drawn between two dummy gates, and NAME:K is a piece of K fingers of quarter NAME
+# Each reference sits where its stress term 1/(SA+L/2) + 1/(SB+L/2) meets its quarters' mean, which
+# splits a quarter into two pieces; the pieces keep an even finger count, so that sources face each end.
+M1N_ARRAY = "D D M1n:4 M1r M1n:8 M1nb:8 M1rb M1nb:4 D D | D D M1nc:4 M1rc M1nc:8 M1nd:8 M1rd M1nd:4 D D"
+M2_ARRAY = "D M2:6 M2r M2:20 M2b:20 M2rb M2b:6 D | D M2c:6 M2rc M2c:20 M2d:20 M2rd M2d:6 D"
+MP_ARRAY = "D Mp:4 Mpr Mp:14 Mpb:14 Mprb Mpb:4 D | D Mpc:4 Mprc Mpc:14 Mpd:14 Mprd Mpd:4 D"
 
 # Rf units left to right, with the nets of their lower and upper heads
 RF_UNITS = [
@@ -197,6 +200,9 @@ STRAP_TOP = 0.45
 # switch row: space between quarters, and between the halves for the rfin riser (um)
 SWITCH_GAP = 0.3
 SWITCH_SPLIT = 2.5
+
+# abutted PCells overlap by this much, so that their end strips coincide
+ABUT = 0.3
 
 # Metal2 drain jumper length, the shortest 0.2 um wide piece that meets M2.d
 JUMPER = 0.72
@@ -404,29 +410,74 @@ class Row:
         self.tallest = max(self.tallest, device["width"])
         return device
 
-    # one matched array of dummies, references between dummy gates and the main device's quarters
-    def array(self, x, order, drain, gate, reference, bars, strip):
-        self.group += 1
-        names = order.split()
-        main = SIZES[base_name(next(n for n in names if n != "D" and not is_reference(n)))]
+    # the PCells of a matched array, island by island: name, parameters, strip roles and gate roles
+    def array_parts(self, order, drain, gate, reference, bars, strip):
+        tokens = order.replace("|", " ").split()
+        main = SIZES[base_name(next(t for t in tokens if t != "D" and not is_reference(t)).split(":")[0])]
         finger = dict(w=main["w"] / main["ng"], l=main["l"], ng=1)
-        for name in names:
-            if name == "D":
-                device = self.place(x, name, finger, [("bus",), ("bus",)], [("foot",)])
-            elif is_reference(name):
-                # the reference finger sits between two dummy gates, source on the rail side as in the quarters
-                one = SIZES[base_name(name)]
-                three = dict(w=3 * one["w"], l=one["l"], ng=3)
-                drain_role = ("track", reference[0])
-                device = self.place(x, name, three, [("bus",), ("bus",), drain_role, drain_role],
-                                    [("foot",), ("track", reference[1]), ("tied",)])
-            else:
-                params = SIZES[base_name(name)]
-                bar = ("bar", drain, bars[name] if isinstance(bars, dict) else bars, strip)
-                roles = [("bus",) if index % 2 == 0 else bar for index in range(params["ng"] + 1)]
-                device = self.place(x, name, params, roles, [("strap", gate)])
-            x = device["active"][2] + DEVICE_GAP
+        islands = []
+        for island in order.split("|"):
+            parts = []
+            for token in island.split():
+                if token == "D":
+                    parts.append((token, finger, [("bus",), ("bus",)], [("foot",)]))
+                elif is_reference(token):
+                    # source, dummy, source, reference, drain, dummy, source, both dummies on the rail
+                    one = SIZES[base_name(token)]
+                    three = dict(w=3 * one["w"], l=one["l"], ng=3)
+                    drain_role = ("track", reference[0])
+                    parts.append((token, three, [("bus",), ("bus",), drain_role, ("bus",)],
+                                  [("foot",), ("track", reference[1]), ("foot",)]))
+                else:
+                    name, count = token.split(":")
+                    params = dict(w=finger["w"] * int(count), l=finger["l"], ng=int(count))
+                    bar = ("bar", drain, bars[name] if isinstance(bars, dict) else bars, strip)
+                    roles = [("bus",) if index % 2 == 0 else bar for index in range(params["ng"] + 1)]
+                    parts.append((name, params, roles, [("strap", gate)]))
+            islands.append(parts)
+        return islands
+
+    # the length of a matched array before it is placed
+    def array_length(self, order, *routing):
+        kind = "nmos" if self.kind == "n" else "pmos"
+        islands = self.array_parts(order, *routing)
+        widths = [self.d.active_width(kind, mos_params(part[1])) for parts in islands for part in parts]
+        abutments = sum(len(parts) - 1 for parts in islands)
+        return sum(widths) - abutments * ABUT + (len(islands) - 1) * DEVICE_GAP
+
+    # one matched array: each island a run of PCells abutted on their end strips
+    def array(self, x, order, *routing):
+        self.group += 1
+        for parts in self.array_parts(order, *routing):
+            previous = None
+            for name, params, strips, gates in parts:
+                device = self.place(x, name, params, strips, gates)
+                if previous and abs(previous["strips"][-1] - device["strips"][0]) > 1e-3:
+                    raise SystemExit(f"lna_core: {name} does not abut on its neighbour's end strip")
+                previous = device
+                x = device["active"][2] - ABUT
+            x += ABUT + DEVICE_GAP
         return x - DEVICE_GAP
+
+    # stress term of every gate, from its distances to the ends of its island of diffusion
+    def stress(self, group):
+        islands = []
+        for device in sorted((dev for dev in self.devices if dev["group"] == group), key=lambda dev: dev["active"][0]):
+            left, right = device["active"][0], device["active"][2]
+            if islands and left <= islands[-1][1] + 1e-6:
+                islands[-1][1] = max(islands[-1][1], right)
+            else:
+                islands.append([left, right])
+        terms = []
+        for device in self.devices:
+            if device["group"] != group:
+                continue
+            length = device["params"]["l"]
+            for x, role in zip(device["gates"], device["gate_roles"]):
+                left, right = next(island for island in islands if island[0] < x < island[1])
+                sa, sb = x - length / 2 - left, right - x - length / 2
+                terms.append((device["name"], role, 1 / (sa + length / 2) + 1 / (sb + length / 2)))
+        return terms
 
     def single(self, x, name, even, odd, gate, params=None, join=False):
         if not join:
@@ -482,16 +533,16 @@ class Row:
                 d.box("via2", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
             self.extend(("track", role[1]), x - 0.3, x + 0.3)
 
-    # gates joined over the top by a poly bar, contacts and a strap on Metal1 to Metal3
-    def route_strap(self, device, role):
-        d, top = self.d, self.base + device["width"]
-        left, right = device["gates"][0] - 0.25, device["gates"][-1] + 0.25
+    # a run of gates joined over the top by a poly bar, contacts and a strap on Metal1 to Metal3
+    def route_strap(self, gates, top, role):
+        d = self.d
+        left, right = gates[0] - 0.25, gates[-1] + 0.25
         d.box("poly", left + 0.08, top + 0.11, right - 0.08, top + 0.53)
-        for x in device["gates"]:
+        for x in gates:
             d.box("cont", x - 0.08, top + 0.24, x + 0.08, top + 0.40)
         d.box("m1", left, top + 0.19, right, top + 0.45)
         d.box("m2", left, top + 0.19, right, top + 0.45)
-        for x in device["gates"]:
+        for x in gates:
             d.box("via1", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
             d.box("via2", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
         self.extend(("strap", role[1], top), left, right)
@@ -524,34 +575,40 @@ class Row:
         d.box("cont", x - 0.08, base - 0.40, x + 0.08, base - 0.24)
         left, right = device["strips"][index], device["strips"][index + 1]
         roles = device["strip_roles"]
-        if roles[index] == ("bus",) and roles[index + 1] == ("bus",):
-            d.box("m1", left - 0.08, self.y + BUS_TOP - 0.1, right + 0.08, base - 0.19)
-        else:
-            d.box("m1", x - 0.13, self.y + BUS_TOP - 0.1, x + 0.13, base - 0.19)
-
-    # a dummy gate tied over the top to the outer strip on its right, whose net it shares
-    def route_tied(self, device, index):
-        d, top = self.d, self.base + device["width"]
-        x, outer = device["gates"][index], device["strips"][index + 1]
-        d.box("poly", x - 0.15, top + 0.11, x + 0.15, top + 0.53)
-        d.box("cont", x - 0.08, top + 0.24, x + 0.08, top + 0.40)
-        d.box("m1", x - 0.13, top + 0.19, outer + 0.105, top + 0.45)
-        d.box("m1", outer - 0.105, top - 0.5, outer + 0.105, top + 0.45)
+        # reach over to a source strip beside the gate, since a notch between the two would break M1.b
+        x0 = left - 0.08 if roles[index] == ("bus",) else x - 0.13
+        x1 = right + 0.08 if roles[index + 1] == ("bus",) else x + 0.13
+        d.box("m1", x0, self.y + BUS_TOP - 0.1, x1, base - 0.19)
 
     def route(self):
+        straps, feet = {}, []
         for device in self.devices:
             for x, role in zip(device["strips"], device["strip_roles"]):
                 self.route_strip(device, x, role)
             roles = device["gate_roles"]
             if roles[0][0] == "strap":
-                self.route_strap(device, roles[0])
+                straps.setdefault((roles[0], self.base + device["width"]), []).extend(device["gates"])
             for role in dict.fromkeys(role for role in roles if role[0] == "track"):
                 self.route_gate_track(device, role)
             for index, role in enumerate(roles):
                 if role[0] == "foot":
                     self.route_foot(device, index)
-                elif role[0] == "tied":
-                    self.route_tied(device, index)
+                    feet.append(device["gates"][index])
+
+        # one strap over each run of abutted pieces, broken where a reference stands between them
+        for (role, top), gates in straps.items():
+            gates = sorted(gates)
+            start = 0
+            for index in range(1, len(gates) + 1):
+                if index == len(gates) or gates[index] - gates[index - 1] > 1.0:
+                    self.route_strap(gates[start:index], top, role)
+                    start = index
+
+        # join the poly pads of neighbouring dummy gates, which are closer than Gat.b
+        feet.sort()
+        for left, right in zip(feet, feet[1:]):
+            if right - left < 0.8:
+                self.d.box("poly", left, self.base - 0.53, right, self.base - 0.11)
 
         # draw the buses, drain bars, gate straps and tracks, with a tie under each bus outside a ring
         self.nets = {}
@@ -647,8 +704,10 @@ def device(row, name):
     return next(dev for dev in row.devices if dev["name"] == name)
 
 
+# the middle of a device, over every piece of it
 def active_centre(row, name):
-    return centre(device(row, name)["active"])[0]
+    pieces = [dev["active"] for dev in row.devices if dev["name"] == name]
+    return (min(box[0] for box in pieces) + max(box[2] for box in pieces)) / 2
 
 
 # a gate reached from TopMetal1: a Metal3 to TopMetal1 stack standing on the strap
@@ -719,6 +778,16 @@ def hold_sink(d, x, y, r3_y, enb_track, strap):
     d.box("via2", cx - 0.095, r3_y + 0.155, cx + 0.095, r3_y + 0.345)
 
 
+# print each reference finger's stress term beside the mean over its device's quarters
+def report_stress(row, name):
+    terms = row.stress(device(row, name)["group"])
+    quarters = [term for _, role, term in terms if role[0] == "strap"]
+    mean = sum(quarters) / len(quarters)
+    for finger, role, term in terms:
+        if role[0] == "track":
+            print(f"lna_core: stress {finger} {term:.3f} /um, quarters' mean {mean:.3f} /um ({term / mean - 1:+.1%})")
+
+
 # whole core
 
 def build():
@@ -731,11 +800,18 @@ def build():
     me2n = nrow.single(me1n["active"][2] + DEVICE_GAP, "Me2n", ("bus",), ("track", "r3"), ("track", "enb"),
                        join=True)
     ring_left = me2n["active"][2] + 0.3 + RING_GAP
-    m1n_left = ring_left + RING_WIDTH + RING_GAP + 0.3
+    margin = RING_WIDTH + RING_GAP + 0.3
     bars = {"M1n": "stg_n", "M1nb": "stg_n", "M1nc": "stg_n2", "M1nd": "stg_n2"}
-    m1n_right = nrow.array(m1n_left, M1N_ARRAY, "stg", "g1", ("ib1", "ib1"), bars, "M1n drain strip")
+    routing = ("stg", "g1", ("ib1", "ib1"), bars, "M1n drain strip")
+    length = nrow.array_length(M1N_ARRAY, *routing)
+
+    # the ring spans the switch row above, so that the stg spine stays clear of it, with the array centred
+    switch_quarter = d.active_width("pmos", mos_params(SIZES["Msw"]))
+    switch_right = edge - 0.6 + 2 * margin + 4 * switch_quarter + 2 * SWITCH_GAP + SWITCH_SPLIT
+    ring_right = max(ring_left + 2 * margin + length, switch_right)
+    m1n_left = snap((ring_left + ring_right - length) / 2)
+    m1n_right = nrow.array(m1n_left, M1N_ARRAY, *routing)
     nrow.ringed.add(nrow.group)
-    ring_right = m1n_right + 0.3 + RING_GAP + RING_WIDTH
     spine = ring_right + 1.3
     m3 = nrow.single(ring_right + ARRAY_GAP, "M3", ("bar", "vdd", "vdd_m3", "M3 drain strip"),
                      ("bar", "out", "out_m3", "M3 source strip"), ("strap", "g3"))
@@ -756,7 +832,7 @@ def build():
     prow.single(me1p["active"][2] + DEVICE_GAP, "Me2p", ("bus",), ("track", "r3"), ("track", "enb"), join=True)
     half = dict(w=SIZES["M1p"]["w"] / 2, l=SIZES["M1p"]["l"], ng=SIZES["M1p"]["ng"] // 2)
     half_width = d.active_width("pmos", mos_params(half))
-    middle = (active_centre(nrow, "M1rb") + active_centre(nrow, "M1rc")) / 2
+    middle = (ring_left + ring_right) / 2
     risers = [middle - DEVICE_GAP / 2 - half_width / 2, middle + DEVICE_GAP / 2 + half_width / 2]
     stg_bar = ("bar", "stg", "stg_p", "M1p drain strip")
     for index, (name, x) in enumerate(zip(("M1p", "M1pb"), risers)):
@@ -764,6 +840,8 @@ def build():
                     join=index == 1)
     prow.array(canceller, MP_ARRAY, "out", "gp", ("ibp", "ibp"), "out_p", "Mp drain strip")
     prow.route()
+    for row, name in ((nrow, "M1n"), (nrow, "M2"), (prow, "Mp")):
+        report_stress(row, name)
     p_ring = (risers[0] - half_width / 2 - 0.3 - RING_GAP - RING_WIDTH, prow.y,
               risers[1] + half_width / 2 + 0.3 + RING_GAP + RING_WIDTH,
               prow.base + SIZES["M1p"]["w"] / SIZES["M1p"]["ng"] + STRAP_TOP + 0.5 + RING_WIDTH)

@@ -10,6 +10,10 @@ XM2r r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger, four betw
 XM2rb r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
 XM2rc r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
 XM2rd r2d r2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ reference finger
+XM2rx r2d vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy gate on the reference's drain side, an off device in the shared diffusion
+XM2rxb r2d vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy
+XM2rxc r2d vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy
+XM2rxd r2d vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy
 XM3r r2 vdd r2d vss sg13_lv_nmos w=6u l=0.13u ng=2 $ M3 replica with its gate at g3's DC level holds the M2r drains at out's DC level
 
 * follower
@@ -24,6 +28,10 @@ XMpr ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger, four betw
 XMprb ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
 XMprc ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
 XMprd ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ reference finger
+XMprx ibp vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ dummy gate on the reference's drain side, an off device in the shared diffusion
+XMprxb ibp vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ dummy
+XMprxc ibp vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ dummy
+XMprxd ibp vdd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ dummy
 
 * Mp gate filter
 XRBp ibp gp vss rhigh w=0.5u l=50u b=0 $ 160 kohm

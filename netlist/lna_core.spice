@@ -16,6 +16,14 @@ XM1rb ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger
 XM1rc ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger
 XM1rd ib1 ib1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ reference finger
 
+* dummy gates beside the M1r drains
+* Each reference shares the diffusion of its quarters, so the dummy on its drain side is an off device from ib1
+* to vss that LVS extracts; the dummy on its source side is shorted and dropped.
+XM1rx ib1 vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ dummy
+XM1rxb ib1 vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ dummy
+XM1rxc ib1 vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ dummy
+XM1rxd ib1 vss vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ dummy
+
 * RB3 driver, so that M3's gate falls with en
 * A switch on g3 alone would leave RB3 drawing 14 to 24 uA from vdd in power-down.
 XMe1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input stage, the only load on en; enb also drives M1p's switch and the rfin hold
