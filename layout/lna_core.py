@@ -90,10 +90,11 @@ def segment(current, metals="", width=0.0, **cuts):
 CURRENTS = {
     # inverter
     "M1n drain strip": segment(INVERTER / 24, "m2", 0.2, via1=1, via2=1),
-    "M1n drain bar": segment(INVERTER / 4, "m3", 0.4),
+    "M1n drain bar, left pair": segment(INVERTER * 10 / 24, "m3", 0.65),
+    "M1n drain bar, right pair": segment(INVERTER * 10 / 24, "m3", 0.65),
     "stg riser": segment(INVERTER / 2, "m5", 0.8, via3=4, via4=4),
     "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, via1=1, via2=1),
-    "M1p drain bar": segment(INVERTER / 4, "m3", 0.4),
+    "M1p drain bar": segment(INVERTER * 3 / 14, "m3", 0.4),
     "M1p source strip": segment(INVERTER / 14, "m1", 0.16, via1=1),
     "M1p vp bus": segment(INVERTER / 2, "m1 m2 m3", 0.65, via1=16, via2=16),
     "stg spine": segment(0.0, "m4", 0.6, via3=4),
@@ -110,7 +111,7 @@ CURRENTS = {
     "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0),
     "out bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12),
     "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, via1=1, via2=1),
-    "Mp drain bar": segment(MP_CURRENT / 8, "m3", 1.2),
+    "Mp drain bar": segment(MP_CURRENT * 5 / 36, "m3", 1.2),
     "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, via3=4),
     "Mp source stack": segment(MP_CURRENT + IBP, via1=14, via2=14, via3=14, via4=14),
 
@@ -212,8 +213,8 @@ DROP = (0.85, 0.2)
 
 # drain bars: centre above the active base (um), the segment that sizes the bar
 BARS = {
-    "stg_n": (0.75, "M1n drain bar"),
-    "stg_n2": (0.75, "M1n drain bar"),
+    "stg_n": (0.75, "M1n drain bar, left pair"),
+    "stg_n2": (0.75, "M1n drain bar, right pair"),
     "out": (0.6, "out bar"),
     "vdd_m3": (0.8, "M3 drain bar"),
     "out_m3": (3.0, "out bar"),
@@ -390,6 +391,7 @@ class Row:
         self.tallest = 0.0
         self.spans = {}
         self.ringed = set()
+        self.jumpers = {}
 
     @property
     def base(self):
@@ -515,6 +517,7 @@ class Row:
             d.cut_column("via1", x, low, high, role[3])
             d.cut_column("via2", x, low, high, role[3])
             self.extend(("bar", role[1], role[2]), x - 0.15, x + 0.15)
+            self.jumpers.setdefault(role[2], []).append(x)
         elif role[0] == "drop":
             # the strip also reaches the bus's Metal2 through a column of cuts at its foot
             count = CURRENTS[role[2]].cuts["via1"]
@@ -788,6 +791,21 @@ def report_stress(row, name):
             print(f"lna_core: stress {finger} {term:.3f} /um, quarters' mean {mean:.3f} /um ({term / mean - 1:+.1%})")
 
 
+# check a drain bar's current beside its risers against its entry; each jumper feeds the nearest riser, and
+# those under a riser's stack load no bar
+def check_bar(row, bar, risers, per_jumper, half=0.6):
+    sides = {}
+    for x in row.jumpers[bar]:
+        riser = min(risers, key=lambda feed: abs(feed - x))
+        if abs(x - riser) > half:
+            sides[(riser, x > riser)] = sides.get((riser, x > riser), 0) + 1
+    name = BARS[bar][1]
+    drawn, booked = per_jumper * max(sides.values()), CURRENTS[name].current
+    print(f"lna_core: {name}: {max(sides.values())} jumpers beside a riser, {drawn:.2f} mA, entry {booked:.2f} mA")
+    if drawn > booked + 1e-9:
+        raise SystemExit(f"lna_core: {name} carries {drawn:.2f} mA beside a riser, its entry books {booked:.2f} mA")
+
+
 # whole core
 
 def build():
@@ -869,11 +887,15 @@ def build():
     for x, bar in zip(risers, ("stg_n", "stg_n2")):
         low = nrow.bar_y(bar)
         width = CURRENTS["stg riser"].width
-        d.stack("m3", "m5", x - 0.6, low[0] - 0.45, x + 0.6, low[1] + 0.45, "stg riser")
+        # the lower stack overhangs its bar less, to stay clear of the g1 strap above the wide bar
+        d.stack("m3", "m5", x - 0.6, low[0] - 0.25, x + 0.6, low[1] + 0.25, "stg riser")
         d.stack("m3", "m5", x - 0.6, p_bar[0] - 0.45, x + 0.6, p_bar[1] + 0.45, "stg riser")
-        d.wire("m5", "stg riser", x, low[0] - 0.45, p_bar[1] + 0.45)
+        d.wire("m5", "stg riser", x, low[0] - 0.25, p_bar[1] + 0.45)
         crossings.append((x - width / 2, x + width / 2))
         quiet.append(crossings[-1])
+    check_bar(nrow, "stg_n", risers[:1], INVERTER / 24)
+    check_bar(nrow, "stg_n2", risers[1:], INVERTER / 24)
+    check_bar(prow, "stg_p", risers, INVERTER / 14)
 
     # switch row above the r3 line: M1p's supply switch in its own ring, split for the rfin riser
     r3_y = prow.track_y("en")[1] + 0.5
@@ -1144,6 +1166,7 @@ def build():
         d.stack("m3", "m4", x - 0.6, p_bar[0], x + 0.6, p_bar[1], "Mp riser")
         d.wire("m4", "Mp riser", x, low, p_bar[1])
         crossings.append((x - width / 2, x + width / 2))
+    check_bar(prow, "out_p", [active_centre(prow, name) for name in ("Mp", "Mpb", "Mpc", "Mpd")], MP_CURRENT / 36)
 
     # M3r's gate on the vdd track joins the strap
     track = nrow.shape("track", "vdd")
