@@ -79,57 +79,65 @@ IB1 = INVERTER / 12
 IB2 = M2_CURRENT / 26
 IBP = MP_CURRENT / 18
 
-Segment = namedtuple("Segment", "current metals width cuts")
+Segment = namedtuple("Segment", "current metals width cuts at cuts_at")
 
 
-def segment(current, metals="", width=0.0, **cuts):
-    return Segment(current, tuple(metals.split()), width, cuts)
+def segment(current, metals="", width=0.0, at=None, cuts_at=None, **cuts):
+    return Segment(current, tuple(metals.split()), width, cuts, at, cuts_at)
 
 
-# each segment's worst current, the metals that carry it side by side, their width, and cuts per via level
+# supply current through the vdd strap beside its pin at the right edge
+SUPPLY = INVERTER + M2_CURRENT / 26 * 4 + MP_CURRENT + IBP * 4 + M3_CURRENT
+
+# each segment's worst current, the metals that carry it side by side, their least width, cuts per via level,
+# and where it is drawn (um): at is a point on every listed metal, cuts_at a cut of each listed array
 CURRENTS = {
     # inverter
-    "M1n drain strip": segment(INVERTER / 24, "m2", 0.2, via1=1, via2=1),
-    "M1n drain bar, left pair": segment(INVERTER * 10 / 24, "m3", 0.65),
-    "M1n drain bar, right pair": segment(INVERTER * 10 / 24, "m3", 0.65),
-    "stg riser": segment(INVERTER / 2, "m5", 0.8, via3=4, via4=4),
-    "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, via1=1, via2=1),
-    "M1p drain bar": segment(INVERTER * 3 / 14, "m3", 0.4),
-    "M1p source strip": segment(INVERTER / 14, "m1", 0.16, via1=1),
-    "M1p vp bus": segment(INVERTER / 2, "m1 m2 m3", 0.65, via1=16, via2=16),
-    "stg spine": segment(0.0, "m4", 0.6, via3=4),
-    "M1n source stack": segment(INVERTER + IB1, via1=8, via2=8, via3=8, via4=8),
-    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 4.5),
+    "M1n drain strip": segment(INVERTER / 24, "m2", 0.2, at=(11.53, 2.75), via1=1, via2=1),
+    "M1n drain bar, left pair": segment(INVERTER * 10 / 24, "m3", 0.65, at=(12.04, 2.75)),
+    "M1n drain bar, right pair": segment(INVERTER * 10 / 24, "m3", 0.65, at=(43.74, 2.75)),
+    "stg riser": segment(INVERTER / 2, "m5", 0.8, at=(23.77, 8.0), cuts_at=(23.77, 2.75), via3=4, via4=4),
+    "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, at=(20.71, 16.5), via1=1, via2=1),
+    "M1p drain bar": segment(INVERTER * 3 / 14, "m3", 0.4, at=(21.22, 16.5)),
+    "M1p source strip": segment(INVERTER / 14, "m1", 0.16, at=(20.2, 14.4), cuts_at=(20.2, 14.7), via1=1),
+    "M1p vp bus": segment(INVERTER / 2, "m1 m2 m3", 0.65, at=(20.71, 13.9), via1=16, via2=16),
+    "stg spine": segment(0.0, "m4", 0.6, at=(52.36, 30.0), cuts_at=(52.36, 16.5), via3=4),
+    "M1n source stack": segment(INVERTER + IB1, cuts_at=(20.0, 0.9), via1=8, via2=8, via3=8, via4=8),
+    "M1n vss strap": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 10.2, at=(25.0, -4.0)),
+    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 4.5, at=(75.0, -6.75)),
 
     # canceller and follower
-    "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, via1=1, via2=1),
-    "M2 source stack": segment(M2_CURRENT + IB2, via1=24, via2=24, via3=24, via4=24),
-    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2 m3 m4 m5 tm1", 5.2),
-    "M3 source strip": segment(M3_CURRENT / 10, "m2", 0.2, via1=2, via2=2),
-    "M3 drain strip": segment(M3_CURRENT / 10, "m2", 0.2, via1=2, via2=2),
-    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12, via4=12),
-    "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0),
-    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12),
-    "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, via1=1, via2=1),
-    "Mp drain bar": segment(MP_CURRENT * 5 / 36, "m3", 1.2),
-    "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, via3=4),
-    "Mp source stack": segment(MP_CURRENT + IBP, via1=14, via2=14, via3=14, via4=14),
+    "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, at=(70.05, 2.6), via1=1, via2=1),
+    "M2 source stack": segment(M2_CURRENT + IB2, cuts_at=(100.0, 0.9), via1=24, via2=24, via3=24, via4=24),
+    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2 m3 m4 m5 tm1", 5.2, at=(80.0, -1.4)),
+    "vss join": segment(M2_CURRENT + IB2, "m2 m3 m4 m5", 4.0, at=(100.18, -4.25)),
+    "M3 source strip": segment(M3_CURRENT / 10, "m2", 0.2, at=(54.32, 5.0), via1=2, via2=2),
+    "M3 drain strip": segment(M3_CURRENT / 10, "m2", 0.2, at=(53.81, 2.8), via1=2, via2=2),
+    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(54.32, 2.8), cuts_at=(59.0, 2.8), via3=12, via4=12),
+    "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0, at=(59.0, 7.0)),
+    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(70.56, 2.6), cuts_at=(60.0, 5.0), via3=12),
+    "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, at=(70.39, 15.5), via1=1, via2=1),
+    "Mp drain bar": segment(MP_CURRENT * 5 / 36, "m3", 1.2, at=(71.07, 15.5)),
+    "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, at=(76.85, 8.0), cuts_at=(76.85, 15.5), via3=4),
+    "Mp source stack": segment(MP_CURRENT + IBP, cuts_at=(100.0, 13.0), via1=14, via2=14, via3=14, via4=14),
 
     # supply switch and its vp and vdd paths
-    "switch drain strip": segment(INVERTER / 36, "m1", 0.16),
-    "switch source strip": segment(INVERTER / 36, "m2", 0.2, via1=8, via2=8),
-    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, via1=8, via2=8),
-    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, via3=8, via4=8),
-    "vp riser neck": segment(INVERTER / 2, "m5", 1.0),
-    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, via3=8, via4=8),
-    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, via4=8),
+    "switch drain strip": segment(INVERTER / 36, "m1", 0.16, at=(2.85, 25.35)),
+    "switch source strip": segment(INVERTER / 36, "m2", 0.2, at=(3.43, 36.5), via1=8, via2=8),
+    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, at=(5.0, 24.4), via1=8, via2=8),
+    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, at=(21.46, 24.0), via3=8, via4=8),
+    "vp riser neck": segment(INVERTER / 2, "m5", 1.0, at=(21.46, 17.0)),
+    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, at=(30.0, 36.5), via3=8, via4=8),
+    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, at=(7.6, 22.0), via4=8),
 
-    # vdd strap, fed over M3
-    "vdd strap, M1p side": segment(INVERTER, "m2 m3 m5", 4.1),
-    "vdd strap, Mp side": segment(MP_CURRENT + IBP, "m2 m3 m5", 4.1),
+    # vdd strap, from its pin at the right edge; under M1p it steps down to Metal2 and Metal3 below the vp bus
+    "vdd strap, left of M1p": segment(INVERTER, "m2 m3", 4.1, at=(15.0, 12.15)),
+    "vdd strap under M1p": segment(INVERTER, "m2 m3", 1.9, at=(27.9, 11.05)),
+    "vdd strap, M1p to M3": segment(INVERTER, "m2 m3 m5", 4.1, at=(48.0, 12.15)),
+    "vdd strap, Mp side": segment(SUPPLY, "m2 m3 m5", 4.1, at=(150.0, 12.15)),
 
     # reference tracks, ib1, r2, r2d and ibp
-    "bias tracks": segment(max(IB1, IB2, IBP), "m3", 0.5),
+    "bias tracks": segment(max(IB1, IB2, IBP), "m3", 0.5, at=(20.0, 7.45)),
 }
 
 
@@ -1346,14 +1354,15 @@ def build():
 
 
 def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     check_currents(CURRENTS)
     load_kit()
     print("lna_core: placing PCells and wiring")
     drawing = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(OUTPUT))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(output))
     box = drawing.top.bbox()
-    print(f"lna_core: wrote {OUTPUT}, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    print(f"lna_core: wrote {output}, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,9 @@
 """Layout current-density table tests"""
 
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -73,3 +76,73 @@ def test_switch_path_is_in_the_table():
     print(f"{len(names)} segments of the supply switch's path checked")
     table = {name: lna_core.CURRENTS[name] for name in names}
     assert lna_core.shortfalls(table) == []
+
+
+# Current table against the built GDS
+
+PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
+CHECK = ROOT / "layout" / "check_currents.py"
+EDIT = ROOT / "tests" / "cases" / "edit_gds.py"
+BAR = "M1n drain bar, left pair"
+
+
+def run(*arguments):
+    command = [PYTHON, *map(str, arguments)]
+    print("$", " ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
+    print(result.stdout + result.stderr)
+    return result
+
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    probe = subprocess.run([PYTHON, "-c", "import klayout.db"], capture_output=True, text=True)
+    if probe.returncode != 0:
+        pytest.fail(f"{PYTHON} cannot import klayout.db: {probe.stderr.strip()}")
+    gds = tmp_path_factory.mktemp("core") / "lna_core.gds"
+    print(f"building the core into {gds}")
+    result = run(ROOT / "layout" / "lna_core.py", gds)
+    assert result.returncode == 0, "the layout script failed"
+    return gds
+
+
+def test_drawing_matches_the_table(core):
+    result = run(CHECK, core)
+    assert result.returncode == 0
+    assert f"{len(lna_core.CURRENTS)} entries, 0 failed" in result.stdout
+
+
+def test_narrowed_bar_fails(core, tmp_path):
+    x, y = lna_core.CURRENTS[BAR].at
+    narrowed = tmp_path / "narrowed.gds"
+    assert run(EDIT, core, narrowed, "narrow", *lna_core.LAYERS["m3"], x, y).returncode == 0
+    result = run(CHECK, narrowed)
+    assert result.returncode != 0
+    assert f"FAIL {BAR}: m3 is 0.400 um wide" in result.stdout
+    assert "1 failed" in result.stdout
+
+
+def test_missing_segment_fails(core, tmp_path):
+    x, y = lna_core.CURRENTS[BAR].at
+    removed = tmp_path / "removed.gds"
+    assert run(EDIT, core, removed, "remove", *lna_core.LAYERS["m3"], x, y).returncode == 0
+    result = run(CHECK, removed)
+    assert result.returncode != 0
+    assert f"FAIL {BAR}: no m3 at" in result.stdout
+
+
+def test_missing_gds_fails(tmp_path):
+    result = run(CHECK, tmp_path / "none.gds")
+    assert result.returncode != 0
+    assert "no GDS" in result.stdout
+
+
+def test_entry_without_location_fails(core, tmp_path):
+    table = tmp_path / "table.py"
+    source = (ROOT / "layout" / "lna_core.py").read_text()
+    table.write_text(source + '\nCURRENTS["unplaced bar"] = segment(0.1, "m3", 0.4)\n')
+    script = tmp_path / "check.py"
+    script.write_text((CHECK.read_text()).replace('ROOT / "layout" / "lna_core.py"', f'Path("{table}")'))
+    result = run(script, core)
+    assert result.returncode != 0
+    assert "FAIL unplaced bar: no location in the table" in result.stdout
