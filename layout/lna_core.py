@@ -1294,9 +1294,8 @@ def build():
         if key[0] == "bus":
             name = "Mp source stack" if key[1] == device(prow, "Mp")["group"] else None
             d.cuts("via1", x0 + 0.1, prow.y + 0.15, x1 - 0.1, vdd_high - 0.05, name)
-    # vdd enters over M3, whose drain current then reaches the port without passing M1p's sources
-    x = centre(m3["active"])[0]
-    d.label("m5", "vdd", x - 1.0, vdd_low, x + 1.0, vdd_high)
+    # vdd enters at the right end of the strap, so that only the switch's left feed crosses the step under M1p
+    d.label("m5", "vdd", strap[2] - 2.0, vdd_low, strap[2], vdd_high)
 
     # switch sources: a vdd bar on Metal3 across the row, tying the ring at its left side, on Metal4 and
     # Metal5 each side of the rfin riser, fed from the strap by a riser near each end; Metal4 and Metal5
