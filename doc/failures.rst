@@ -154,3 +154,15 @@ The first redraw still lost 0.34 dB of gain and 0.37 dB of NF at slow_hot with w
 S11 lost to gate landings
 -------------------------
 A gate route that landed on the M2 and M1n gate straps at several points reached -11.29 dB of S11 at fast_hot (rf testbench, extracted core), because the landings added Miller capacitance from g2 to out and capacitance on g1. The landings now sit midway between the Mp risers.
+
+Abutted arrays broke the poly and metal spacing rules
+-----------------------------------------------------
+The first drawing of the arrays as abutted islands failed DRC with 8 Gat.b, 4 M1.b and 6 M2.b errors (`signoff run signoff/core.toml`). Each piece of a quarter drew its own gate strap, so two abutted pieces left 0.17 um of poly and 0.01 um of Metal1 and Metal2 between their straps, and the two end dummies of an M1n island had poly pads 0.17 um apart. One strap is now drawn over each run of abutted pieces, and the pads of neighbouring dummies are joined.
+
+Wider M1n drain bars met the g1 strap
+-------------------------------------
+At 0.65 um the M1n drain bars pushed the lower stack of each stg riser to 0.165 um from the g1 strap, which failed M3.b and M3.e (`signoff run signoff/core.toml`). The lower stack now overhangs its bar by 0.25 um instead of 0.45 um, and still holds its four Via3 and Via4 cuts.
+
+Shorter M1n array under the switch row
+--------------------------------------
+Abutting the M1n islands shortened the array by 5.7 um, so the stg spine beside its ring moved under the switch row, and `make layout` stopped. The ring now keeps the width of the switch row above it, and the array is centred in it, so M1p, rfin and the vp risers keep their places.

@@ -141,6 +141,16 @@ Every testbench uses a noiseless 50 ohm source whose noise is added at 290 K in 
 
 `layout/lna_core.py` places the kit's PCells and draws every wire by hand, and `make layout` runs it into `build/gds/lna_core.gds`. Its size table at the top follows the schematic's instances. `signoff/core.toml` (kind analog) runs the kit's DRC, LVS against `netlist/lna_core.spice` and the extraction, and holds the row core_gain. `layout/rules.py` measures two of the kit's rules on the GDS with layer numbers read from the kit. LU.b is measured from every point of each N+ area outside an NWell to the nearest substrate tie (20 um at most), which is stricter than the kit's own deck, which passes an N+ strip whose far end is beyond 20 um. The wide-metal spacing is 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a run above 1 um, 0.6 um where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Its tests build small GDS cases with `tests/cases/make_rules_cases.py`, just inside and just outside each distance.
 
+Each matched array (M1n with M1r, M2 with M2r, Mp with Mpr) is drawn as two islands of shared diffusion, in which every PCell abuts its neighbour on a common source strip. A reference finger stands between two dummy gates tied to the source rail, and one or two end dummies close each island. The reference sits a few fingers in from the island's end, where its stress term 1/(SA+L/2) + 1/(SB+L/2) meets the mean over its quarters' fingers, so a quarter is drawn as two pieces. The dummy on a reference's drain side is an off device from the reference's drain to the rail, which LVS extracts, so the netlists carry it. `make layout` prints each reference finger's stress term beside its quarters' mean:
+
+| Reference | Stress term | Quarters' mean | Difference |
+|---|---|---|---|
+| M1r | 0.325 /um | 0.349 /um | -6.9% |
+| M2r | 0.261 /um | 0.256 /um | +1.7% |
+| Mpr | 0.258 /um | 0.246 /um | +4.9% |
+
+The current table `CURRENTS` at the top of the layout script gives every segment's current at fast_hot, the metals that carry it, their least width, the cuts of each via array, and a point on the drawing where the segment and its cuts are found. The script stops when an entry falls short of the kit's current density (SG13G2 Process Specification, Section 2.15), and when the jumpers beside a drain bar's riser carry more than the bar's entry. `layout/check_currents.py GDS` reads the built GDS and fails when a segment is narrower than its entry, when an array has fewer cuts, or when an entry cannot be found on the drawing. Its tests run it on a freshly built core, on a copy with one bar narrowed and on a copy with that bar removed. The vdd pin is at the right end of the vdd strap, so that only the switch's left feed crosses the 1.9 um step of the strap under M1p.
+
 Three planted faults are patches applied by signoff to a copy of the project. `tests/faults/startup_gate_on_nb.patch` puts the gate of the start-up device Ms3 on nb, and the startup row fails at slow_cold, where the beta multiplier no longer starts from leakage. `tests/faults/pad_capacitance_units.patch` types the rfin pad's wire load as 31 pF instead of 31 fF. Two entries apply it: the s11 row fails on the transistors, and the project row model_s11 fails on the model, whose fitted input capacitance follows the pad to 29 to 35 pF. `tests/faults/layout_square_ties.patch` cuts every tie row of the drawn core to a 1 um square, and DRC fails (NBL.a, LU.a, LU.b).
 
 ## Model
