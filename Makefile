@@ -54,9 +54,10 @@ layout: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_core.py
 
-# check LU.b and the wide-metal spacing on the drawn core
+# check LU.b and the wide-metal spacing on the drawn core, and the current table against it
 rules: build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/rules.py build/gds/lna_core.gds --top lna_core
+	$(PYTHON_EXE) layout/check_currents.py build/gds/lna_core.gds --top lna_core
 
 # run the kit's antenna deck on the drawn core, since signoff leaves antennas out
 antenna: build/gds/lna_core.gds

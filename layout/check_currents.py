@@ -9,8 +9,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# width and cut-count tolerance against rounding to the database unit (um)
-TOLERANCE = 0.002
+# the table gives widths on the 5 nm grid, so a drawn width may differ by less than half a step
+TOLERANCE = 0.0025
 
 
 def load_table():
@@ -95,12 +95,12 @@ def check(gds, top_name):
         problems, found = [], []
         if entry.metals and entry.at is None:
             problems.append("no location in the table")
-        for metal in entry.metals if entry.at else ():
+        for metal, booked in zip(entry.metals, entry.widths) if entry.at else ():
             width = drawn_width(region(metal), *entry.at)
             if width is None:
                 problems.append(f"no {metal} at {entry.at}")
-            elif width < entry.width - TOLERANCE:
-                problems.append(f"{metal} is {width:.3f} um wide at {entry.at}, the table gives {entry.width:g} um")
+            elif abs(width - booked) > TOLERANCE:
+                problems.append(f"{metal} is {width:.3f} um wide at {entry.at}, the table gives {booked:g} um")
             else:
                 found.append(f"{metal} {width:.3f} um")
         place = entry.cuts_at or entry.at
@@ -110,7 +110,7 @@ def check(gds, top_name):
                 continue
             cut, space = table.CUTS[via][:2] if via in table.CUTS else (0.16, 0.18)
             drawn = array_cuts(region(via), *place, cut + space)
-            if drawn < count:
+            if drawn != count:
                 problems.append(f"{drawn} {via} cuts at {place}, the table gives {count}")
             else:
                 found.append(f"{drawn} {via}")

@@ -1,5 +1,6 @@
 # lna_core layout
 
+import math
 import os
 import sys
 from collections import namedtuple
@@ -53,6 +54,20 @@ RF_UNITS = [
     ("Rf1b", "rf1b", "rf1a"), ("Rf1c", "rf1b", "rf1c"), ("Rf1d", "stg", "rf1c"),
 ]
 
+# ports, each on the edge where the top level meets it and on the metal that it arrives on: the rfin pad and
+# the bias block on the left, the mixer below the canceller, the supply on the right and the ground below
+PORTS = {
+    "rfin": ("left", "tm2"),
+    "fb": ("left", "tm2"),
+    "en": ("left", "m3"),
+    "ib1": ("left", "m5"),
+    "ib2": ("left", "m5"),
+    "ibp": ("left", "m5"),
+    "out": ("bottom", "m4"),
+    "vdd": ("right", "m5"),
+    "vss": ("bottom", "m5"),
+}
+
 OUTPUT = Path("build/gds/lna_core.gds")
 
 
@@ -67,8 +82,9 @@ METAL_LIMITS = {
     "m4": (0.2, 0.3, 0.6, 2.0),
     "m5": (0.2, 0.3, 0.6, 2.0),
     "tm1": (1.64, 1.64, 24.6, 15.0),
+    "tm2": (2.0, 2.0, 32.0, 16.0),
 }
-CUT_LIMITS = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
+CUT_LIMITS = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4, "topvia2": 10.0}
 
 # currents at fast_hot in mA (devices testbench on the schematic); the mirror ratios give the references
 INVERTER = 2.86
@@ -79,11 +95,18 @@ IB1 = INVERTER / 12
 IB2 = M2_CURRENT / 26
 IBP = MP_CURRENT / 18
 
-Segment = namedtuple("Segment", "current metals width cuts at cuts_at")
+Segment = namedtuple("Segment", "current metals widths width cuts at cuts_at")
 
 
+# a metal written as m2:10.7 has a width of its own, the others take width
 def segment(current, metals="", width=0.0, at=None, cuts_at=None, **cuts):
-    return Segment(current, tuple(metals.split()), width, cuts, at, cuts_at)
+    names, widths = [], []
+    for token in metals.split():
+        name, _, own = token.partition(":")
+        names.append(name)
+        widths.append(float(own) if own else width)
+    least = min(widths) if widths else width
+    return Segment(current, tuple(names), tuple(widths), least, cuts, at, cuts_at)
 
 
 # supply current through the vdd strap beside its pin at the right edge
@@ -100,35 +123,35 @@ CURRENTS = {
     "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, at=(20.71, 16.5), via1=1, via2=1),
     "M1p drain bar": segment(INVERTER * 3 / 14, "m3", 0.4, at=(21.22, 16.5)),
     "M1p source strip": segment(INVERTER / 14, "m1", 0.16, at=(20.2, 14.4), cuts_at=(20.2, 14.7), via1=1),
-    "M1p vp bus": segment(INVERTER / 2, "m1 m2 m3", 0.65, at=(20.71, 13.9), via1=16, via2=16),
+    "M1p vp bus": segment(INVERTER / 2, "m1 m2:2.0 m3:2.0", 0.65, at=(20.71, 13.9), via1=33, via2=132),
     "stg spine": segment(0.0, "m4", 0.6, at=(52.36, 30.0), cuts_at=(52.36, 16.5), via3=4),
-    "M1n source stack": segment(INVERTER + IB1, cuts_at=(20.0, 0.9), via1=8, via2=8, via3=8, via4=8),
-    "M1n vss strap": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 10.2, at=(25.0, -4.0)),
-    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 4.5, at=(75.0, -6.75)),
+    "M1n source stack": segment(INVERTER + IB1, cuts_at=(20.0, 0.9), via1=228, via2=2205, via3=2205, via4=2205),
+    "M1n vss strap": segment(INVERTER + IB1, "m2:10.7 m3 m4 m5 tm1", 10.2, at=(25.0, -4.0)),
+    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1:10.2", 4.5, at=(75.0, -6.75)),
 
     # canceller and follower
     "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, at=(70.05, 2.6), via1=1, via2=1),
-    "M2 source stack": segment(M2_CURRENT + IB2, cuts_at=(100.0, 0.9), via1=24, via2=24, via3=24, via4=24),
-    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2 m3 m4 m5 tm1", 5.2, at=(80.0, -1.4)),
+    "M2 source stack": segment(M2_CURRENT + IB2, cuts_at=(100.0, 0.9), via1=393, via2=1452, via3=1452, via4=1452),
+    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2:5.7 m3 m4 m5 tm1:10.2", 5.2, at=(80.0, -1.4)),
     "vss join": segment(M2_CURRENT + IB2, "m2 m3 m4 m5", 4.0, at=(100.18, -4.25)),
     "M3 source strip": segment(M3_CURRENT / 10, "m2", 0.2, at=(54.32, 5.0), via1=2, via2=2),
     "M3 drain strip": segment(M3_CURRENT / 10, "m2", 0.2, at=(53.81, 2.8), via1=2, via2=2),
-    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(54.32, 2.8), cuts_at=(59.0, 2.8), via3=12, via4=12),
+    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(54.32, 2.8), cuts_at=(59.0, 2.8), via3=44, via4=34),
     "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0, at=(59.0, 7.0)),
-    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(70.56, 2.6), cuts_at=(60.0, 5.0), via3=12),
+    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(70.56, 2.6), cuts_at=(60.0, 5.0), via3=58),
     "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, at=(70.39, 15.5), via1=1, via2=1),
     "Mp drain bar": segment(MP_CURRENT * 5 / 36, "m3", 1.2, at=(71.07, 15.5)),
     "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, at=(76.85, 8.0), cuts_at=(76.85, 15.5), via3=4),
-    "Mp source stack": segment(MP_CURRENT + IBP, cuts_at=(100.0, 13.0), via1=14, via2=14, via3=14, via4=14),
+    "Mp source stack": segment(MP_CURRENT + IBP, cuts_at=(100.0, 13.0), via1=387, via2=2256, via3=232, via4=232),
 
     # supply switch and its vp and vdd paths
     "switch drain strip": segment(INVERTER / 36, "m1", 0.16, at=(2.85, 25.35)),
     "switch source strip": segment(INVERTER / 36, "m2", 0.2, at=(3.43, 36.5), via1=8, via2=8),
-    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, at=(5.0, 24.4), via1=8, via2=8),
-    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, at=(21.46, 24.0), via3=8, via4=8),
+    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, at=(5.0, 24.4), via1=291, via2=291),
+    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, at=(21.46, 24.0), via3=40, via4=68),
     "vp riser neck": segment(INVERTER / 2, "m5", 1.0, at=(21.46, 17.0)),
-    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, at=(30.0, 36.5), via3=8, via4=8),
-    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, at=(7.6, 22.0), via4=8),
+    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, at=(30.0, 36.5), via3=304, via4=304),
+    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, at=(7.6, 22.0), via4=504),
 
     # vdd strap, from its pin at the right edge; under M1p it steps down to Metal2 and Metal3 below the vp bus
     "vdd strap, left of M1p": segment(INVERTER, "m2 m3", 4.1, at=(15.0, 12.15)),
@@ -138,6 +161,16 @@ CURRENTS = {
 
     # reference tracks, ib1, r2, r2d and ibp
     "bias tracks": segment(max(IB1, IB2, IBP), "m3", 0.5, at=(20.0, 7.45)),
+
+    # ports to the edges
+    "ib1 line": segment(IB1, "m5", 0.5, at=(2.5, 7.45), cuts_at=(5.3, 7.45), via3=1, via4=1),
+    "ib2 line": segment(IB2, "m3", 0.5, at=(40.0, 8.45), cuts_at=(5.3, 8.45), via3=1, via4=1),
+    "ibp line": segment(IBP, "m3", 0.5, at=(40.0, 9.45), cuts_at=(5.3, 9.45), via3=1, via4=1),
+    "ibp crossing": segment(IBP, "m4", 0.6, at=(60.46, 12.0), cuts_at=(60.46, 9.45), via3=1),
+    "out pin": segment(MP_CURRENT - M3_CURRENT, "m4", 0.6, at=(133.78, -4.0)),
+    "rfin pin": segment(0.0, "tm2", 2.0, at=(10.0, 56.0), cuts_at=(25.73, 56.0), topvia2=1),
+    "fb riser": segment(0.0, "m4", 0.6, at=(21.0, 53.5), cuts_at=(21.0, 55.16), via3=3),
+    "fb pin": segment(0.0, "tm2", 2.0, at=(10.0, 51.9), cuts_at=(19.0, 51.9), topvia2=1),
 }
 
 
@@ -154,7 +187,7 @@ def shortfalls(table):
     found = []
     for name, entry in table.items():
         if entry.metals:
-            carried = sum(capacity(metal, entry.width) for metal in entry.metals)
+            carried = sum(capacity(metal, width) for metal, width in zip(entry.metals, entry.widths))
             if carried < entry.current - 1e-9:
                 found.append(f"{name}: {entry.width:g} um of {'+'.join(entry.metals)} carries {carried:.2f} mA, "
                              f"{entry.current:.2f} mA flows")
@@ -180,16 +213,16 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
     "m2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),
     "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "extblock": (111, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "extblock": (111, 0), "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
 }
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]
 
 # cut size, cut space, enclosure below, enclosure above (um)
 CUTS = {
     "via1": (0.19, 0.29, 0.05, 0.05), "via2": (0.19, 0.29, 0.05, 0.05),
     "via3": (0.19, 0.29, 0.05, 0.05), "via4": (0.19, 0.29, 0.05, 0.05),
-    "topvia1": (0.42, 0.42, 0.1, 0.42),
+    "topvia1": (0.42, 0.42, 0.1, 0.42), "topvia2": (0.9, 1.06, 0.5, 0.5),
 }
 
 # row geometry (um): tie row at the base, then the active, straps and tracks
@@ -275,7 +308,7 @@ class Drawing:
         self.top.shapes(self.index[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
         return (x0, y0, x1, y1)
 
-    # fill a box with cuts; a named segment's cut count is the least allowed
+    # fill a box with cuts; a named segment's current sets the least count
     def cuts(self, via, x0, y0, x1, y1, name=None):
         cut, space, _, _ = CUTS[via]
         pitch = cut + space
@@ -283,7 +316,7 @@ class Drawing:
         rows = int((y1 - y0 - cut) / pitch + 1e-6) + 1
         if columns < 1 or rows < 1:
             raise SystemExit(f"lna_core: no room for a {via} cut in {x1 - x0:.2f} x {y1 - y0:.2f} um ({name})")
-        need = CURRENTS[name].cuts.get(via, 0) if name else 0
+        need = math.ceil(CURRENTS[name].current / CUT_LIMITS[via] - 1e-9) if name and via in CURRENTS[name].cuts else 0
         if columns * rows < need:
             raise SystemExit(f"lna_core: {name} has {columns * rows} {via} cuts, its current needs {need}")
         left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + cut) / 2)
@@ -1202,6 +1235,23 @@ def build():
     d.box("m3", ibp_head[0], ibp_y, ibp_head[2], ibp_head[3])
     d.box("m3", track[2] - 0.6, track[1], track[2], ibp_y + 0.5)
 
+    # bias lines on the free NMOS track levels over M1n to a hop left of its ring, up to Metal5 there;
+    # ibp comes down beside M3 on Metal4, across the vdd strap
+    hop = edge + 4.3
+    lines = {"ib1": nrow.track_y("ib1"), "ib2": nrow.track_y("r2"), "ibp": nrow.track_y("vdd")}
+    d.box("m3", hop - 0.3, lines["ib1"][0], nrow.shape("track", "ib1")[0] + 0.3, lines["ib1"][1])
+    d.box("m3", hop - 0.3, lines["ib2"][0], nrow.shape("track", "r2")[0] + 0.3, lines["ib2"][1])
+    cross = m3["active"][2] - 3.7
+    track = prow.shape("track", "ibp")
+    d.box("m3", hop - 0.3, lines["ibp"][0], cross + 0.3, lines["ibp"][1])
+    d.box("m3", cross - 0.3, track[1], track[0] + 0.3, track[3])
+    d.wire("m4", "ibp crossing", cross, lines["ibp"][0], track[3])
+    for low, high in (lines["ibp"], track[1:4:2]):
+        d.cuts("via3", cross - 0.25, low + 0.05, cross + 0.25, high - 0.05, "ibp crossing")
+    crossings.append((cross - 0.3, cross + 0.3))
+    for net, (low, high) in lines.items():
+        d.stack("m3", "m5", hop - 0.3, low, hop + 0.3, high, f"{net} line")
+
     # en driver: join the NMOS and PMOS tracks of en, enb and r3 with risers
     for index, net in enumerate(("en", "enb", "r3")):
         low, high = nrow.shape("track", net), prow.shape("track", net)
@@ -1255,7 +1305,7 @@ def build():
         d.cuts(via, m1n_strap[0] + 0.05, m1n_strap[1] + 0.05, m1n_strap[2] - 0.05, m1n_strap[3] - 0.05,
                "M1n source stack")
         d.cuts(via, m1n_strap[2] + 0.5, run[1] + 0.05, run[2] - 0.05, run[3] - 0.05)
-    d.label("m5", "vss", port - 1.0, return_high, port + 1.0, strap_low)
+    d.label("m5", "vss", port - 1.0, return_low, port + 1.0, return_low + 0.6)
 
     # vdd strap: Metal2 and Metal3 whole, Metal4 between the risers that cross it, and Metal5 open
     # over stg, g3 and the gate routes on TopMetal1 to keep their capacitance down
@@ -1335,14 +1385,47 @@ def build():
     vdd_pad = cp.bottom("right", cp.mim[1] + 20.0, reach=vdd_x + 0.9 - cp.mim[2])
     d.box("m4", vdd_x - 0.3, vdd_low, vdd_x + 0.3, vdd_pad[3])
 
-    # label the ports
-    x = centre(straps["fb"])[0]
-    d.label("m3", "fb", x - 0.5, straps["fb"][1], x + 0.5, straps["fb"][3])
-    d.label("tm1", "rfin", *rfin_pad)
-    d.label("m4", "out", jog - 0.6, out_bar[1], jog + 0.6, out_bar[3])
-    for net, row, name in (("ib1", nrow, "ib1"), ("ib2", nrow, "r2"), ("ibp", prow, "ibp")):
-        track = row.shape("track", name)
-        d.label("m3", net, track[0], track[1], track[0] + 0.6, track[3])
+    # take the ports to the cell's edges
+    frame = d.top.dbbox()
+    left, bottom = frame.left, frame.bottom
+
+    # bias lines on Metal5 from the hop
+    for net, (low, high) in lines.items():
+        d.box("m5", left, low, hop + 0.3, high)
+        d.label("m5", net, left, low, left + 0.6, high)
+
+    # out on Metal4 from the end of the out bar down beside the vss strap
+    width = CURRENTS["out pin"].width
+    low = out_bar[1] - 0.3
+    x = m2_strap[2] + 1.5 + width / 2
+    d.box("m4", out_bar[2] - 0.3, low, x + width / 2, low + width)
+    d.box("m4", x - width / 2, bottom, x + width / 2, low + width)
+    d.label("m4", "out", x - width / 2, bottom, x + width / 2, bottom + 0.6)
+
+    # rfin: a TopVia2 on the tab of C1's top plate below the MIM, TopMetal2 to the left edge
+    x, y = rfin_x, c1.mim[1] - 2.15
+    d.cuts("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45, "rfin pin")
+    half = CURRENTS["rfin pin"].width / 2
+    d.box("tm2", left, y - half, x + 1.0, y + half)
+    d.label("tm2", "rfin", left, y - half, left + 2.0, y + half)
+
+    # fb: Metal4 down from its strap to a TopMetal1 pad between the g1 and rfin tabs, TopMetal2 to the left edge
+    # under rfin's, since the top level returns fb to the pad beside rfin
+    pad = (g1_tab[2] + 1.9, c1.mim[1] - 7.15, g1_tab[2] + 5.9, c1.mim[1] - 5.25)
+    if rfin_x - 1.5 - pad[2] < 1.64:
+        raise SystemExit("lna_core: the fb pad runs into the rfin tab")
+    x, y = pad[2] - 0.9, (pad[1] + pad[3]) / 2
+    d.box("tm1", *pad)
+    d.box("m5", x - 0.5, pad[1] + 0.3, x + 0.5, pad[3] - 0.3)
+    d.wire("m4", "fb riser", x, pad[1] + 0.3, straps["fb"][3])
+    d.cuts("via3", x - 0.25, straps["fb"][1] + 0.05, x + 0.25, straps["fb"][3] - 0.05, "fb riser")
+    d.cuts("via4", x - 0.25, pad[1] + 0.35, x + 0.25, pad[3] - 0.35)
+    d.cuts("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    x = pad[0] + 1.0
+    d.cuts("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45, "fb pin")
+    half = CURRENTS["fb pin"].width / 2
+    d.box("tm2", left, y - half, x + 0.95, y + half)
+    d.label("tm2", "fb", left, y - half, left + 2.0, y + half)
 
     # en enters at the core's left edge
     track = nrow.shape("track", "en")
@@ -1352,12 +1435,42 @@ def build():
     return d
 
 
+# every port labelled once, on its metal, at its edge
+def check_ports(d):
+    frame = d.top.dbbox()
+    edges = {"left": frame.left, "right": frame.right, "bottom": frame.bottom, "top": frame.top}
+    found = {}
+    for metal in METALS:
+        number = LAYERS[metal][0]
+        for shape in d.top.shapes(d.layout.layer(number, 2)).each():
+            box = shape.dbbox()
+            for text in d.top.shapes(d.layout.layer(number, 25)).each():
+                if box.contains(text.dtext.trans.disp):
+                    found.setdefault(text.dtext.string, []).append((metal, box))
+    problems = []
+    for net, (edge, metal) in PORTS.items():
+        pins = found.get(net, [])
+        if len(pins) != 1:
+            problems.append(f"{net} has {len(pins)} labels")
+            continue
+        drawn, box = pins[0]
+        side = {"left": box.left, "right": box.right, "bottom": box.bottom, "top": box.top}[edge]
+        if drawn != metal or abs(side - edges[edge]) > 1e-6:
+            problems.append(f"{net} is labelled on {drawn} at {box}, the port table gives {metal} on the {edge} edge")
+    for line in problems:
+        print(f"lna_core: port: {line}")
+    if problems or set(found) != set(PORTS):
+        raise SystemExit(f"lna_core: ports off their edges, or labels {sorted(set(found) - set(PORTS))} not in the table")
+    print(f"lna_core: {len(PORTS)} ports labelled on their edges")
+
+
 def main():
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     check_currents(CURRENTS)
     load_kit()
     print("lna_core: placing PCells and wiring")
     drawing = build()
+    check_ports(drawing)
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))
     box = drawing.top.bbox()

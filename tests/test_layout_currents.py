@@ -122,6 +122,28 @@ def test_narrowed_bar_fails(core, tmp_path):
     assert "1 failed" in result.stdout
 
 
+def test_widened_bar_fails(core, tmp_path):
+    x, y = lna_core.CURRENTS[BAR].at
+    widened = tmp_path / "widened.gds"
+    assert run(EDIT, core, widened, "widen", *lna_core.LAYERS["m3"], x, y).returncode == 0
+    result = run(CHECK, widened)
+    assert result.returncode != 0
+    assert f"FAIL {BAR}: m3 is 0.900 um wide at {lna_core.CURRENTS[BAR].at}, the table gives 0.65 um" in result.stdout
+    assert "1 failed" in result.stdout
+
+
+def test_extra_cut_fails(core, tmp_path):
+    x, y = lna_core.CURRENTS["stg riser"].cuts_at
+    table = tmp_path / "table.py"
+    source = (ROOT / "layout" / "lna_core.py").read_text()
+    table.write_text(source + '\nCURRENTS["stg riser"] = CURRENTS["stg riser"]._replace(cuts=dict(via3=3, via4=4))\n')
+    script = tmp_path / "check.py"
+    script.write_text(CHECK.read_text().replace('ROOT / "layout" / "lna_core.py"', f'Path("{table}")'))
+    result = run(script, core)
+    assert result.returncode != 0
+    assert f"FAIL stg riser: 4 via3 cuts at {(x, y)}, the table gives 3" in result.stdout
+
+
 def test_missing_segment_fails(core, tmp_path):
     x, y = lna_core.CURRENTS[BAR].at
     removed = tmp_path / "removed.gds"

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 
-# narrow or remove the top cell's boxes on one layer that hold a point
+# narrow, widen or remove the top cell's boxes on one layer that hold a point
 def main():
     source, target, action, layer, datatype, x, y = sys.argv[1:8]
     layout = db.Layout()
@@ -21,6 +21,9 @@ def main():
         if action == "narrow":
             # lower the top edge by 0.25 um, which leaves the point inside
             shape.box = db.Box(box.left, box.bottom, box.right, box.top - 250)
+        elif action == "widen":
+            # raise the top edge by 0.25 um
+            shape.box = db.Box(box.left, box.bottom, box.right, box.top + 250)
         else:
             shape.delete()
         print(f"edit_gds: {action} {layer}/{datatype} box {box} at ({x}, {y})")
