@@ -63,7 +63,7 @@ antenna: build/gds/lna_core.gds
 	$(PYTHON) layout/antenna.py build/gds/lna_core.gds --top lna_core --out build/antenna
 
 # every testbench once at each crossing outside the corners, into doc/crossings.rst
-crossings: build/gds/lna_core.gds
+crossings: model build/gds/lna_core.gds
 	$(PYTHON) -m lna.crossings
 
 # rf at slow_hot on the core extracted with wire resistance, then with capacitance only, outside CI

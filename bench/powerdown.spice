@@ -1,4 +1,4 @@
-powerdown bench: current in power-down, wake-up after a long and a short sleep, then a 1 GHz tone
+powerdown bench: current in power-down, wake-up after a long and a short sleep, a 1 GHz tone, then a wake on a slow en edge
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,6 +15,11 @@ powerdown bench: current in power-down, wake-up after a long and a short sleep, 
 .param ttone=84u
 .param tedge=2n
 .csparam tstop={ttone+50n}
+
+* second run: long sleep from the operating point, then en rising over 10 us
+.csparam tslowstart={twake1}
+.csparam tslowedge=10u
+.csparam tslowstop={twake1+36u}
 
 * -30 dBm available at 1 GHz
 .param ptone=-30
@@ -64,8 +69,8 @@ set wr_singlescale
 set wr_vecnames
 save v(en) i(vddx) v(emf) v(rfin) v(xcore.stg) v(out) i(vp1) i(vp2) i(vp3)
 
-* Remove the table of an earlier run first, so a run that stops early leaves none.
-shell rm -f powerdown_tran.txt
+* Remove the tables of an earlier run first, so a run that stops early leaves none.
+shell rm -f powerdown_tran.txt powerdown_slow.txt
 
 * Start from the operating point with en low. The board capacitor is open there, so
 * rfin begins at its long-sleep level and the sleep current holds no charging of it.
@@ -77,6 +82,20 @@ if tend > tstop - 1p
   wrdata powerdown_tran.txt v(en) i(vddx) v(emf) v(rfin) stg v(out) i(vp1) i(vp2) i(vp3)
 else
   echo "powerdown: run stopped early, no table written"
+end
+
+* wake again from the long sleep, with en driven through its output resistance on a 10 us ramp
+destroy all
+let tslowend = tslowstart + tslowedge
+alter @vctl[pwl] = [ 0 0 $&tslowstart 0 $&tslowend 1 ]
+let tend = 0
+tran 1n $&tslowstop 0 20n
+let tend = time[length(time)-1]
+let stg = v(xcore.stg)
+if tend > tslowstop - 1p
+  wrdata powerdown_slow.txt v(en) i(vddx) v(emf) v(rfin) stg v(out) i(vp1) i(vp2) i(vp3)
+else
+  echo "powerdown: slow-edge run stopped early, no table written"
 end
 .endc
 .end

@@ -333,7 +333,9 @@ def main(argv=None):
     print(f"wrote {arguments.doc}: {len(misses)} misses, {len(failures)} failed runs")
     for item in misses + failures:
         print(f"  {item}")
-    return 0
+
+    # A failed run is recorded first, then fails the command.
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

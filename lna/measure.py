@@ -507,25 +507,47 @@ SLEEP_WINDOW = 2 * US
 EDGE_GUARD = 100 * NS
 SETTLE_BAND = 5e-3
 SETTLED_WINDOW = 1 * US
-SLEEP_DRIFT = 0.1e-3
+SLOW_EDGE_MIN = 5 * US
+TRANSIENT_OP = "transient op started"
+
+# 25 nA into the 10 nF board capacitor, well under the 1 uA goal at tt
+SLEEP_DRIFT = 5e-6
 
 
-def en_edges(time, en, what):
-    """Rising and falling crossings of half the highest en level, interpolated."""
+def en_crossings(time, en, what):
+    """Crossings of half the highest en level, interpolated, as (time, rising)."""
     threshold = 0.5 * np.max(en)
     if threshold < 0.3:
         raise MeasureError(f"{what}: en never rises above {2 * threshold:.3f} V")
     high = en > threshold
+    if high[0]:
+        raise MeasureError(f"{what}: en is high at the start, so there is no sleep to read")
     edges = []
     for index in np.flatnonzero(high[:-1] != high[1:]):
         fraction = (threshold - en[index]) / (en[index + 1] - en[index])
         edges.append((time[index] + fraction * (time[index + 1] - time[index]), bool(high[index + 1])))
-    if high[0]:
-        raise MeasureError(f"{what}: en is high at the start, so there is no sleep to read")
+    return edges
+
+
+def en_edges(time, en, what):
+    """Half-level times of the first rise, the fall and the second rise of en."""
+    edges = en_crossings(time, en, what)
     if [rising for _, rising in edges] != [True, False, True]:
         raise MeasureError(f"{what}: en must rise, fall and rise again, "
                            f"found {len(edges)} edges")
     return edges[0][0], edges[1][0], edges[2][0]
+
+
+def rise_time(time, en, what):
+    """Time for en to go from 10 to 90 percent of its highest level."""
+    top = np.max(en)
+    low = np.flatnonzero(en >= 0.1 * top)
+    high = np.flatnonzero(en >= 0.9 * top)
+    if low.size == 0 or high.size == 0 or low[0] == 0:
+        raise MeasureError(f"{what}: en has no rising edge from low")
+    start = np.interp(0.1 * top, en[low[0] - 1:low[0] + 1], time[low[0] - 1:low[0] + 1])
+    end = np.interp(0.9 * top, en[high[0] - 1:high[0] + 1], time[high[0] - 1:high[0] + 1])
+    return float(end - start)
 
 
 def settle_time(time, values, start, end, what):
@@ -547,12 +569,44 @@ def settle_time(time, values, start, end, what):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
+def check_operating_point(folder):
+    """Refuse a run whose operating point ngspice replaced by a transient one."""
+    # A transient operating point need not be the long-sleep state: the board
+    # capacitor would still be charging while the sleep current is read.
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing, so the operating point cannot be checked")
+    text = path.read_text(errors="replace").lower()
+    if "initial transient solution" not in text:
+        raise MeasureError(f"{path}: no operating point reported")
+    if TRANSIENT_OP in text:
+        raise MeasureError(f"{path}: ngspice replaced the operating point by a transient one, "
+                           f"so the run does not start from the long sleep")
+
+
+def wake_figures(time, table, start, end, what):
+    """Settling time after one wake and the smallest bias current at its end."""
+    times = [settle_time(time, table[node], start, end, f"{what} {node}")
+             for node in ("v(rfin)", "stg", "v(out)")]
+    settled = time <= end
+    bias = [window_mean(time[settled], table[probe][settled], SETTLED_WINDOW, what)
+            for probe in ("i(vp1)", "i(vp2)", "i(vp3)")]
+    return max(times), min(bias)
+
+
+def read_powerdown(path):
+    table = read_table(path, "time", POWERDOWN_NAMES, False)
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path.name}: repeated time points, so the table holds more than one analysis")
+    return table
+
+
 def measure_powerdown(folder):
+    folder = Path(folder)
+    check_operating_point(folder)
     name = "powerdown_tran.txt"
-    table = read_table(Path(folder) / name, "time", POWERDOWN_NAMES, False)
+    table = read_powerdown(folder / name)
     time = table["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{name}: repeated time points, so the table holds more than one analysis")
     wake_long, fall, wake_short = en_edges(time, table["v(en)"], name)
 
     # find the tone start after the second wake-up
@@ -575,28 +629,36 @@ def measure_powerdown(folder):
     held = sleep & (time >= time[sleep][-1] - SLEEP_WINDOW)
     drift = float(np.ptp(table["v(rfin)"][held]))
     if drift > SLEEP_DRIFT:
-        raise MeasureError(f"{name}: rfin moves {drift * 1e3:.3f} mV while the sleep current is read, "
+        raise MeasureError(f"{name}: rfin moves {drift * 1e6:.2f} uV while the sleep current is read, "
                            f"so the board capacitor is still charging")
     rfin_sleep = float(table["v(rfin)"][sleep][-1])
 
     # time each wake-up and read the bias currents after it
-    wakes = {}
-    bias = []
-    for label, start, end in (("long", wake_long, fall - EDGE_GUARD),
-                              ("short", wake_short, tone_start - EDGE_GUARD)):
-        times = [settle_time(time, table[node], start, end, f"{name} {node} after the {label} sleep")
-                 for node in ("v(rfin)", "stg", "v(out)")]
-        wakes[label] = max(times) / US
-        settled = time <= end
-        bias += [window_mean(time[settled], table[probe][settled], SETTLED_WINDOW, name)
-                 for probe in ("i(vp1)", "i(vp2)", "i(vp3)")]
+    wake_long_s, bias_long = wake_figures(time, table, wake_long, fall - EDGE_GUARD,
+                                          f"{name} after the long sleep")
+    wake_short_s, bias_short = wake_figures(time, table, wake_short, tone_start - EDGE_GUARD,
+                                            f"{name} after the short sleep")
+
+    # time the wake on the slow en edge from its half level
+    slow_name = "powerdown_slow.txt"
+    slow = read_powerdown(folder / slow_name)
+    edges = en_crossings(slow["time"], slow["v(en)"], slow_name)
+    if [rising for _, rising in edges] != [True]:
+        raise MeasureError(f"{slow_name}: en must rise once, found {len(edges)} edges")
+    edge_us = rise_time(slow["time"], slow["v(en)"], slow_name) / US
+    if edge_us < SLOW_EDGE_MIN / US:
+        raise MeasureError(f"{slow_name}: en rises in {edge_us:.3f} us, so the edge is not slow")
+    wake_slow_s, bias_slow = wake_figures(slow["time"], slow, edges[0][0], slow["time"][-1] - EDGE_GUARD,
+                                          f"{slow_name} after the slow edge")
 
     return {
         "sleep_ua": current_ua,
-        "wake_us": max(wakes.values()),
-        "wake_long_us": wakes["long"],
-        "wake_short_us": wakes["short"],
-        "bias_ua": min(bias) * 1e6,
+        "wake_us": max(wake_long_s, wake_short_s, wake_slow_s) / US,
+        "wake_long_us": wake_long_s / US,
+        "wake_short_us": wake_short_s / US,
+        "wake_slow_us": wake_slow_s / US,
+        "slow_edge_us": edge_us,
+        "bias_ua": min(bias_long, bias_short, bias_slow) * 1e6,
         "gain_db": tone_gain(time, table["v(out)"], table["v(rfin)"], tone_start, name),
         "rfin_sleep_v": rfin_sleep,
     }

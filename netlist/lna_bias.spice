@@ -17,10 +17,13 @@ XMs2 sense nb vss vss sg13_lv_nmos w=0.3u l=4u ng=1 $ weak, so the kick lasts un
 XMs3 pg sense nb vss sg13_lv_nmos w=1u l=1u ng=1 $ kicks current from pg into nb, off once sense falls
 
 * power-down: both gate lines and the start-up held off
+* Every hold hangs on the input inverter, the same as the core's, so that one threshold sets the mode.
 XMe1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ input stage, the only load on en
 XMe1p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ input stage
+XMe2n enabled enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ second stage for the PMOS hold
+XMe2p enabled enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ second stage
 XMh1 nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the NMOS gates and the unit at zero current
-XMh2 pg en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds every PMOS gate at vdd
+XMh2 pg enabled vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds every PMOS gate at vdd
 XMh3 sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ keeps Ms3 off, so no kick fights the holds
 
 * output mirrors, one unit current per reference finger

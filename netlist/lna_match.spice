@@ -11,7 +11,7 @@ XM1p stg rfin vp vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 16 mS at Vsg 0.63 V, pu
 * M1p's supply switch, open in power-down
 * Nothing else stops M1p, which would charge the 10 nF board capacitor toward vdd and leave
 * rfin 0.35 to 0.5 V away from its operating level, so the wake-up would take 11 to 13 us.
-XMsw vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter of 1584 um in 22 um fingers, about 1 ohm in all for 0.12 dB of gain; l=0.2 keeps its leakage near 1 uA at fast_hot
+XMsw vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter of 1584 um in 22 um fingers; the channel is 2.45 ohm at tt and 3.44 ohm at slow_hot, plus about 0.5 ohm of metal, for 0.12 dB of gain at slow_hot; l=0.2 keeps its leakage near 0.2 uA
 XMswb vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
 XMswc vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
 XMswd vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter

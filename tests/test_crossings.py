@@ -1,5 +1,6 @@
 """Crossings run tests"""
 
+import json
 import tomllib
 
 from lna import crossings
@@ -105,3 +106,39 @@ def test_doc_lists_every_miss_and_failure(tmp_path):
     assert misses == ["gain (rf.gain_min_db) at fast_cold: 11.9 dB, missed against at least 12 dB"]
     assert len(failures) == 1 and failures[0].startswith("iip3 at sf_low_cold: the run failed")
     assert f"- {misses[0]}" in text and f"- {failures[0]}" in text
+
+
+# Exit status
+
+def results_run(failed_bench=None):
+    results = []
+    for bench in crossings.BENCHES:
+        for corner, *_ in crossings.CROSSINGS:
+            stdout = f"{bench} {corner}: value_x=1.5\n"
+            if (bench, corner) == (failed_bench, "fast_hot_wcs"):
+                stdout = CRASHED.replace("iip3 sf_low_cold", f"{bench} fast_hot_wcs")
+            results.append(crossings.parse_run(bench, corner, stdout, 0, cells=EXTRACTED))
+    return {"command": "python3 -m lna.crossings", "commit": "abc1234", "minutes": 19.0, "results": results}
+
+
+def test_exit_status_follows_failed_runs(tmp_path, monkeypatch):
+    print("crossings: a failed run is written to the page and then exits 1; a clean run exits 0")
+    monkeypatch.setattr(crossings, "RESULTS", str(tmp_path / "results.json"))
+    page = tmp_path / "crossings.rst"
+    for failed, status in ((None, 0), ("function", 1)):
+        (tmp_path / "results.json").write_text(json.dumps(results_run(failed)))
+        page.unlink(missing_ok=True)
+        assert crossings.main(["--from-results", "--doc", str(page)]) == status
+        text = page.read_text()
+        print(f"  failed bench {failed}: exit {status}")
+        if failed:
+            assert "- function at fast_hot_wcs: the run failed" in text
+        else:
+            assert "every run printed its figures" in text
+
+
+def test_make_crossings_needs_the_model():
+    print("crossings: make crossings builds the compiled model first")
+    makefile = (crossings.ROOT / "Makefile").read_text()
+    rule = next(line for line in makefile.splitlines() if line.startswith("crossings:"))
+    assert "model" in rule.split(":", 1)[1].split()

@@ -802,13 +802,45 @@ POWERDOWN_TONE = 84e-6
 POWERDOWN_FINAL = {"v(rfin)": 0.56, "stg": 0.57, "v(out)": 0.49}
 POWERDOWN_SLEEP = {"v(rfin)": 1.10, "stg": 1.11, "v(out)": 0.0}
 EDGE = 2e-9
+SLOW_START = 4e-6
+SLOW_EDGE = 10e-6
+SLOW_END = 40e-6
+RUN_LOG = "Circuit: * run at tt\n\nInitial Transient Solution\n--------------------------\n\nrfin  0.507436\n"
+TRANSIENT_LOG = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                 "Note: Transient op started\nNote: Transient op finished successfully\n\n"
+                 "Initial Transient Solution\n--------------------------\n\nrfin  0.2\n")
+
+
+def ramp_to_final(time, start, settle, asleep, final):
+    """A straight line from the sleep level to final that enters the 5 mV band at settle after start."""
+    span = settle * abs(asleep - final) / (abs(asleep - final) - 5e-3)
+    progress = np.clip((time - start) / span, 0, 1)
+    return np.where(time >= start, asleep + (final - asleep) * progress, asleep)
+
+
+def write_slow(path, settle, bias, edge=SLOW_EDGE, second_rise=False):
+    """Table of the slow-edge run: en ramps from 0 to 1.2 V over edge, crossing half its level at
+    SLOW_START + edge / 2, and each node settles a known time after that crossing."""
+    time = np.unique(np.round(np.concatenate([np.arange(0, SLOW_END, 10e-9), [SLOW_START + edge, SLOW_END]]), 13))
+    en = 1.2 * np.clip((time - SLOW_START) / edge, 0, 1)
+    if second_rise:
+        en = np.where((time > 20e-6) & (time < 22e-6), 0.0, en)
+    half = SLOW_START + edge / 2
+    supply = np.where(en > 0.6, 9e-3, 0.5e-6)
+    columns = {"v(en)": en, "i(vddx)": -supply, "v(emf)": np.zeros(time.size)}
+    for index, node in enumerate(("v(rfin)", "stg", "v(out)")):
+        columns[node] = ramp_to_final(time, half, settle[index], POWERDOWN_SLEEP[node], POWERDOWN_FINAL[node])
+    for index, probe in enumerate(("i(vp1)", "i(vp2)", "i(vp3)")):
+        columns[probe] = np.where(time > half + 1e-6, bias[index], 0.0)
+    write_table(path, "time", POWERDOWN_NAMES, [(time, columns)], False)
 
 
 def write_powerdown(path, settle_long, settle_short, bias_long, bias_short, sleep_current=0.5e-6,
                     gain=6.0, tone_end=84.05e-6, rfin_drift=0.0, first_rise=POWERDOWN_EDGES[0],
-                    tone_points=40):
-    """Table of the powerdown bench. Each node moves from its sleep level to its final level
-    along a straight line, so it enters the 5 mV band at a known time."""
+                    tone_points=40, settle_slow=(2e-6, 3e-6, 1e-6), bias_slow=(170e-6, 180e-6, 190e-6),
+                    log=RUN_LOG):
+    """Tables of the powerdown bench and its log. Each node moves from its sleep level to its final
+    level along a straight line, so it enters the 5 mV band at a known time."""
     rise_long, fall, rise_short = first_rise, POWERDOWN_EDGES[1], POWERDOWN_EDGES[2]
 
     # coarse grid, dense early in the sleep window so an unweighted mean would read wrong
@@ -840,11 +872,8 @@ def write_powerdown(path, settle_long, settle_short, bias_long, bias_short, slee
             values = values + rfin_drift * time / POWERDOWN_EDGES[0]
         for start, end, settle in ((rise_long + EDGE / 2, fall, settle_long[index]),
                                    (rise_short + EDGE / 2, time[-1] + 1, settle_short[index])):
-            # a straight line from the sleep level to final that enters the band at settle
-            span = settle * abs(asleep - final) / (abs(asleep - final) - 5e-3)
             awake = (time >= start) & (time < end)
-            progress = np.clip((time[awake] - start) / span, 0, 1)
-            values[awake] = asleep + (final - asleep) * progress
+            values[awake] = ramp_to_final(time[awake], start, settle, asleep, final)
         columns[node] = values
     for index, probe in enumerate(("i(vp1)", "i(vp2)", "i(vp3)")):
         current = np.zeros(time.size)
@@ -859,11 +888,19 @@ def write_powerdown(path, settle_long, settle_short, bias_long, bias_short, slee
     columns["v(rfin)"] = columns["v(rfin)"] + np.where(on, 0.01 * np.sin(phase + 0.2), 0.0)
     columns["v(out)"] = columns["v(out)"] + np.where(on, gain * 0.01 * np.cos(phase - 0.4), 0.0)
     write_table(path, "time", POWERDOWN_NAMES, [(time, columns)], False)
+    write_slow(path.parent / "powerdown_slow.txt", settle_slow, bias_slow)
+    if log is not None:
+        (path.parent / "run.log").write_text(log)
     return time, columns
 
 
 POWERDOWN_SETTLE = {"long": (6e-6, 8e-6, 3e-6), "short": (2e-6, 4e-6, 7e-6)}
 POWERDOWN_BIAS = {"long": (150e-6, 40e-6, 120e-6), "short": (160e-6, 130e-6, 90e-6)}
+
+
+def write_default(folder, **options):
+    write_powerdown(folder / "powerdown_tran.txt", POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"],
+                    POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"], **options)
 
 
 @pytest.mark.parametrize("order", ["as given", "reversed"])
@@ -874,7 +911,7 @@ def test_powerdown_known_answer(tmp_path, order):
     else:
         settle_long, settle_short = POWERDOWN_SETTLE["short"][::-1], POWERDOWN_SETTLE["long"][::-1]
         bias_long, bias_short = POWERDOWN_BIAS["short"][::-1], POWERDOWN_BIAS["long"][::-1]
-    print(f"powerdown: sleep 0.5 uA, wakes {max(settle_long) * 1e6:g} and {max(settle_short) * 1e6:g} us, "
+    print(f"powerdown: sleep 0.5 uA, wakes {max(settle_long) * 1e6:g}, {max(settle_short) * 1e6:g} and 3 us, "
           f"bias 40 uA least, gain 6x ({order})")
     write_powerdown(tmp_path / "powerdown_tran.txt", settle_long, settle_short, bias_long, bias_short)
     figures = measure.measure("powerdown", tmp_path)
@@ -882,7 +919,9 @@ def test_powerdown_known_answer(tmp_path, order):
     assert figures["sleep_ua"] == pytest.approx(0.5, abs=1e-6)
     assert figures["wake_long_us"] == pytest.approx(max(settle_long) * 1e6, abs=1e-3)
     assert figures["wake_short_us"] == pytest.approx(max(settle_short) * 1e6, abs=1e-3)
+    assert figures["wake_slow_us"] == pytest.approx(3.0, abs=1e-3)
     assert figures["wake_us"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["slow_edge_us"] == pytest.approx(8.0, abs=1e-3)
     assert figures["bias_ua"] == pytest.approx(40.0, abs=1e-6)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(6), abs=1e-3)
     assert figures["rfin_sleep_v"] == pytest.approx(1.10, abs=1e-9)
@@ -900,47 +939,88 @@ def test_powerdown_each_node_counts(tmp_path, slowest):
     assert figures["wake_short_us"] == pytest.approx(1.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("slow, worst", [((9.5e-6, 1e-6, 2e-6), 9.5), ((1e-6, 2e-6, 7.5e-6), 8.0)])
+def test_powerdown_slow_edge_counts(tmp_path, slow, worst):
+    print(f"powerdown: the slow-edge wake settles {max(slow) * 1e6:g} us after en's half level, "
+          f"so the worst wake is {worst:g} us")
+    write_default(tmp_path, settle_slow=slow, bias_slow=(25e-6, 300e-6, 200e-6))
+    figures = measure.measure("powerdown", tmp_path)
+    print(f"  {figures}")
+    assert figures["wake_slow_us"] == pytest.approx(max(slow) * 1e6, abs=1e-3)
+    assert figures["wake_us"] == pytest.approx(worst, abs=1e-3)
+    assert figures["bias_ua"] == pytest.approx(25.0, abs=1e-6)
+
+
+def test_powerdown_slow_edge_from_half_level(tmp_path):
+    print("powerdown: a 20 us en ramp crosses half its level at 14 us; the wake counts from there")
+    write_default(tmp_path)
+    write_slow(tmp_path / "powerdown_slow.txt", (4e-6, 1e-6, 1e-6), (170e-6, 180e-6, 190e-6), edge=20e-6)
+    figures = measure.measure("powerdown", tmp_path)
+    print(f"  {figures}")
+    assert figures["slow_edge_us"] == pytest.approx(16.0, abs=1e-3)
+    assert figures["wake_slow_us"] == pytest.approx(4.0, abs=1e-3)
+
+
 def test_powerdown_sign_and_scale(tmp_path):
     print("powerdown: 7 uA delivered reads +7 uA; a gain of 1/4 reads -12.04 dB")
-    write_powerdown(tmp_path / "powerdown_tran.txt", POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"],
-                    POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"], sleep_current=7e-6, gain=0.25)
+    write_default(tmp_path, sleep_current=7e-6, gain=0.25)
     figures = measure.measure("powerdown", tmp_path)
     print(f"  {figures}")
     assert figures["sleep_ua"] == pytest.approx(7.0, abs=1e-6)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-3)
 
 
+def test_powerdown_small_drift_passes(tmp_path):
+    print("powerdown: rfin drifting 2 uV over the sleep window (10 nA into 10 nF) is read")
+    write_default(tmp_path, rfin_drift=4e-6)
+    figures = measure.measure("powerdown", tmp_path)
+    print(f"  {figures}")
+    assert figures["sleep_ua"] == pytest.approx(0.5, abs=1e-6)
+
+
 def test_powerdown_cli_prints_figures(tmp_path):
     print("powerdown: the CLI prints every figure")
-    write_powerdown(tmp_path / "powerdown_tran.txt", POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"],
-                    POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"])
+    write_default(tmp_path)
     result = run_cli("powerdown", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     assert "wake_us = 8" in result.stdout
+    assert "wake_slow_us = 3" in result.stdout
     assert "sleep_ua = 0.5" in result.stdout
 
 
-POWERDOWN_FAILURES = ["missing", "garbled", "short", "never settles", "charging", "no sleep",
-                      "strided", "two analyses", "reversed supply"]
+POWERDOWN_FAILURES = ["missing", "garbled", "short", "never settles", "charging", "slow charging", "no sleep",
+                      "strided", "two analyses", "reversed supply", "no log", "transient op", "log without op",
+                      "no slow run", "fast edge in the slow run", "two rises in the slow run",
+                      "slow run never settles"]
 
 
 @pytest.mark.parametrize("case", POWERDOWN_FAILURES)
 def test_powerdown_failures(tmp_path, case):
     print(f"powerdown: {case} must fail")
     path = tmp_path / "powerdown_tran.txt"
+    slow_path = tmp_path / "powerdown_slow.txt"
     settle_long, settle_short = POWERDOWN_SETTLE["long"], POWERDOWN_SETTLE["short"]
     options = {}
     if case == "never settles":
         settle_long = (6e-6, 29e-6, 3e-6)
     elif case == "charging":
         options["rfin_drift"] = 2e-3
+    elif case == "slow charging":
+        # 10 uV over the 2 us window, 50 nA into the board capacitor
+        options["rfin_drift"] = 20e-6
     elif case == "no sleep":
         options["first_rise"] = 0.0
     elif case == "strided":
         options["tone_points"] = 8
     elif case == "reversed supply":
         options["sleep_current"] = -0.5e-6
+    elif case == "no log":
+        options["log"] = None
+    elif case == "transient op":
+        options["log"] = TRANSIENT_LOG
+    elif case == "log without op":
+        options["log"] = "Error: no such vector time\n"
     if case != "missing":
         write_powerdown(path, settle_long, settle_short, POWERDOWN_BIAS["long"], POWERDOWN_BIAS["short"],
                         **options)
@@ -954,6 +1034,14 @@ def test_powerdown_failures(tmp_path, case):
     elif case == "two analyses":
         lines = path.read_text().splitlines()
         path.write_text("\n".join(lines + lines) + "\n")
+    elif case == "no slow run":
+        slow_path.unlink()
+    elif case == "fast edge in the slow run":
+        write_slow(slow_path, (2e-6, 3e-6, 1e-6), (170e-6, 180e-6, 190e-6), edge=2e-9)
+    elif case == "two rises in the slow run":
+        write_slow(slow_path, (2e-6, 3e-6, 1e-6), (170e-6, 180e-6, 190e-6), second_rise=True)
+    elif case == "slow run never settles":
+        write_slow(slow_path, (2e-6, 30e-6, 1e-6), (170e-6, 180e-6, 190e-6))
     with pytest.raises(MeasureError):
         measure.measure("powerdown", tmp_path)
     assert_cli_fails("powerdown", tmp_path)

@@ -128,7 +128,7 @@ Each testbench is a plain ngspice deck in `bench/` that includes the leaf netlis
 | function | .tran: 1 us supply ramp, settling, then a -30 dBm tone at 1 GHz with 64 time points a period | gain_db, power_mw |
 | stability | .ac with a Tian probe between fb and rfin, 1 MHz to 30 GHz | phase_margin_deg, worst over every unity crossing, with the 50 ohm source and with the input open |
 | startup | .tran after slow (100 us), fast (100 ns), brown-out (0.4 V for 2 us) and paused (10 us at 0.7 V) ramps | bias_ua, the smallest bias current 20 us after each event; out_min_v, out_max_v, supply_min_ma, supply_max_ma after each event |
-| powerdown | .tran from the long-sleep state (the operating point with en low), a wake-up, 20 us of sleep, a second wake-up, then a -30 dBm tone at 1 GHz | sleep_ua, the supply current asleep; wake_us, the later of the two wake-ups (wake_long_us, wake_short_us) until out, rfin and stg stay within 5 mV; bias_ua after each wake-up; gain_db; rfin_sleep_v |
+| powerdown | .tran from the long-sleep state (the operating point with en low), a wake-up, 20 us of sleep, a second wake-up, then a -30 dBm tone at 1 GHz; a second .tran from the long-sleep state with en rising over 10 us through its driver's 1 kohm | sleep_ua, the supply current asleep, refused if rfin moves more than 5 uV in the 2 us window or if ngspice replaced the operating point by a transient one; wake_us, the latest of the three wake-ups (wake_long_us, wake_short_us, wake_slow_us, each from en's half level) until out, rfin and stg stay within 5 mV; slow_edge_us, en's 10 to 90% rise; bias_ua after each wake-up; gain_db; rfin_sleep_v |
 | devices | operating point, schematic only (`--schematic`), used by no row | gm1_ms, gm2_ms, gm3_ms, i2_ma, i3_ma, ip_ma, inverter_ma, supply_ma, m2_vds_v, out_dc_v |
 | model | command (`python3 -m lna.model`): transistor runs at the corner, the fit, then the model in the same circuits | gain_error_db, model_s11_max_db, the errors of S11, NF, supply gain, IIP3 and compression, the errors into loads that the fit does not see, and the fitted parameters |
 | sparam | .ac, two-port with 50 ohm at both ports, 10 MHz to 3 GHz, used by no row | output impedance, S22, reverse isolation S12, and the table for `make touchstone` |
