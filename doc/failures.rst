@@ -154,3 +154,17 @@ The first redraw still lost 0.34 dB of gain and 0.37 dB of NF at slow_hot with w
 S11 lost to gate landings
 -------------------------
 A gate route that landed on the M2 and M1n gate straps at several points reached -11.29 dB of S11 at fast_hot (rf testbench, extracted core), because the landings added Miller capacitance from g2 to out and capacitance on g1. The landings now sit midway between the Mp risers.
+
+Bias released above the mode threshold
+--------------------------------------
+Mh2, which holds every PMOS gate of the bias at vdd in power-down, had its gate on en itself, so it let go only near vdd less one PMOS threshold, while the en inverters of the core and the bias switch near 0.7 V. On a 10 us en ramp from its 1 kohm driver at fast_hot, the supply switch closed as en passed 0.70 V, but the bias current reached the core only with en near 0.92 V, and the wake-up took 7.20 us from en's half level (powerdown testbench with its slow-edge run, fast_hot, extracted core, bias of commit 9dbd0e1). Mh2 is now driven by a second inverter stage from the bias's own input inverter, which has the same size as the core's, so one threshold sets the mode. The same run then wakes in 5.45 us.
+
+Input not settled after power-up at two crossings
+-------------------------------------------------
+The function testbench read no figure at sf, 1.32 V, 85 C and at ff, 1.32 V, 85 C with wcs passives, because stg still moved 5.09 and 7.95 mV in the 500 ns before the tone (function testbench of the crossings configuration, extracted core, commit 9dbd0e1). After the 1 us supply ramp the 10 nF board capacitor charges through Rf from stg, which stays near vdd for 3 to 5 us, and then settles with a time constant near 1.8 us. That is set by the 50 ohm source and the input resistance below 1 MHz, where C1 passes nothing to M1n, so only M1p's gain lowers Rf. The tone is not moved. Devices that let the inverter charge the board capacitor faster while stg is far above rfin were simulated on copies of the schematic (function testbench at ff, 1.32 V, 85 C, wcs, `--schematic`), against 7.96 mV without them:
+
+- A PMOS diode from stg to rfin (w = 4, 12 and 24 um) gave 6.10, 4.62 and 3.79 mV.
+- An NMOS follower from vdd with its gate on stg and its source on rfin (w = 6, 12 and 20 um) gave 4.61, 3.53 and 3.00 mV. At w = 12 um it moved the gain at fast_hot from 15.63 to 15.54 dB and S11 from -11.80 to -11.77 dB (rf testbench, schematic).
+- An NMOS diode from stg to the tap (w = 12 um) gave 4.28 mV and moved the gain at slow_hot from 14.09 to 13.98 dB (rf testbench, schematic).
+
+None is taken yet. Each needs a new device on stg and rfin, or the tap, in the drawn core, away from the hold and en-driver parts, and the best margin found (3.0 mV against 5 mV) costs about 0.1 dB of gain at every corner. The case stays open in `signoff/pending`.
