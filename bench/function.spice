@@ -9,7 +9,7 @@ function bench: supply ramp, settling, then a 1 GHz tone
 .param vdd=1.2
 .options method=gear reltol=1e-4
 
-* -30 dBm available; the 10 nF board capacitor charges through Rf at power-up, so the tone waits 10 us
+* -30 dBm available; the 10 nF board capacitor charges at power-up, so the tone waits 10 us
 .param ptone=-30
 .param atone={sqrt(8*50*1e-3*pwr(10, ptone/10))}
 .param ttone=10u

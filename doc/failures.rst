@@ -167,4 +167,4 @@ The function testbench read no figure at sf, 1.32 V, 85 C and at ff, 1.32 V, 85 
 - An NMOS follower from vdd with its gate on stg and its source on rfin (w = 6, 12 and 20 um) gave 4.61, 3.53 and 3.00 mV. At w = 12 um it moved the gain at fast_hot from 15.63 to 15.54 dB and S11 from -11.80 to -11.77 dB (rf testbench, schematic).
 - An NMOS diode from stg to the tap (w = 12 um) gave 4.28 mV and moved the gain at slow_hot from 14.09 to 13.98 dB (rf testbench, schematic).
 
-None is taken yet. Each needs a new device on stg and rfin, or the tap, in the drawn core, away from the hold and en-driver parts, and the best margin found (3.0 mV against 5 mV) costs about 0.1 dB of gain at every corner. The case stays open in `signoff/pending`.
+Each of these loads stg and rfin, or the tap, during operation as well, and the best (3.0 mV) cost about 0.1 dB of gain. The fix that was taken acts at power-up only. A 24 um PMOS diode from rfin to vdd, through a 48 um PMOS switch whose gate q is held low by 1 pF and released by a weak pull-up about 4 us after the ramp, charges the board capacitor to near M1p's Vsg within about 3 us. stg then moves 1.61 and 1.40 mV before the tone at ff, 1.32 V, 85 C, wcs and at sf, 1.32 V, 85 C (function testbench, schematic), against 0.87 and 0.90 mV with a 32 um diode. The switched-off diode costs 0.12 dB of S11 at fast_hot (-11.80 to -11.68 dB, rf testbench, schematic), and leaves the gain and NF at slow_hot, the sleep current (1.98 uA at fast_hot), the wake-up and the startup figures as they were (schematic).
