@@ -11,7 +11,7 @@ XM1p stg rfin vp vdd sg13_lv_pmos w=112u l=0.13u ng=28 $ 16 mS at Vsg 0.63 V, pu
 * M1p's supply switch, open in power-down
 * Nothing else stops M1p, which would charge the 10 nF board capacitor toward vdd and leave
 * rfin 0.35 to 0.5 V away from its operating level, so the wake-up would take 11 to 13 us.
-XMsw vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter of 1584 um in 22 um fingers, about 1 ohm in all for 0.12 dB of gain; l=0.2 keeps its leakage near 1 uA at fast_hot
+XMsw vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter of 1584 um in 22 um fingers; the channel is 2.45 ohm at tt and 3.44 ohm at slow_hot, plus about 0.5 ohm of metal, for 0.12 dB of gain at slow_hot; l=0.2 keeps its leakage near 0.2 uA
 XMswb vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
 XMswc vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
 XMswd vp enb vdd vdd sg13_lv_pmos w=396u l=0.2u ng=18 $ quarter
@@ -37,5 +37,14 @@ XRf1a tap rf1a vss rppd w=4u l=1.69u b=0 $ unit, Rf1 near 500 ohm, raised from 4
 XRf1b rf1a rf1b vss rppd w=4u l=1.69u b=0 $ unit
 XRf1c rf1b rf1c vss rppd w=4u l=1.69u b=0 $ unit
 XRf1d rf1c stg vss rppd w=4u l=1.69u b=0 $ unit
+
+* rfin precharge at power-up
+* After a supply ramp the 10 nF board capacitor would charge through Rf alone, and stg
+* moved up to 8 mV 9 us later at the fast, hot crossings. A diode pulls rfin up to near
+* M1p's Vsg until q has charged. Once off, it costs about 0.12 dB of S11 at fast_hot.
+XMqp q vss vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ weak pull-up, q reaches vdd about 4 us after the ramp
+XCq q vss cap_cmim w=26u l=26u $ 1 pF holds q low while vdd ramps
+XMpsw pc q vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ twice the diode, so it drops little of the precharge
+XMpd rfin rfin pc vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 24 um leaves 1.6 mV of stg movement at ff 1.32 V 85 C wcs; 32 um gave 0.9 mV for 0.04 dB more S11
 
 .ends lna_match
