@@ -166,6 +166,7 @@ At 0.65 um the M1n drain bars pushed the lower stack of each stg riser to 0.165 
 Shorter M1n array under the switch row
 --------------------------------------
 Abutting the M1n islands shortened the array by 5.7 um, so the stg spine beside its ring moved under the switch row, and `make layout` stopped. The ring now keeps the width of the switch row above it, and the array is centred in it, so M1p, rfin and the vp risers keep their places.
+
 Bias released above the mode threshold
 --------------------------------------
 Mh2, which holds every PMOS gate of the bias at vdd in power-down, had its gate on en itself, so it let go only near vdd less one PMOS threshold, while the en inverters of the core and the bias switch near 0.7 V. On a 10 us en ramp from its 1 kohm driver at fast_hot, the supply switch closed as en passed 0.70 V, but the bias current reached the core only with en near 0.92 V, and the wake-up took 7.20 us from en's half level (powerdown testbench with its slow-edge run, fast_hot, extracted core, bias of commit 9dbd0e1). Mh2 is now driven by a second inverter stage from the bias's own input inverter, which has the same size as the core's, so one threshold sets the mode. The same run then wakes in 5.45 us.
