@@ -180,3 +180,11 @@ The function testbench read no figure at sf, 1.32 V, 85 C and at ff, 1.32 V, 85 
 - An NMOS diode from stg to the tap (w = 12 um) gave 4.28 mV and moved the gain at slow_hot from 14.09 to 13.98 dB (rf testbench, schematic).
 
 Each of these loads stg and rfin, or the tap, during operation as well, and the best (3.0 mV) cost about 0.1 dB of gain. The fix that was taken acts at power-up only. A 24 um PMOS diode from rfin to vdd, through a 48 um PMOS switch whose gate q is held low by 1 pF and released by a weak pull-up about 4 us after the ramp, charges the board capacitor to near M1p's Vsg within about 3 us. stg then moves 1.61 and 1.40 mV before the tone at ff, 1.32 V, 85 C, wcs and at sf, 1.32 V, 85 C (function testbench, schematic), against 0.87 and 0.90 mV with a 32 um diode. The switched-off diode costs 0.12 dB of S11 at fast_hot (-11.80 to -11.68 dB, rf testbench, schematic), and leaves the gain and NF at slow_hot, the sleep current (1.98 uA at fast_hot), the wake-up and the startup figures as they were (schematic).
+
+Precharge timer without room near vss
+-------------------------------------
+The precharge as first built had a 26 x 26 um timing capacitor from q to vss and a pull-up 40 um long, and the drawn core had no free area next to vss that held either. The capacitor is now 36 x 18.8 um, the same 677 um2, and lies below the vdd strap at the right, its bottom plate joined to the vss strap. The pull-up is two 20 um halves in series, in their own ring under the capacitor. The switch and the diode sit in a ring beside the switch row, next to C1's top plate, and q runs to them on Metal5 above the vdd strap. stg then moves 1.65 and 1.43 mV before the tone at ff, 1.32 V, 85 C, wcs and at sf, 1.32 V, 85 C (function testbench, schematic), against 1.61 and 1.40 mV before. The precharge devices were first named after their nets, and the diode's name Mpd was that of Mp's fourth quarter, which the layout script reads as a size key, so they are now Mcs, Mcd, Mct, Mctb and Ct.
+
+Start-up fault patch out of date
+--------------------------------
+The bias's power-down section gained a comment line with the second inverter stage, and the planted start-up fault's patch no longer applied (`git apply --check`), so its sign-off fault would have failed to build. The patch now carries the new context.

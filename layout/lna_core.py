@@ -27,6 +27,9 @@ SIZES = {
     "Msw": dict(w=396, l=0.2, ng=18),
     "Mhp": dict(w=0.15, l=2, ng=1),
     "Mhn": dict(w=0.15, l=10, ng=1),
+    "Mcs": dict(w=48, l=0.13, ng=12),
+    "Mcd": dict(w=24, l=0.13, ng=6),
+    "Mct": dict(w=0.3, l=20, ng=1),
     "Rf2": dict(w=4, l=1.43),
     "Rf1": dict(w=4, l=1.69),
     "RB1": dict(w=0.5, l=12),
@@ -37,6 +40,7 @@ SIZES = {
     "C2": dict(w=58, l=58),
     "C3": dict(w=36, l=36),
     "Cp": dict(w=30, l=30),
+    "Ct": dict(w=36, l=18.8),
 }
 
 # matched arrays, left to right, in two islands of shared diffusion split by "|"; D is an end dummy, a
@@ -109,6 +113,15 @@ def segment(current, metals="", width=0.0, at=None, cuts_at=None, **cuts):
     return Segment(current, tuple(names), tuple(widths), least, cuts, at, cuts_at)
 
 
+# where the precharge's table entries are drawn (um)
+PRECHARGE_STRIP = (54.62, 30.88)
+PRECHARGE_BAR = (60.8, 30.88)
+Q_LINE = (100.0, 15.3)
+Q_RISER = (157.41, 0.0)
+RFIN_DROP = (61.89, 45.0)
+RFIN_DROP_CUT = (61.89, 34.33)
+Q_CROSSING = (157.41, 12.15)
+
 # supply current through the vdd strap beside its pin at the right edge
 SUPPLY = INVERTER + M2_CURRENT / 26 * 4 + MP_CURRENT + IBP * 4 + M3_CURRENT
 
@@ -171,6 +184,15 @@ CURRENTS = {
     "rfin pin": segment(0.0, "tm2", 2.0, at=(10.0, 56.0), cuts_at=(25.73, 56.0), topvia2=1),
     "fb riser": segment(0.0, "m4", 0.6, at=(21.0, 53.5), cuts_at=(21.0, 55.16), via3=3),
     "fb pin": segment(0.0, "tm2", 2.0, at=(10.0, 51.9), cuts_at=(19.0, 51.9), topvia2=1),
+
+    # rfin precharge; it carries a pulse of up to 9 mA for under 2 us after power-up (function testbench
+    # at fast_hot_wcs) and no current in operation, and the kit's limits are for DC over eleven years
+    "precharge strip": segment(0.0, "m2", 0.2, at=PRECHARGE_STRIP, via1=1, via2=1),
+    "precharge bar": segment(0.0, "m3", 0.6, at=PRECHARGE_BAR),
+    "q line": segment(0.0, "m5", 0.6, at=Q_LINE),
+    "q riser": segment(0.0, "m4", 0.6, at=Q_RISER),
+    "rfin drop": segment(0.0, "m4", 0.6, at=RFIN_DROP, cuts_at=RFIN_DROP_CUT, via3=1),
+    "vdd strap at the q crossing": segment(SUPPLY, "m2 m3", 4.1, at=Q_CROSSING),
 }
 
 
@@ -212,7 +234,7 @@ def check_currents(table):
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
     "m2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),
-    "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "nwell": (31, 0), "nbulay": (32, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "extblock": (111, 0), "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
@@ -262,6 +284,7 @@ BARS = {
     "stg_p": (2.0, "M1p drain bar"),
     "vdd_sw": (11.0, "switch vdd bar"),
     "out_p": (1.0, "Mp drain bar"),
+    "pc": (2.0, "precharge bar"),
 }
 
 
@@ -822,6 +845,111 @@ def hold_sink(d, x, y, r3_y, enb_track, strap):
     d.box("via2", cx - 0.095, r3_y + 0.155, cx + 0.095, r3_y + 0.345)
 
 
+# rfin precharge
+
+# the timer below the vdd strap at the right: Ct long and low, its bottom plate joined to the vss strap, and
+# the pull-up's halves in a ring under it; q leaves on Metal4 up through the strap to a TopMetal1 tab from
+# Ct's top plate, and runs on Metal5 above the strap
+def precharge_timer(d, vss_strap, plate_top, island):
+    params = SIZES["Ct"]
+    ct = Capacitor(d, "Ct", vss_strap[2] + 1.8, plate_top - 0.6 - params["l"])
+    d.box("m5", vss_strap[2] - 0.5, vss_strap[1], ct.plate[0] + 0.5, vss_strap[3])
+
+    # the halves stacked at a 1 um pitch, Mctb below
+    x = ct.plate[0] + 1.4 + RING_WIDTH + RING_GAP + 0.3
+    y = ct.plate[1] + 1.0 + TIE_HEIGHT + RING_GAP + 0.3
+    ends, gates = [], []
+    for index in range(2):
+        cell, trans = d.pcell("pmos", mos_params(SIZES["Mct"]), x, y + index * 1.0)
+        ends.append(d.shapes_of(cell, trans, "m1"))
+        gates.append(d.shapes_of(cell, trans, "poly")[0])
+
+    # qm joins the left ends; one pSD covers both, because their gap is under the pSD spacing
+    lower, upper = ends[0][0], ends[1][0]
+    d.box("m1", lower[0], lower[1], lower[2], upper[3])
+    d.box("psd", x - 0.18, y - 0.3, ends[0][1][2] + 0.25, y + 1.6)
+
+    # gates on a poly spine at the left, out on Metal2 to the vss strap
+    cx, cy = gates[0][0] + 0.25, gates[-1][3] + 0.18
+    d.box("poly", gates[0][0], gates[0][1], gates[0][0] + 0.5, cy + 0.15)
+    d.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    d.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+    d.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    d.box("m2", vss_strap[2] - 0.6, cy - 0.145, cx + 0.145, cy + 0.145)
+    d.box("m2", vss_strap[2] - 0.6, cy - 0.145, vss_strap[2] - 0.1, vss_strap[1] + 0.5)
+
+    # ring; the lower right end is vdd and reaches its right side
+    top = cy + 0.16 + RING_GAP + RING_WIDTH
+    ring = (ct.plate[0] + 1.4, ct.plate[1] + 1.0, ends[0][1][2] + 0.3 + RING_GAP + RING_WIDTH, top)
+    d.ring("p", *ring)
+    source = ends[0][1]
+    d.box("m1", source[0], source[1] - 0.05, ring[2] - RING_WIDTH + 0.2, source[3] + 0.05)
+
+    # the ring up Metal2 to the vdd strap above Ct
+    x0, x1 = ring[2] - RING_WIDTH + 0.08, ring[2] - 0.08
+    d.box("m2", x0, ring[3] - RING_WIDTH + 0.08, x1, plate_top + 1.2)
+    d.cuts("via1", x0 + 0.05, ring[3] - RING_WIDTH + 0.13, x1 - 0.05, ring[3] - 0.13)
+
+    # q from the upper right end up Metal4, through the strap, to the island over it
+    drain = ends[1][1]
+    qx, qy = centre(drain)
+    d.box("m1", qx - 0.16, qy - 0.16, qx + 0.16, qy + 0.16)
+    d.box("via1", qx - 0.095, qy - 0.095, qx + 0.095, qy + 0.095)
+    d.box("m2", qx - 0.2, qy - 0.2, qx + 0.2, qy + 0.2)
+    d.box("via2", qx - 0.095, qy - 0.095, qx + 0.095, qy + 0.095)
+    d.box("m3", qx - 0.3, qy - 0.3, qx + 0.3, qy + 0.3)
+    d.box("via3", qx - 0.095, qy - 0.095, qx + 0.095, qy + 0.095)
+    width = CURRENTS["q riser"].width
+    d.box("m4", qx - width / 2, qy - 0.3, qx + width / 2, island[1] + 0.5)
+    low, high = island
+    d.stack("m4", "m5", qx - 0.9, low, qx + 0.9, high)
+    d.box("tm1", qx - 0.9, ct.mim[3] - 2.0, qx + 0.9, high)
+    d.cuts("topvia1", qx - 0.9 + 0.42, low + 0.42, qx + 0.9 - 0.42, high - 0.42)
+    return qx
+
+
+# the switch and the diode in a ring right of the switch row's, fed from its vdd bar; q comes in on Metal5
+# to a pad on the switch's gate strap, and rfin drops on Metal4 from a tab of C1's top plate onto the diode's
+# track
+def precharge_switch(d, x, y, vdd_bar, c1, q_line):
+    row = Row(d, "p", y, [["rfin"]])
+    inner = x + RING_WIDTH + RING_GAP + 0.3
+    mcs = row.single(inner, "Mcs", ("bus",), ("bar", "pc", "pc", "precharge strip"), ("strap", "q"))
+    mcd = row.single(mcs["active"][2] + DEVICE_GAP, "Mcd", ("bar", "pc", "pc", "precharge strip"),
+                     ("track", "rfin"), ("track", "rfin"), join=True)
+    row.ringed.add(row.group)
+    row.route()
+    track = row.shape("track", "rfin")
+    ring = (x, y, mcd["active"][2] + 0.3 + RING_GAP + RING_WIDTH, track[3] + 0.5 + RING_WIDTH)
+    d.ring("p", *ring)
+
+    # the well and buried layer merge with the switch row's across the gap, which is under their spacing
+    for layer in ("nwell", "nbulay"):
+        d.box(layer, x - 0.6 - RING_WIDTH / 2, ring[1] - 0.24, x + 0.5, ring[3] + 0.24)
+
+    # vdd from the switch row's bar on Metal3 into the ring's left side
+    low, high = max(vdd_bar[1], y + TIE_HEIGHT), min(vdd_bar[3], ring[3])
+    d.box("m3", vdd_bar[2] - 0.3, vdd_bar[1], x + RING_WIDTH, vdd_bar[3])
+    d.box("m2", x + 0.08, low, x + RING_WIDTH - 0.08, high)
+    for via in ("via1", "via2"):
+        d.cuts(via, x + 0.13, low + 0.05, x + RING_WIDTH - 0.13, high - 0.05)
+
+    # q on Metal5 down to its line above the vdd strap
+    strap = row.shape("strap", "q")
+    qx = active_centre(row, "Mcs")
+    pad = d.stack("m3", "m5", qx - 0.5, strap[1], qx + 0.5, strap[1] + 0.81)
+    width = CURRENTS["q line"].width
+    d.box("m5", qx - width / 2, q_line[0], qx + width / 2, pad[3])
+
+    # rfin from C1's top plate down to the track
+    rx = min(c1.mim[2] - 0.92, track[0] + 0.6)
+    island = c1.top("bottom", rx)
+    width = CURRENTS["rfin drop"].width
+    d.box("m4", rx - width / 2, track[1], rx + width / 2, island[3])
+    d.box("via3", rx - 0.095, (track[1] + track[3]) / 2 - 0.095, rx + 0.095, (track[1] + track[3]) / 2 + 0.095)
+    return qx, ring, rx
+
+
 # print each reference finger's stress term beside the mean over its device's quarters
 def report_stress(row, name):
     terms = row.stress(device(row, name)["group"])
@@ -1305,7 +1433,23 @@ def build():
         d.cuts(via, m1n_strap[0] + 0.05, m1n_strap[1] + 0.05, m1n_strap[2] - 0.05, m1n_strap[3] - 0.05,
                "M1n source stack")
         d.cuts(via, m1n_strap[2] + 0.5, run[1] + 0.05, run[2] - 0.05, run[3] - 0.05)
-    d.label("m5", "vss", port - 1.0, return_low, port + 1.0, return_low + 0.6)
+
+    # rfin precharge: the timer below the strap at the right, q over the strap to the switch and diode
+    # beside the switch row
+    gp_turn = prow.shape("strap", "gp")[1] + 0.9
+    island = (vdd_high + 0.8, vdd_high + 2.6)
+    if island[1] + 0.3 > gp_turn:
+        raise SystemExit("lna_core: the q island runs into the gp line")
+    q_line = (island[0], island[0] + CURRENTS["q line"].width)
+    timer_x = precharge_timer(d, m2_strap, vdd_low - 0.6, island)
+    vdd_bar = switch.shape("bar", "vdd_sw")
+    column_y = max(r3_head[3], g3_head[3]) + 1.5
+    switch_x, precharge_ring, drop_x = precharge_switch(d, switch_ring[2] + 0.6, column_y, vdd_bar, c1, q_line)
+    d.box("m5", switch_x - 0.3, q_line[0], timer_x + 0.9, q_line[1])
+    crossings.append((timer_x - 0.9, timer_x + 0.9))
+    quiet.append(crossings[-1])
+    print(f"lna_core: precharge at q {timer_x:.2f} and {switch_x:.2f} um, line {q_line}, rfin drop {drop_x:.2f} um, "
+          f"ring {precharge_ring}")
 
     # vdd strap: Metal2 and Metal3 whole, Metal4 between the risers that cross it, and Metal5 open
     # over stg, g3 and the gate routes on TopMetal1 to keep their capacitance down
@@ -1426,6 +1570,9 @@ def build():
     half = CURRENTS["fb pin"].width / 2
     d.box("tm2", left, y - half, x + 0.95, y + half)
     d.label("tm2", "fb", left, y - half, left + 2.0, y + half)
+
+    # vss from the return's middle down to the bottom edge
+    d.label("m5", "vss", port - 1.0, bottom, port + 1.0, return_low + 0.6)
 
     # en enters at the core's left edge
     track = nrow.shape("track", "en")

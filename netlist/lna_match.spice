@@ -42,9 +42,10 @@ XRf1d rf1c stg vss rppd w=4u l=1.69u b=0 $ unit
 * After a supply ramp the 10 nF board capacitor would charge through Rf alone, and stg
 * moved up to 8 mV 9 us later at the fast, hot crossings. A diode pulls rfin up to near
 * M1p's Vsg until q has charged. Once off, it costs about 0.12 dB of S11 at fast_hot.
-XMqp q vss vdd vdd sg13_lv_pmos w=0.3u l=40u ng=1 $ weak pull-up, q reaches vdd about 4 us after the ramp
-XCq q vss cap_cmim w=26u l=26u $ 1 pF holds q low while vdd ramps
-XMpsw pc q vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ twice the diode, so it drops little of the precharge
-XMpd rfin rfin pc vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 24 um leaves 1.6 mV of stg movement at ff 1.32 V 85 C wcs; 32 um gave 0.9 mV for 0.04 dB more S11
+XMct q vss qm vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ half of a weak pull-up 40 um long, q reaches vdd about 4 us after the ramp
+XMctb qm vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ half, two in series so that the pair fits under Ct
+XCt q vss cap_cmim w=36u l=18.8u $ 1 pF holds q low while vdd ramps, long and low to fit below the vdd strap
+XMcs pc q vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ twice the diode, so it drops little of the precharge
+XMcd rfin rfin pc vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 24 um leaves 1.6 mV of stg movement at ff 1.32 V 85 C wcs; 32 um gave 0.9 mV for 0.04 dB more S11
 
 .ends lna_match
