@@ -154,3 +154,37 @@ The first redraw still lost 0.34 dB of gain and 0.37 dB of NF at slow_hot with w
 S11 lost to gate landings
 -------------------------
 A gate route that landed on the M2 and M1n gate straps at several points reached -11.29 dB of S11 at fast_hot (rf testbench, extracted core), because the landings added Miller capacitance from g2 to out and capacitance on g1. The landings now sit midway between the Mp risers.
+
+Abutted arrays broke the poly and metal spacing rules
+-----------------------------------------------------
+The first drawing of the arrays as abutted islands failed DRC with 8 Gat.b, 4 M1.b and 6 M2.b errors (`signoff run signoff/core.toml`). Each piece of a quarter drew its own gate strap, so two abutted pieces left 0.17 um of poly and 0.01 um of Metal1 and Metal2 between their straps, and the two end dummies of an M1n island had poly pads 0.17 um apart. One strap is now drawn over each run of abutted pieces, and the pads of neighbouring dummies are joined.
+
+Wider M1n drain bars met the g1 strap
+-------------------------------------
+At 0.65 um the M1n drain bars pushed the lower stack of each stg riser to 0.165 um from the g1 strap, which failed M3.b and M3.e (`signoff run signoff/core.toml`). The lower stack now overhangs its bar by 0.25 um instead of 0.45 um, and still holds its four Via3 and Via4 cuts.
+
+Shorter M1n array under the switch row
+--------------------------------------
+Abutting the M1n islands shortened the array by 5.7 um, so the stg spine beside its ring moved under the switch row, and `make layout` stopped. The ring now keeps the width of the switch row above it, and the array is centred in it, so M1p, rfin and the vp risers keep their places.
+
+Bias released above the mode threshold
+--------------------------------------
+Mh2, which holds every PMOS gate of the bias at vdd in power-down, had its gate on en itself, so it let go only near vdd less one PMOS threshold, while the en inverters of the core and the bias switch near 0.7 V. On a 10 us en ramp from its 1 kohm driver at fast_hot, the supply switch closed as en passed 0.70 V, but the bias current reached the core only with en near 0.92 V, and the wake-up took 7.20 us from en's half level (powerdown testbench with its slow-edge run, fast_hot, extracted core, bias of commit 9dbd0e1). Mh2 is now driven by a second inverter stage from the bias's own input inverter, which has the same size as the core's, so one threshold sets the mode. The same run then wakes in 5.45 us.
+
+Input not settled after power-up at two crossings
+-------------------------------------------------
+The function testbench read no figure at sf, 1.32 V, 85 C and at ff, 1.32 V, 85 C with wcs passives, because stg still moved 5.09 and 7.95 mV in the 500 ns before the tone (function testbench of the crossings configuration, extracted core, commit 9dbd0e1). After the 1 us supply ramp the 10 nF board capacitor charges through Rf from stg, which stays near vdd for 3 to 5 us, and then settles with a time constant near 1.8 us. That is set by the 50 ohm source and the input resistance below 1 MHz, where C1 passes nothing to M1n, so only M1p's gain lowers Rf. The tone is not moved. Devices that let the inverter charge the board capacitor faster while stg is far above rfin were simulated on copies of the schematic (function testbench at ff, 1.32 V, 85 C, wcs, `--schematic`), against 7.96 mV without them:
+
+- A PMOS diode from stg to rfin (w = 4, 12 and 24 um) gave 6.10, 4.62 and 3.79 mV.
+- An NMOS follower from vdd with its gate on stg and its source on rfin (w = 6, 12 and 20 um) gave 4.61, 3.53 and 3.00 mV. At w = 12 um it moved the gain at fast_hot from 15.63 to 15.54 dB and S11 from -11.80 to -11.77 dB (rf testbench, schematic).
+- An NMOS diode from stg to the tap (w = 12 um) gave 4.28 mV and moved the gain at slow_hot from 14.09 to 13.98 dB (rf testbench, schematic).
+
+Each of these loads stg and rfin, or the tap, during operation as well, and the best (3.0 mV) cost about 0.1 dB of gain. The fix that was taken acts at power-up only. A 24 um PMOS diode from rfin to vdd, through a 48 um PMOS switch whose gate q is held low by 1 pF and released by a weak pull-up about 4 us after the ramp, charges the board capacitor to near M1p's Vsg within about 3 us. stg then moves 1.61 and 1.40 mV before the tone at ff, 1.32 V, 85 C, wcs and at sf, 1.32 V, 85 C (function testbench, schematic), against 0.87 and 0.90 mV with a 32 um diode. The switched-off diode costs 0.12 dB of S11 at fast_hot (-11.80 to -11.68 dB, rf testbench, schematic), and leaves the gain and NF at slow_hot, the sleep current (1.98 uA at fast_hot), the wake-up and the startup figures as they were (schematic).
+
+Precharge timer without room near vss
+-------------------------------------
+The precharge as first built had a 26 x 26 um timing capacitor from q to vss and a pull-up 40 um long, and the drawn core had no free area next to vss that held either. The capacitor is now 36 x 18.8 um, the same 677 um2, and lies below the vdd strap at the right, its bottom plate joined to the vss strap. The pull-up is two 20 um halves in series, in their own ring under the capacitor. The switch and the diode sit in a ring beside the switch row, next to C1's top plate, and q runs to them on Metal5 above the vdd strap. stg then moves 1.65 and 1.43 mV before the tone at ff, 1.32 V, 85 C, wcs and at sf, 1.32 V, 85 C (function testbench, schematic), against 1.61 and 1.40 mV before. The precharge devices were first named after their nets, and the diode's name Mpd was that of Mp's fourth quarter, which the layout script reads as a size key, so they are now Mcs, Mcd, Mct, Mctb and Ct.
+
+Start-up fault patch out of date
+--------------------------------
+The bias's power-down section gained a comment line with the second inverter stage, and the planted start-up fault's patch no longer applied (`git apply --check`), so its sign-off fault would have failed to build. The patch now carries the new context.

@@ -1,5 +1,6 @@
 # lna_core layout
 
+import math
 import os
 import sys
 from collections import namedtuple
@@ -26,6 +27,9 @@ SIZES = {
     "Msw": dict(w=396, l=0.2, ng=18),
     "Mhp": dict(w=0.15, l=2, ng=1),
     "Mhn": dict(w=0.15, l=10, ng=1),
+    "Mcs": dict(w=48, l=0.13, ng=12),
+    "Mcd": dict(w=24, l=0.13, ng=6),
+    "Mct": dict(w=0.3, l=20, ng=1),
     "Rf2": dict(w=4, l=1.43),
     "Rf1": dict(w=4, l=1.69),
     "RB1": dict(w=0.5, l=12),
@@ -36,12 +40,16 @@ SIZES = {
     "C2": dict(w=58, l=58),
     "C3": dict(w=36, l=36),
     "Cp": dict(w=30, l=30),
+    "Ct": dict(w=36, l=18.8),
 }
 
-# matched arrays, left to right; D is a dummy finger, and each reference finger is drawn between two dummy gates
-M1N_ARRAY = "D M1r M1n M1rb M1nb M1nc M1rc M1nd M1rd D"
-M2_ARRAY = "D M2r M2 M2rb M2b M2c M2rc M2d M2rd D"
-MP_ARRAY = "D Mpr Mp Mprb Mpb Mpc Mprc Mpd Mprd D"
+# matched arrays, left to right, in two islands of shared diffusion split by "|"; D is an end dummy, a
+# reference finger is drawn between two dummy gates, and NAME:K is a piece of K fingers of quarter NAME
+# Each reference sits where its stress term 1/(SA+L/2) + 1/(SB+L/2) meets its quarters' mean, which
+# splits a quarter into two pieces; the pieces keep an even finger count, so that sources face each end.
+M1N_ARRAY = "D D M1n:4 M1r M1n:8 M1nb:8 M1rb M1nb:4 D D | D D M1nc:4 M1rc M1nc:8 M1nd:8 M1rd M1nd:4 D D"
+M2_ARRAY = "D M2:6 M2r M2:20 M2b:20 M2rb M2b:6 D | D M2c:6 M2rc M2c:20 M2d:20 M2rd M2d:6 D"
+MP_ARRAY = "D Mp:4 Mpr Mp:14 Mpb:14 Mprb Mpb:4 D | D Mpc:4 Mprc Mpc:14 Mpd:14 Mprd Mpd:4 D"
 
 # Rf units left to right, with the nets of their lower and upper heads
 RF_UNITS = [
@@ -49,6 +57,20 @@ RF_UNITS = [
     ("Rf2c", "tap", "fb"), ("Rf2b", "tap", "fb"), ("Rf2a", "tap", "fb"), ("Rf1a", "tap", "rf1a"),
     ("Rf1b", "rf1b", "rf1a"), ("Rf1c", "rf1b", "rf1c"), ("Rf1d", "stg", "rf1c"),
 ]
+
+# ports, each on the edge where the top level meets it and on the metal that it arrives on: the rfin pad and
+# the bias block on the left, the mixer below the canceller, the supply on the right and the ground below
+PORTS = {
+    "rfin": ("left", "tm2"),
+    "fb": ("left", "tm2"),
+    "en": ("left", "m3"),
+    "ib1": ("left", "m5"),
+    "ib2": ("left", "m5"),
+    "ibp": ("left", "m5"),
+    "out": ("bottom", "m4"),
+    "vdd": ("right", "m5"),
+    "vss": ("bottom", "m5"),
+}
 
 OUTPUT = Path("build/gds/lna_core.gds")
 
@@ -64,8 +86,9 @@ METAL_LIMITS = {
     "m4": (0.2, 0.3, 0.6, 2.0),
     "m5": (0.2, 0.3, 0.6, 2.0),
     "tm1": (1.64, 1.64, 24.6, 15.0),
+    "tm2": (2.0, 2.0, 32.0, 16.0),
 }
-CUT_LIMITS = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4}
+CUT_LIMITS = {"cont": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "topvia1": 1.4, "topvia2": 10.0}
 
 # currents at fast_hot in mA (devices testbench on the schematic); the mirror ratios give the references
 INVERTER = 2.86
@@ -76,56 +99,100 @@ IB1 = INVERTER / 12
 IB2 = M2_CURRENT / 26
 IBP = MP_CURRENT / 18
 
-Segment = namedtuple("Segment", "current metals width cuts")
+Segment = namedtuple("Segment", "current metals widths width cuts at cuts_at")
 
 
-def segment(current, metals="", width=0.0, **cuts):
-    return Segment(current, tuple(metals.split()), width, cuts)
+# a metal written as m2:10.7 has a width of its own, the others take width
+def segment(current, metals="", width=0.0, at=None, cuts_at=None, **cuts):
+    names, widths = [], []
+    for token in metals.split():
+        name, _, own = token.partition(":")
+        names.append(name)
+        widths.append(float(own) if own else width)
+    least = min(widths) if widths else width
+    return Segment(current, tuple(names), tuple(widths), least, cuts, at, cuts_at)
 
 
-# each segment's worst current, the metals that carry it side by side, their width, and cuts per via level
+# where the precharge's table entries are drawn (um)
+PRECHARGE_STRIP = (54.62, 30.88)
+PRECHARGE_BAR = (60.8, 30.88)
+Q_LINE = (100.0, 15.3)
+Q_RISER = (157.41, 0.0)
+RFIN_DROP = (61.89, 45.0)
+RFIN_DROP_CUT = (61.89, 34.33)
+Q_CROSSING = (157.41, 12.15)
+
+# supply current through the vdd strap beside its pin at the right edge
+SUPPLY = INVERTER + M2_CURRENT / 26 * 4 + MP_CURRENT + IBP * 4 + M3_CURRENT
+
+# each segment's worst current, the metals that carry it side by side, their least width, cuts per via level,
+# and where it is drawn (um): at is a point on every listed metal, cuts_at a cut of each listed array
 CURRENTS = {
     # inverter
-    "M1n drain strip": segment(INVERTER / 24, "m2", 0.2, via1=1, via2=1),
-    "M1n drain bar": segment(INVERTER / 4, "m3", 0.4),
-    "stg riser": segment(INVERTER / 2, "m5", 0.8, via3=4, via4=4),
-    "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, via1=1, via2=1),
-    "M1p drain bar": segment(INVERTER / 4, "m3", 0.4),
-    "M1p source strip": segment(INVERTER / 14, "m1", 0.16, via1=1),
-    "M1p vp bus": segment(INVERTER / 2, "m1 m2 m3", 0.65, via1=16, via2=16),
-    "stg spine": segment(0.0, "m4", 0.6, via3=4),
-    "M1n source stack": segment(INVERTER + IB1, via1=8, via2=8, via3=8, via4=8),
-    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1", 4.5),
+    "M1n drain strip": segment(INVERTER / 24, "m2", 0.2, at=(11.53, 2.75), via1=1, via2=1),
+    "M1n drain bar, left pair": segment(INVERTER * 10 / 24, "m3", 0.65, at=(12.04, 2.75)),
+    "M1n drain bar, right pair": segment(INVERTER * 10 / 24, "m3", 0.65, at=(43.74, 2.75)),
+    "stg riser": segment(INVERTER / 2, "m5", 0.8, at=(23.77, 8.0), cuts_at=(23.77, 2.75), via3=4, via4=4),
+    "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, at=(20.71, 16.5), via1=1, via2=1),
+    "M1p drain bar": segment(INVERTER * 3 / 14, "m3", 0.4, at=(21.22, 16.5)),
+    "M1p source strip": segment(INVERTER / 14, "m1", 0.16, at=(20.2, 14.4), cuts_at=(20.2, 14.7), via1=1),
+    "M1p vp bus": segment(INVERTER / 2, "m1 m2:2.0 m3:2.0", 0.65, at=(20.71, 13.9), via1=33, via2=132),
+    "stg spine": segment(0.0, "m4", 0.6, at=(52.36, 30.0), cuts_at=(52.36, 16.5), via3=4),
+    "M1n source stack": segment(INVERTER + IB1, cuts_at=(20.0, 0.9), via1=228, via2=2205, via3=2205, via4=2205),
+    "M1n vss strap": segment(INVERTER + IB1, "m2:10.7 m3 m4 m5 tm1", 10.2, at=(25.0, -4.0)),
+    "M1n return": segment(INVERTER + IB1, "m2 m3 m4 m5 tm1:10.2", 4.5, at=(75.0, -6.75)),
 
     # canceller and follower
-    "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, via1=1, via2=1),
-    "M2 source stack": segment(M2_CURRENT + IB2, via1=24, via2=24, via3=24, via4=24),
-    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2 m3 m4 m5 tm1", 5.2),
-    "M3 source strip": segment(M3_CURRENT / 10, "m2", 0.2, via1=2, via2=2),
-    "M3 drain strip": segment(M3_CURRENT / 10, "m2", 0.2, via1=2, via2=2),
-    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12, via4=12),
-    "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0),
-    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, via3=12),
-    "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, via1=1, via2=1),
-    "Mp drain bar": segment(MP_CURRENT / 8, "m3", 1.2),
-    "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, via3=4),
-    "Mp source stack": segment(MP_CURRENT + IBP, via1=14, via2=14, via3=14, via4=14),
+    "M2 drain strip": segment(M2_CURRENT / 52, "m2", 0.2, at=(70.05, 2.6), via1=1, via2=1),
+    "M2 source stack": segment(M2_CURRENT + IB2, cuts_at=(100.0, 0.9), via1=393, via2=1452, via3=1452, via4=1452),
+    "M2 vss strap": segment((M2_CURRENT + IB2) / 2, "m2:5.7 m3 m4 m5 tm1:10.2", 5.2, at=(80.0, -1.4)),
+    "vss join": segment(M2_CURRENT + IB2, "m2 m3 m4 m5", 4.0, at=(100.18, -4.25)),
+    "M3 source strip": segment(M3_CURRENT / 10, "m2", 0.2, at=(54.32, 5.0), via1=2, via2=2),
+    "M3 drain strip": segment(M3_CURRENT / 10, "m2", 0.2, at=(53.81, 2.8), via1=2, via2=2),
+    "M3 drain bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(54.32, 2.8), cuts_at=(59.0, 2.8), via3=44, via4=34),
+    "M3 drain sheet": segment(M3_CURRENT, "m5", 8.0, at=(59.0, 7.0)),
+    "out bar": segment(M3_CURRENT, "m3 m4", 1.2, at=(70.56, 2.6), cuts_at=(60.0, 5.0), via3=58),
+    "Mp drain strip": segment(MP_CURRENT / 36, "m2", 0.2, at=(70.39, 15.5), via1=1, via2=1),
+    "Mp drain bar": segment(MP_CURRENT * 5 / 36, "m3", 1.2, at=(71.07, 15.5)),
+    "Mp riser": segment(MP_CURRENT / 4, "m4", 0.7, at=(76.85, 8.0), cuts_at=(76.85, 15.5), via3=4),
+    "Mp source stack": segment(MP_CURRENT + IBP, cuts_at=(100.0, 13.0), via1=387, via2=2256, via3=232, via4=232),
 
     # supply switch and its vp and vdd paths
-    "switch drain strip": segment(INVERTER / 36, "m1", 0.16),
-    "switch source strip": segment(INVERTER / 36, "m2", 0.2, via1=8, via2=8),
-    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, via1=8, via2=8),
-    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, via3=8, via4=8),
-    "vp riser neck": segment(INVERTER / 2, "m5", 1.0),
-    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, via3=8, via4=8),
-    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, via4=8),
+    "switch drain strip": segment(INVERTER / 36, "m1", 0.16, at=(2.85, 25.35)),
+    "switch source strip": segment(INVERTER / 36, "m2", 0.2, at=(3.43, 36.5), via1=8, via2=8),
+    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, at=(5.0, 24.4), via1=291, via2=291),
+    "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, at=(21.46, 24.0), via3=40, via4=68),
+    "vp riser neck": segment(INVERTER / 2, "m5", 1.0, at=(21.46, 17.0)),
+    "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, at=(30.0, 36.5), via3=304, via4=304),
+    "switch vdd riser": segment(INVERTER, "m4 m5", 6.0, at=(7.6, 22.0), via4=504),
 
-    # vdd strap, fed over M3
-    "vdd strap, M1p side": segment(INVERTER, "m2 m3 m5", 4.1),
-    "vdd strap, Mp side": segment(MP_CURRENT + IBP, "m2 m3 m5", 4.1),
+    # vdd strap, from its pin at the right edge; under M1p it steps down to Metal2 and Metal3 below the vp bus
+    "vdd strap, left of M1p": segment(INVERTER, "m2 m3", 4.1, at=(15.0, 12.15)),
+    "vdd strap under M1p": segment(INVERTER, "m2 m3", 1.9, at=(27.9, 11.05)),
+    "vdd strap, M1p to M3": segment(INVERTER, "m2 m3 m5", 4.1, at=(48.0, 12.15)),
+    "vdd strap, Mp side": segment(SUPPLY, "m2 m3 m5", 4.1, at=(150.0, 12.15)),
 
     # reference tracks, ib1, r2, r2d and ibp
-    "bias tracks": segment(max(IB1, IB2, IBP), "m3", 0.5),
+    "bias tracks": segment(max(IB1, IB2, IBP), "m3", 0.5, at=(20.0, 7.45)),
+
+    # ports to the edges
+    "ib1 line": segment(IB1, "m5", 0.5, at=(2.5, 7.45), cuts_at=(5.3, 7.45), via3=1, via4=1),
+    "ib2 line": segment(IB2, "m3", 0.5, at=(40.0, 8.45), cuts_at=(5.3, 8.45), via3=1, via4=1),
+    "ibp line": segment(IBP, "m3", 0.5, at=(40.0, 9.45), cuts_at=(5.3, 9.45), via3=1, via4=1),
+    "ibp crossing": segment(IBP, "m4", 0.6, at=(60.46, 12.0), cuts_at=(60.46, 9.45), via3=1),
+    "out pin": segment(MP_CURRENT - M3_CURRENT, "m4", 0.6, at=(133.78, -4.0)),
+    "rfin pin": segment(0.0, "tm2", 2.0, at=(10.0, 56.0), cuts_at=(25.73, 56.0), topvia2=1),
+    "fb riser": segment(0.0, "m4", 0.6, at=(21.0, 53.5), cuts_at=(21.0, 55.16), via3=3),
+    "fb pin": segment(0.0, "tm2", 2.0, at=(10.0, 51.9), cuts_at=(19.0, 51.9), topvia2=1),
+
+    # rfin precharge; it carries a pulse of up to 9 mA for under 2 us after power-up (function testbench
+    # at fast_hot_wcs) and no current in operation, and the kit's limits are for DC over eleven years
+    "precharge strip": segment(0.0, "m2", 0.2, at=PRECHARGE_STRIP, via1=1, via2=1),
+    "precharge bar": segment(0.0, "m3", 0.6, at=PRECHARGE_BAR),
+    "q line": segment(0.0, "m5", 0.6, at=Q_LINE),
+    "q riser": segment(0.0, "m4", 0.6, at=Q_RISER),
+    "rfin drop": segment(0.0, "m4", 0.6, at=RFIN_DROP, cuts_at=RFIN_DROP_CUT, via3=1),
+    "vdd strap at the q crossing": segment(SUPPLY, "m2 m3", 4.1, at=Q_CROSSING),
 }
 
 
@@ -142,7 +209,7 @@ def shortfalls(table):
     found = []
     for name, entry in table.items():
         if entry.metals:
-            carried = sum(capacity(metal, entry.width) for metal in entry.metals)
+            carried = sum(capacity(metal, width) for metal, width in zip(entry.metals, entry.widths))
             if carried < entry.current - 1e-9:
                 found.append(f"{name}: {entry.width:g} um of {'+'.join(entry.metals)} carries {carried:.2f} mA, "
                              f"{entry.current:.2f} mA flows")
@@ -167,17 +234,17 @@ def check_currents(table):
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0),
     "m2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),
-    "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "extblock": (111, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "nwell": (31, 0), "nbulay": (32, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "extblock": (111, 0), "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
 }
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+VIAS = ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]
 
 # cut size, cut space, enclosure below, enclosure above (um)
 CUTS = {
     "via1": (0.19, 0.29, 0.05, 0.05), "via2": (0.19, 0.29, 0.05, 0.05),
     "via3": (0.19, 0.29, 0.05, 0.05), "via4": (0.19, 0.29, 0.05, 0.05),
-    "topvia1": (0.42, 0.42, 0.1, 0.42),
+    "topvia1": (0.42, 0.42, 0.1, 0.42), "topvia2": (0.9, 1.06, 0.5, 0.5),
 }
 
 # row geometry (um): tie row at the base, then the active, straps and tracks
@@ -198,6 +265,9 @@ STRAP_TOP = 0.45
 SWITCH_GAP = 0.3
 SWITCH_SPLIT = 2.5
 
+# abutted PCells overlap by this much, so that their end strips coincide
+ABUT = 0.3
+
 # Metal2 drain jumper length, the shortest 0.2 um wide piece that meets M2.d
 JUMPER = 0.72
 
@@ -206,14 +276,15 @@ DROP = (0.85, 0.2)
 
 # drain bars: centre above the active base (um), the segment that sizes the bar
 BARS = {
-    "stg_n": (0.75, "M1n drain bar"),
-    "stg_n2": (0.75, "M1n drain bar"),
+    "stg_n": (0.75, "M1n drain bar, left pair"),
+    "stg_n2": (0.75, "M1n drain bar, right pair"),
     "out": (0.6, "out bar"),
     "vdd_m3": (0.8, "M3 drain bar"),
     "out_m3": (3.0, "out bar"),
     "stg_p": (2.0, "M1p drain bar"),
     "vdd_sw": (11.0, "switch vdd bar"),
     "out_p": (1.0, "Mp drain bar"),
+    "pc": (2.0, "precharge bar"),
 }
 
 
@@ -260,7 +331,7 @@ class Drawing:
         self.top.shapes(self.index[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
         return (x0, y0, x1, y1)
 
-    # fill a box with cuts; a named segment's cut count is the least allowed
+    # fill a box with cuts; a named segment's current sets the least count
     def cuts(self, via, x0, y0, x1, y1, name=None):
         cut, space, _, _ = CUTS[via]
         pitch = cut + space
@@ -268,7 +339,7 @@ class Drawing:
         rows = int((y1 - y0 - cut) / pitch + 1e-6) + 1
         if columns < 1 or rows < 1:
             raise SystemExit(f"lna_core: no room for a {via} cut in {x1 - x0:.2f} x {y1 - y0:.2f} um ({name})")
-        need = CURRENTS[name].cuts.get(via, 0) if name else 0
+        need = math.ceil(CURRENTS[name].current / CUT_LIMITS[via] - 1e-9) if name and via in CURRENTS[name].cuts else 0
         if columns * rows < need:
             raise SystemExit(f"lna_core: {name} has {columns * rows} {via} cuts, its current needs {need}")
         left = snap((x0 + x1) / 2 - ((columns - 1) * pitch + cut) / 2)
@@ -384,6 +455,7 @@ class Row:
         self.tallest = 0.0
         self.spans = {}
         self.ringed = set()
+        self.jumpers = {}
 
     @property
     def base(self):
@@ -404,29 +476,74 @@ class Row:
         self.tallest = max(self.tallest, device["width"])
         return device
 
-    # one matched array of dummies, references between dummy gates and the main device's quarters
-    def array(self, x, order, drain, gate, reference, bars, strip):
-        self.group += 1
-        names = order.split()
-        main = SIZES[base_name(next(n for n in names if n != "D" and not is_reference(n)))]
+    # the PCells of a matched array, island by island: name, parameters, strip roles and gate roles
+    def array_parts(self, order, drain, gate, reference, bars, strip):
+        tokens = order.replace("|", " ").split()
+        main = SIZES[base_name(next(t for t in tokens if t != "D" and not is_reference(t)).split(":")[0])]
         finger = dict(w=main["w"] / main["ng"], l=main["l"], ng=1)
-        for name in names:
-            if name == "D":
-                device = self.place(x, name, finger, [("bus",), ("bus",)], [("foot",)])
-            elif is_reference(name):
-                # the reference finger sits between two dummy gates, source on the rail side as in the quarters
-                one = SIZES[base_name(name)]
-                three = dict(w=3 * one["w"], l=one["l"], ng=3)
-                drain_role = ("track", reference[0])
-                device = self.place(x, name, three, [("bus",), ("bus",), drain_role, drain_role],
-                                    [("foot",), ("track", reference[1]), ("tied",)])
-            else:
-                params = SIZES[base_name(name)]
-                bar = ("bar", drain, bars[name] if isinstance(bars, dict) else bars, strip)
-                roles = [("bus",) if index % 2 == 0 else bar for index in range(params["ng"] + 1)]
-                device = self.place(x, name, params, roles, [("strap", gate)])
-            x = device["active"][2] + DEVICE_GAP
+        islands = []
+        for island in order.split("|"):
+            parts = []
+            for token in island.split():
+                if token == "D":
+                    parts.append((token, finger, [("bus",), ("bus",)], [("foot",)]))
+                elif is_reference(token):
+                    # source, dummy, source, reference, drain, dummy, source, both dummies on the rail
+                    one = SIZES[base_name(token)]
+                    three = dict(w=3 * one["w"], l=one["l"], ng=3)
+                    drain_role = ("track", reference[0])
+                    parts.append((token, three, [("bus",), ("bus",), drain_role, ("bus",)],
+                                  [("foot",), ("track", reference[1]), ("foot",)]))
+                else:
+                    name, count = token.split(":")
+                    params = dict(w=finger["w"] * int(count), l=finger["l"], ng=int(count))
+                    bar = ("bar", drain, bars[name] if isinstance(bars, dict) else bars, strip)
+                    roles = [("bus",) if index % 2 == 0 else bar for index in range(params["ng"] + 1)]
+                    parts.append((name, params, roles, [("strap", gate)]))
+            islands.append(parts)
+        return islands
+
+    # the length of a matched array before it is placed
+    def array_length(self, order, *routing):
+        kind = "nmos" if self.kind == "n" else "pmos"
+        islands = self.array_parts(order, *routing)
+        widths = [self.d.active_width(kind, mos_params(part[1])) for parts in islands for part in parts]
+        abutments = sum(len(parts) - 1 for parts in islands)
+        return sum(widths) - abutments * ABUT + (len(islands) - 1) * DEVICE_GAP
+
+    # one matched array: each island a run of PCells abutted on their end strips
+    def array(self, x, order, *routing):
+        self.group += 1
+        for parts in self.array_parts(order, *routing):
+            previous = None
+            for name, params, strips, gates in parts:
+                device = self.place(x, name, params, strips, gates)
+                if previous and abs(previous["strips"][-1] - device["strips"][0]) > 1e-3:
+                    raise SystemExit(f"lna_core: {name} does not abut on its neighbour's end strip")
+                previous = device
+                x = device["active"][2] - ABUT
+            x += ABUT + DEVICE_GAP
         return x - DEVICE_GAP
+
+    # stress term of every gate, from its distances to the ends of its island of diffusion
+    def stress(self, group):
+        islands = []
+        for device in sorted((dev for dev in self.devices if dev["group"] == group), key=lambda dev: dev["active"][0]):
+            left, right = device["active"][0], device["active"][2]
+            if islands and left <= islands[-1][1] + 1e-6:
+                islands[-1][1] = max(islands[-1][1], right)
+            else:
+                islands.append([left, right])
+        terms = []
+        for device in self.devices:
+            if device["group"] != group:
+                continue
+            length = device["params"]["l"]
+            for x, role in zip(device["gates"], device["gate_roles"]):
+                left, right = next(island for island in islands if island[0] < x < island[1])
+                sa, sb = x - length / 2 - left, right - x - length / 2
+                terms.append((device["name"], role, 1 / (sa + length / 2) + 1 / (sb + length / 2)))
+        return terms
 
     def single(self, x, name, even, odd, gate, params=None, join=False):
         if not join:
@@ -464,6 +581,7 @@ class Row:
             d.cut_column("via1", x, low, high, role[3])
             d.cut_column("via2", x, low, high, role[3])
             self.extend(("bar", role[1], role[2]), x - 0.15, x + 0.15)
+            self.jumpers.setdefault(role[2], []).append(x)
         elif role[0] == "drop":
             # the strip also reaches the bus's Metal2 through a column of cuts at its foot
             count = CURRENTS[role[2]].cuts["via1"]
@@ -482,16 +600,16 @@ class Row:
                 d.box("via2", x - 0.095, low + 0.155, x + 0.095, low + 0.345)
             self.extend(("track", role[1]), x - 0.3, x + 0.3)
 
-    # gates joined over the top by a poly bar, contacts and a strap on Metal1 to Metal3
-    def route_strap(self, device, role):
-        d, top = self.d, self.base + device["width"]
-        left, right = device["gates"][0] - 0.25, device["gates"][-1] + 0.25
+    # a run of gates joined over the top by a poly bar, contacts and a strap on Metal1 to Metal3
+    def route_strap(self, gates, top, role):
+        d = self.d
+        left, right = gates[0] - 0.25, gates[-1] + 0.25
         d.box("poly", left + 0.08, top + 0.11, right - 0.08, top + 0.53)
-        for x in device["gates"]:
+        for x in gates:
             d.box("cont", x - 0.08, top + 0.24, x + 0.08, top + 0.40)
         d.box("m1", left, top + 0.19, right, top + 0.45)
         d.box("m2", left, top + 0.19, right, top + 0.45)
-        for x in device["gates"]:
+        for x in gates:
             d.box("via1", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
             d.box("via2", x - 0.095, top + 0.225, x + 0.095, top + 0.415)
         self.extend(("strap", role[1], top), left, right)
@@ -524,34 +642,40 @@ class Row:
         d.box("cont", x - 0.08, base - 0.40, x + 0.08, base - 0.24)
         left, right = device["strips"][index], device["strips"][index + 1]
         roles = device["strip_roles"]
-        if roles[index] == ("bus",) and roles[index + 1] == ("bus",):
-            d.box("m1", left - 0.08, self.y + BUS_TOP - 0.1, right + 0.08, base - 0.19)
-        else:
-            d.box("m1", x - 0.13, self.y + BUS_TOP - 0.1, x + 0.13, base - 0.19)
-
-    # a dummy gate tied over the top to the outer strip on its right, whose net it shares
-    def route_tied(self, device, index):
-        d, top = self.d, self.base + device["width"]
-        x, outer = device["gates"][index], device["strips"][index + 1]
-        d.box("poly", x - 0.15, top + 0.11, x + 0.15, top + 0.53)
-        d.box("cont", x - 0.08, top + 0.24, x + 0.08, top + 0.40)
-        d.box("m1", x - 0.13, top + 0.19, outer + 0.105, top + 0.45)
-        d.box("m1", outer - 0.105, top - 0.5, outer + 0.105, top + 0.45)
+        # reach over to a source strip beside the gate, since a notch between the two would break M1.b
+        x0 = left - 0.08 if roles[index] == ("bus",) else x - 0.13
+        x1 = right + 0.08 if roles[index + 1] == ("bus",) else x + 0.13
+        d.box("m1", x0, self.y + BUS_TOP - 0.1, x1, base - 0.19)
 
     def route(self):
+        straps, feet = {}, []
         for device in self.devices:
             for x, role in zip(device["strips"], device["strip_roles"]):
                 self.route_strip(device, x, role)
             roles = device["gate_roles"]
             if roles[0][0] == "strap":
-                self.route_strap(device, roles[0])
+                straps.setdefault((roles[0], self.base + device["width"]), []).extend(device["gates"])
             for role in dict.fromkeys(role for role in roles if role[0] == "track"):
                 self.route_gate_track(device, role)
             for index, role in enumerate(roles):
                 if role[0] == "foot":
                     self.route_foot(device, index)
-                elif role[0] == "tied":
-                    self.route_tied(device, index)
+                    feet.append(device["gates"][index])
+
+        # one strap over each run of abutted pieces, broken where a reference stands between them
+        for (role, top), gates in straps.items():
+            gates = sorted(gates)
+            start = 0
+            for index in range(1, len(gates) + 1):
+                if index == len(gates) or gates[index] - gates[index - 1] > 1.0:
+                    self.route_strap(gates[start:index], top, role)
+                    start = index
+
+        # join the poly pads of neighbouring dummy gates, which are closer than Gat.b
+        feet.sort()
+        for left, right in zip(feet, feet[1:]):
+            if right - left < 0.8:
+                self.d.box("poly", left, self.base - 0.53, right, self.base - 0.11)
 
         # draw the buses, drain bars, gate straps and tracks, with a tie under each bus outside a ring
         self.nets = {}
@@ -647,8 +771,10 @@ def device(row, name):
     return next(dev for dev in row.devices if dev["name"] == name)
 
 
+# the middle of a device, over every piece of it
 def active_centre(row, name):
-    return centre(device(row, name)["active"])[0]
+    pieces = [dev["active"] for dev in row.devices if dev["name"] == name]
+    return (min(box[0] for box in pieces) + max(box[2] for box in pieces)) / 2
 
 
 # a gate reached from TopMetal1: a Metal3 to TopMetal1 stack standing on the strap
@@ -719,6 +845,136 @@ def hold_sink(d, x, y, r3_y, enb_track, strap):
     d.box("via2", cx - 0.095, r3_y + 0.155, cx + 0.095, r3_y + 0.345)
 
 
+# rfin precharge
+
+# the timer below the vdd strap at the right: Ct long and low, its bottom plate joined to the vss strap, and
+# the pull-up's halves in a ring under it; q leaves on Metal4 up through the strap to a TopMetal1 tab from
+# Ct's top plate, and runs on Metal5 above the strap
+def precharge_timer(d, vss_strap, plate_top, island):
+    params = SIZES["Ct"]
+    ct = Capacitor(d, "Ct", vss_strap[2] + 1.8, plate_top - 0.6 - params["l"])
+    d.box("m5", vss_strap[2] - 0.5, vss_strap[1], ct.plate[0] + 0.5, vss_strap[3])
+
+    # the halves stacked at a 1 um pitch, Mctb below
+    x = ct.plate[0] + 1.4 + RING_WIDTH + RING_GAP + 0.3
+    y = ct.plate[1] + 1.0 + TIE_HEIGHT + RING_GAP + 0.3
+    ends, gates = [], []
+    for index in range(2):
+        cell, trans = d.pcell("pmos", mos_params(SIZES["Mct"]), x, y + index * 1.0)
+        ends.append(d.shapes_of(cell, trans, "m1"))
+        gates.append(d.shapes_of(cell, trans, "poly")[0])
+
+    # qm joins the left ends; one pSD covers both, because their gap is under the pSD spacing
+    lower, upper = ends[0][0], ends[1][0]
+    d.box("m1", lower[0], lower[1], lower[2], upper[3])
+    d.box("psd", x - 0.18, y - 0.3, ends[0][1][2] + 0.25, y + 1.6)
+
+    # gates on a poly spine at the left, out on Metal2 to the vss strap
+    cx, cy = gates[0][0] + 0.25, gates[-1][3] + 0.18
+    d.box("poly", gates[0][0], gates[0][1], gates[0][0] + 0.5, cy + 0.15)
+    d.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    d.box("m1", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+    d.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    d.box("m2", vss_strap[2] - 0.6, cy - 0.145, cx + 0.145, cy + 0.145)
+    d.box("m2", vss_strap[2] - 0.6, cy - 0.145, vss_strap[2] - 0.1, vss_strap[1] + 0.5)
+
+    # ring; the lower right end is vdd and reaches its right side
+    top = cy + 0.16 + RING_GAP + RING_WIDTH
+    ring = (ct.plate[0] + 1.4, ct.plate[1] + 1.0, ends[0][1][2] + 0.3 + RING_GAP + RING_WIDTH, top)
+    d.ring("p", *ring)
+    source = ends[0][1]
+    d.box("m1", source[0], source[1] - 0.05, ring[2] - RING_WIDTH + 0.2, source[3] + 0.05)
+
+    # the ring up Metal2 to the vdd strap above Ct
+    x0, x1 = ring[2] - RING_WIDTH + 0.08, ring[2] - 0.08
+    d.box("m2", x0, ring[3] - RING_WIDTH + 0.08, x1, plate_top + 1.2)
+    d.cuts("via1", x0 + 0.05, ring[3] - RING_WIDTH + 0.13, x1 - 0.05, ring[3] - 0.13)
+
+    # q from the upper right end up Metal4, through the strap, to the island over it
+    drain = ends[1][1]
+    qx, qy = centre(drain)
+    d.box("m1", qx - 0.16, qy - 0.16, qx + 0.16, qy + 0.16)
+    d.box("via1", qx - 0.095, qy - 0.095, qx + 0.095, qy + 0.095)
+    d.box("m2", qx - 0.2, qy - 0.2, qx + 0.2, qy + 0.2)
+    d.box("via2", qx - 0.095, qy - 0.095, qx + 0.095, qy + 0.095)
+    d.box("m3", qx - 0.3, qy - 0.3, qx + 0.3, qy + 0.3)
+    d.box("via3", qx - 0.095, qy - 0.095, qx + 0.095, qy + 0.095)
+    width = CURRENTS["q riser"].width
+    d.box("m4", qx - width / 2, qy - 0.3, qx + width / 2, island[1] + 0.5)
+    low, high = island
+    d.stack("m4", "m5", qx - 0.9, low, qx + 0.9, high)
+    d.box("tm1", qx - 0.9, ct.mim[3] - 2.0, qx + 0.9, high)
+    d.cuts("topvia1", qx - 0.9 + 0.42, low + 0.42, qx + 0.9 - 0.42, high - 0.42)
+    return qx
+
+
+# the switch and the diode in a ring right of the switch row's, fed from its vdd bar; q comes in on Metal5
+# to a pad on the switch's gate strap, and rfin drops on Metal4 from a tab of C1's top plate onto the diode's
+# track
+def precharge_switch(d, x, y, vdd_bar, c1, q_line):
+    row = Row(d, "p", y, [["rfin"]])
+    inner = x + RING_WIDTH + RING_GAP + 0.3
+    mcs = row.single(inner, "Mcs", ("bus",), ("bar", "pc", "pc", "precharge strip"), ("strap", "q"))
+    mcd = row.single(mcs["active"][2] + DEVICE_GAP, "Mcd", ("bar", "pc", "pc", "precharge strip"),
+                     ("track", "rfin"), ("track", "rfin"), join=True)
+    row.ringed.add(row.group)
+    row.route()
+    track = row.shape("track", "rfin")
+    ring = (x, y, mcd["active"][2] + 0.3 + RING_GAP + RING_WIDTH, track[3] + 0.5 + RING_WIDTH)
+    d.ring("p", *ring)
+
+    # the well and buried layer merge with the switch row's across the gap, which is under their spacing
+    for layer in ("nwell", "nbulay"):
+        d.box(layer, x - 0.6 - RING_WIDTH / 2, ring[1] - 0.24, x + 0.5, ring[3] + 0.24)
+
+    # vdd from the switch row's bar on Metal3 into the ring's left side
+    low, high = max(vdd_bar[1], y + TIE_HEIGHT), min(vdd_bar[3], ring[3])
+    d.box("m3", vdd_bar[2] - 0.3, vdd_bar[1], x + RING_WIDTH, vdd_bar[3])
+    d.box("m2", x + 0.08, low, x + RING_WIDTH - 0.08, high)
+    for via in ("via1", "via2"):
+        d.cuts(via, x + 0.13, low + 0.05, x + RING_WIDTH - 0.13, high - 0.05)
+
+    # q on Metal5 down to its line above the vdd strap
+    strap = row.shape("strap", "q")
+    qx = active_centre(row, "Mcs")
+    pad = d.stack("m3", "m5", qx - 0.5, strap[1], qx + 0.5, strap[1] + 0.81)
+    width = CURRENTS["q line"].width
+    d.box("m5", qx - width / 2, q_line[0], qx + width / 2, pad[3])
+
+    # rfin from C1's top plate down to the track
+    rx = min(c1.mim[2] - 0.92, track[0] + 0.6)
+    island = c1.top("bottom", rx)
+    width = CURRENTS["rfin drop"].width
+    d.box("m4", rx - width / 2, track[1], rx + width / 2, island[3])
+    d.box("via3", rx - 0.095, (track[1] + track[3]) / 2 - 0.095, rx + 0.095, (track[1] + track[3]) / 2 + 0.095)
+    return qx, ring, rx
+
+
+# print each reference finger's stress term beside the mean over its device's quarters
+def report_stress(row, name):
+    terms = row.stress(device(row, name)["group"])
+    quarters = [term for _, role, term in terms if role[0] == "strap"]
+    mean = sum(quarters) / len(quarters)
+    for finger, role, term in terms:
+        if role[0] == "track":
+            print(f"lna_core: stress {finger} {term:.3f} /um, quarters' mean {mean:.3f} /um ({term / mean - 1:+.1%})")
+
+
+# check a drain bar's current beside its risers against its entry; each jumper feeds the nearest riser, and
+# those under a riser's stack load no bar
+def check_bar(row, bar, risers, per_jumper, half=0.6):
+    sides = {}
+    for x in row.jumpers[bar]:
+        riser = min(risers, key=lambda feed: abs(feed - x))
+        if abs(x - riser) > half:
+            sides[(riser, x > riser)] = sides.get((riser, x > riser), 0) + 1
+    name = BARS[bar][1]
+    drawn, booked = per_jumper * max(sides.values()), CURRENTS[name].current
+    print(f"lna_core: {name}: {max(sides.values())} jumpers beside a riser, {drawn:.2f} mA, entry {booked:.2f} mA")
+    if drawn > booked + 1e-9:
+        raise SystemExit(f"lna_core: {name} carries {drawn:.2f} mA beside a riser, its entry books {booked:.2f} mA")
+
+
 # whole core
 
 def build():
@@ -731,11 +987,18 @@ def build():
     me2n = nrow.single(me1n["active"][2] + DEVICE_GAP, "Me2n", ("bus",), ("track", "r3"), ("track", "enb"),
                        join=True)
     ring_left = me2n["active"][2] + 0.3 + RING_GAP
-    m1n_left = ring_left + RING_WIDTH + RING_GAP + 0.3
+    margin = RING_WIDTH + RING_GAP + 0.3
     bars = {"M1n": "stg_n", "M1nb": "stg_n", "M1nc": "stg_n2", "M1nd": "stg_n2"}
-    m1n_right = nrow.array(m1n_left, M1N_ARRAY, "stg", "g1", ("ib1", "ib1"), bars, "M1n drain strip")
+    routing = ("stg", "g1", ("ib1", "ib1"), bars, "M1n drain strip")
+    length = nrow.array_length(M1N_ARRAY, *routing)
+
+    # the ring spans the switch row above, so that the stg spine stays clear of it, with the array centred
+    switch_quarter = d.active_width("pmos", mos_params(SIZES["Msw"]))
+    switch_right = edge - 0.6 + 2 * margin + 4 * switch_quarter + 2 * SWITCH_GAP + SWITCH_SPLIT
+    ring_right = max(ring_left + 2 * margin + length, switch_right)
+    m1n_left = snap((ring_left + ring_right - length) / 2)
+    m1n_right = nrow.array(m1n_left, M1N_ARRAY, *routing)
     nrow.ringed.add(nrow.group)
-    ring_right = m1n_right + 0.3 + RING_GAP + RING_WIDTH
     spine = ring_right + 1.3
     m3 = nrow.single(ring_right + ARRAY_GAP, "M3", ("bar", "vdd", "vdd_m3", "M3 drain strip"),
                      ("bar", "out", "out_m3", "M3 source strip"), ("strap", "g3"))
@@ -756,7 +1019,7 @@ def build():
     prow.single(me1p["active"][2] + DEVICE_GAP, "Me2p", ("bus",), ("track", "r3"), ("track", "enb"), join=True)
     half = dict(w=SIZES["M1p"]["w"] / 2, l=SIZES["M1p"]["l"], ng=SIZES["M1p"]["ng"] // 2)
     half_width = d.active_width("pmos", mos_params(half))
-    middle = (active_centre(nrow, "M1rb") + active_centre(nrow, "M1rc")) / 2
+    middle = (ring_left + ring_right) / 2
     risers = [middle - DEVICE_GAP / 2 - half_width / 2, middle + DEVICE_GAP / 2 + half_width / 2]
     stg_bar = ("bar", "stg", "stg_p", "M1p drain strip")
     for index, (name, x) in enumerate(zip(("M1p", "M1pb"), risers)):
@@ -764,6 +1027,8 @@ def build():
                     join=index == 1)
     prow.array(canceller, MP_ARRAY, "out", "gp", ("ibp", "ibp"), "out_p", "Mp drain strip")
     prow.route()
+    for row, name in ((nrow, "M1n"), (nrow, "M2"), (prow, "Mp")):
+        report_stress(row, name)
     p_ring = (risers[0] - half_width / 2 - 0.3 - RING_GAP - RING_WIDTH, prow.y,
               risers[1] + half_width / 2 + 0.3 + RING_GAP + RING_WIDTH,
               prow.base + SIZES["M1p"]["w"] / SIZES["M1p"]["ng"] + STRAP_TOP + 0.5 + RING_WIDTH)
@@ -791,11 +1056,15 @@ def build():
     for x, bar in zip(risers, ("stg_n", "stg_n2")):
         low = nrow.bar_y(bar)
         width = CURRENTS["stg riser"].width
-        d.stack("m3", "m5", x - 0.6, low[0] - 0.45, x + 0.6, low[1] + 0.45, "stg riser")
+        # the lower stack overhangs its bar less, to stay clear of the g1 strap above the wide bar
+        d.stack("m3", "m5", x - 0.6, low[0] - 0.25, x + 0.6, low[1] + 0.25, "stg riser")
         d.stack("m3", "m5", x - 0.6, p_bar[0] - 0.45, x + 0.6, p_bar[1] + 0.45, "stg riser")
-        d.wire("m5", "stg riser", x, low[0] - 0.45, p_bar[1] + 0.45)
+        d.wire("m5", "stg riser", x, low[0] - 0.25, p_bar[1] + 0.45)
         crossings.append((x - width / 2, x + width / 2))
         quiet.append(crossings[-1])
+    check_bar(nrow, "stg_n", risers[:1], INVERTER / 24)
+    check_bar(nrow, "stg_n2", risers[1:], INVERTER / 24)
+    check_bar(prow, "stg_p", risers, INVERTER / 14)
 
     # switch row above the r3 line: M1p's supply switch in its own ring, split for the rfin riser
     r3_y = prow.track_y("en")[1] + 0.5
@@ -1066,6 +1335,7 @@ def build():
         d.stack("m3", "m4", x - 0.6, p_bar[0], x + 0.6, p_bar[1], "Mp riser")
         d.wire("m4", "Mp riser", x, low, p_bar[1])
         crossings.append((x - width / 2, x + width / 2))
+    check_bar(prow, "out_p", [active_centre(prow, name) for name in ("Mp", "Mpb", "Mpc", "Mpd")], MP_CURRENT / 36)
 
     # M3r's gate on the vdd track joins the strap
     track = nrow.shape("track", "vdd")
@@ -1092,6 +1362,23 @@ def build():
     d.box("m3", track[2] - 0.6, ibp_y, ibp_head[2], ibp_y + 0.5)
     d.box("m3", ibp_head[0], ibp_y, ibp_head[2], ibp_head[3])
     d.box("m3", track[2] - 0.6, track[1], track[2], ibp_y + 0.5)
+
+    # bias lines on the free NMOS track levels over M1n to a hop left of its ring, up to Metal5 there;
+    # ibp comes down beside M3 on Metal4, across the vdd strap
+    hop = edge + 4.3
+    lines = {"ib1": nrow.track_y("ib1"), "ib2": nrow.track_y("r2"), "ibp": nrow.track_y("vdd")}
+    d.box("m3", hop - 0.3, lines["ib1"][0], nrow.shape("track", "ib1")[0] + 0.3, lines["ib1"][1])
+    d.box("m3", hop - 0.3, lines["ib2"][0], nrow.shape("track", "r2")[0] + 0.3, lines["ib2"][1])
+    cross = m3["active"][2] - 3.7
+    track = prow.shape("track", "ibp")
+    d.box("m3", hop - 0.3, lines["ibp"][0], cross + 0.3, lines["ibp"][1])
+    d.box("m3", cross - 0.3, track[1], track[0] + 0.3, track[3])
+    d.wire("m4", "ibp crossing", cross, lines["ibp"][0], track[3])
+    for low, high in (lines["ibp"], track[1:4:2]):
+        d.cuts("via3", cross - 0.25, low + 0.05, cross + 0.25, high - 0.05, "ibp crossing")
+    crossings.append((cross - 0.3, cross + 0.3))
+    for net, (low, high) in lines.items():
+        d.stack("m3", "m5", hop - 0.3, low, hop + 0.3, high, f"{net} line")
 
     # en driver: join the NMOS and PMOS tracks of en, enb and r3 with risers
     for index, net in enumerate(("en", "enb", "r3")):
@@ -1146,7 +1433,23 @@ def build():
         d.cuts(via, m1n_strap[0] + 0.05, m1n_strap[1] + 0.05, m1n_strap[2] - 0.05, m1n_strap[3] - 0.05,
                "M1n source stack")
         d.cuts(via, m1n_strap[2] + 0.5, run[1] + 0.05, run[2] - 0.05, run[3] - 0.05)
-    d.label("m5", "vss", port - 1.0, return_high, port + 1.0, strap_low)
+
+    # rfin precharge: the timer below the strap at the right, q over the strap to the switch and diode
+    # beside the switch row
+    gp_turn = prow.shape("strap", "gp")[1] + 0.9
+    island = (vdd_high + 0.8, vdd_high + 2.6)
+    if island[1] + 0.3 > gp_turn:
+        raise SystemExit("lna_core: the q island runs into the gp line")
+    q_line = (island[0], island[0] + CURRENTS["q line"].width)
+    timer_x = precharge_timer(d, m2_strap, vdd_low - 0.6, island)
+    vdd_bar = switch.shape("bar", "vdd_sw")
+    column_y = max(r3_head[3], g3_head[3]) + 1.5
+    switch_x, precharge_ring, drop_x = precharge_switch(d, switch_ring[2] + 0.6, column_y, vdd_bar, c1, q_line)
+    d.box("m5", switch_x - 0.3, q_line[0], timer_x + 0.9, q_line[1])
+    crossings.append((timer_x - 0.9, timer_x + 0.9))
+    quiet.append(crossings[-1])
+    print(f"lna_core: precharge at q {timer_x:.2f} and {switch_x:.2f} um, line {q_line}, rfin drop {drop_x:.2f} um, "
+          f"ring {precharge_ring}")
 
     # vdd strap: Metal2 and Metal3 whole, Metal4 between the risers that cross it, and Metal5 open
     # over stg, g3 and the gate routes on TopMetal1 to keep their capacitance down
@@ -1185,9 +1488,8 @@ def build():
         if key[0] == "bus":
             name = "Mp source stack" if key[1] == device(prow, "Mp")["group"] else None
             d.cuts("via1", x0 + 0.1, prow.y + 0.15, x1 - 0.1, vdd_high - 0.05, name)
-    # vdd enters over M3, whose drain current then reaches the port without passing M1p's sources
-    x = centre(m3["active"])[0]
-    d.label("m5", "vdd", x - 1.0, vdd_low, x + 1.0, vdd_high)
+    # vdd enters at the right end of the strap, so that only the switch's left feed crosses the step under M1p
+    d.label("m5", "vdd", strap[2] - 2.0, vdd_low, strap[2], vdd_high)
 
     # switch sources: a vdd bar on Metal3 across the row, tying the ring at its left side, on Metal4 and
     # Metal5 each side of the rfin riser, fed from the strap by a riser near each end; Metal4 and Metal5
@@ -1227,14 +1529,50 @@ def build():
     vdd_pad = cp.bottom("right", cp.mim[1] + 20.0, reach=vdd_x + 0.9 - cp.mim[2])
     d.box("m4", vdd_x - 0.3, vdd_low, vdd_x + 0.3, vdd_pad[3])
 
-    # label the ports
-    x = centre(straps["fb"])[0]
-    d.label("m3", "fb", x - 0.5, straps["fb"][1], x + 0.5, straps["fb"][3])
-    d.label("tm1", "rfin", *rfin_pad)
-    d.label("m4", "out", jog - 0.6, out_bar[1], jog + 0.6, out_bar[3])
-    for net, row, name in (("ib1", nrow, "ib1"), ("ib2", nrow, "r2"), ("ibp", prow, "ibp")):
-        track = row.shape("track", name)
-        d.label("m3", net, track[0], track[1], track[0] + 0.6, track[3])
+    # take the ports to the cell's edges
+    frame = d.top.dbbox()
+    left, bottom = frame.left, frame.bottom
+
+    # bias lines on Metal5 from the hop
+    for net, (low, high) in lines.items():
+        d.box("m5", left, low, hop + 0.3, high)
+        d.label("m5", net, left, low, left + 0.6, high)
+
+    # out on Metal4 from the end of the out bar down beside the vss strap
+    width = CURRENTS["out pin"].width
+    low = out_bar[1] - 0.3
+    x = m2_strap[2] + 1.5 + width / 2
+    d.box("m4", out_bar[2] - 0.3, low, x + width / 2, low + width)
+    d.box("m4", x - width / 2, bottom, x + width / 2, low + width)
+    d.label("m4", "out", x - width / 2, bottom, x + width / 2, bottom + 0.6)
+
+    # rfin: a TopVia2 on the tab of C1's top plate below the MIM, TopMetal2 to the left edge
+    x, y = rfin_x, c1.mim[1] - 2.15
+    d.cuts("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45, "rfin pin")
+    half = CURRENTS["rfin pin"].width / 2
+    d.box("tm2", left, y - half, x + 1.0, y + half)
+    d.label("tm2", "rfin", left, y - half, left + 2.0, y + half)
+
+    # fb: Metal4 down from its strap to a TopMetal1 pad between the g1 and rfin tabs, TopMetal2 to the left edge
+    # under rfin's, since the top level returns fb to the pad beside rfin
+    pad = (g1_tab[2] + 1.9, c1.mim[1] - 7.15, g1_tab[2] + 5.9, c1.mim[1] - 5.25)
+    if rfin_x - 1.5 - pad[2] < 1.64:
+        raise SystemExit("lna_core: the fb pad runs into the rfin tab")
+    x, y = pad[2] - 0.9, (pad[1] + pad[3]) / 2
+    d.box("tm1", *pad)
+    d.box("m5", x - 0.5, pad[1] + 0.3, x + 0.5, pad[3] - 0.3)
+    d.wire("m4", "fb riser", x, pad[1] + 0.3, straps["fb"][3])
+    d.cuts("via3", x - 0.25, straps["fb"][1] + 0.05, x + 0.25, straps["fb"][3] - 0.05, "fb riser")
+    d.cuts("via4", x - 0.25, pad[1] + 0.35, x + 0.25, pad[3] - 0.35)
+    d.cuts("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    x = pad[0] + 1.0
+    d.cuts("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45, "fb pin")
+    half = CURRENTS["fb pin"].width / 2
+    d.box("tm2", left, y - half, x + 0.95, y + half)
+    d.label("tm2", "fb", left, y - half, left + 2.0, y + half)
+
+    # vss from the return's middle down to the bottom edge
+    d.label("m5", "vss", port - 1.0, bottom, port + 1.0, return_low + 0.6)
 
     # en enters at the core's left edge
     track = nrow.shape("track", "en")
@@ -1244,15 +1582,46 @@ def build():
     return d
 
 
+# every port labelled once, on its metal, at its edge
+def check_ports(d):
+    frame = d.top.dbbox()
+    edges = {"left": frame.left, "right": frame.right, "bottom": frame.bottom, "top": frame.top}
+    found = {}
+    for metal in METALS:
+        number = LAYERS[metal][0]
+        for shape in d.top.shapes(d.layout.layer(number, 2)).each():
+            box = shape.dbbox()
+            for text in d.top.shapes(d.layout.layer(number, 25)).each():
+                if box.contains(text.dtext.trans.disp):
+                    found.setdefault(text.dtext.string, []).append((metal, box))
+    problems = []
+    for net, (edge, metal) in PORTS.items():
+        pins = found.get(net, [])
+        if len(pins) != 1:
+            problems.append(f"{net} has {len(pins)} labels")
+            continue
+        drawn, box = pins[0]
+        side = {"left": box.left, "right": box.right, "bottom": box.bottom, "top": box.top}[edge]
+        if drawn != metal or abs(side - edges[edge]) > 1e-6:
+            problems.append(f"{net} is labelled on {drawn} at {box}, the port table gives {metal} on the {edge} edge")
+    for line in problems:
+        print(f"lna_core: port: {line}")
+    if problems or set(found) != set(PORTS):
+        raise SystemExit(f"lna_core: ports off their edges, or labels {sorted(set(found) - set(PORTS))} not in the table")
+    print(f"lna_core: {len(PORTS)} ports labelled on their edges")
+
+
 def main():
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     check_currents(CURRENTS)
     load_kit()
     print("lna_core: placing PCells and wiring")
     drawing = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(OUTPUT))
+    check_ports(drawing)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(output))
     box = drawing.top.bbox()
-    print(f"lna_core: wrote {OUTPUT}, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    print(f"lna_core: wrote {output}, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
 
 
 if __name__ == "__main__":
