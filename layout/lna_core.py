@@ -28,7 +28,7 @@ SIZES = {
     "Mhp": dict(w=0.15, l=2, ng=1),
     "Mhn": dict(w=0.15, l=10, ng=1),
     "Mcs": dict(w=48, l=0.13, ng=12),
-    "Mcd": dict(w=24, l=0.13, ng=6),
+    "Mcd": dict(w=21, l=0.13, ng=6),
     "Mct": dict(w=0.3, l=20, ng=1),
     "Rf2": dict(w=4, l=1.43),
     "Rf1": dict(w=4, l=1.69),
@@ -62,7 +62,7 @@ RF_UNITS = [
 # the bias block on the left, the mixer below the canceller, the supply on the right and the ground below
 PORTS = {
     "rfin": ("left", "tm2"),
-    "fb": ("left", "tm2"),
+    "fb": ("left", "m3"),
     "en": ("left", "m3"),
     "ib1": ("left", "m5"),
     "ib2": ("left", "m5"),
@@ -180,10 +180,9 @@ CURRENTS = {
     "ib2 line": segment(IB2, "m3", 0.5, at=(40.0, 8.45), cuts_at=(5.3, 8.45), via3=1, via4=1),
     "ibp line": segment(IBP, "m3", 0.5, at=(40.0, 9.45), cuts_at=(5.3, 9.45), via3=1, via4=1),
     "ibp crossing": segment(IBP, "m4", 0.6, at=(60.46, 12.0), cuts_at=(60.46, 9.45), via3=1),
-    "out pin": segment(MP_CURRENT - M3_CURRENT, "m4", 0.6, at=(133.78, -4.0)),
+    "out pin": segment(MP_CURRENT - M3_CURRENT, "m3 m4", 1.6, at=(134.28, -4.0), via3=90),
     "rfin pin": segment(0.0, "tm2", 2.0, at=(10.0, 56.0), cuts_at=(25.73, 56.0), topvia2=1),
-    "fb riser": segment(0.0, "m4", 0.6, at=(21.0, 53.5), cuts_at=(21.0, 55.16), via3=3),
-    "fb pin": segment(0.0, "tm2", 2.0, at=(10.0, 51.9), cuts_at=(19.0, 51.9), topvia2=1),
+    "fb pin": segment(0.0, "m2 m3", 1.3, at=(3.0, 55.16)),
 
     # rfin precharge; it carries a pulse of up to 9 mA for under 2 us after power-up (function testbench
     # at fast_hot_wcs) and no current in operation, and the kit's limits are for DC over eleven years
@@ -1209,10 +1208,10 @@ def build():
     x = rfin_x
     rfin_pad = c1.frame("bottom", x - 0.82, 1.2, x + 0.82, 3.1)
     d.box("tm1", *c1.frame("bottom", x - 1.5, -2.0, x + 1.5, 3.2))
-    d.stack("m3", "m4", x - 1.0, strap[1], x + 1.0, strap[3])
+    d.stack("m3", "m4", x - 1.0, strap[1], x + 1.0, strap[3] + 0.7)
 
     # climb on TopMetal1 from just over the strap, far above the switch row and the Rf straps
-    landing = (x - 0.82, strap[3] + 0.3, x + 0.82, strap[3] + 1.6)
+    landing = (x - 0.82, strap[3] + 0.3, x + 0.82, strap[3] + 3.3)
     d.box("m4", landing[0], strap[1], landing[2], landing[3])
     d.box("m5", *landing)
     d.cuts("via4", landing[0] + 0.05, landing[1] + 0.05, landing[2] - 0.05, landing[3] - 0.05)
@@ -1352,7 +1351,8 @@ def build():
     d.stack("m1", "m4", gp_x - 0.3, gp_head[1] - 0.1, gp_x + 0.3, gp_head[3] + 0.1)
     strap = prow.shape("strap", "gp")
     turn = strap[1] + 0.9
-    d.box("m4", gp_x - 0.3, turn, gp_x + 0.3, gp_pad[3])
+    # gp and Cp's vdd side run wide, because their resistance sits in series with Cp
+    d.box("m4", gp_x - 0.6, turn, gp_x + 1.2, gp_pad[3])
     d.box("m4", strap[2] - 1.0, turn, gp_x + 0.3, turn + 0.6)
     d.box("m3", strap[2] - 1.0, strap[1], strap[2] - 0.2, turn + 0.6)
     d.stack("m3", "m4", strap[2] - 1.0, turn, strap[2] - 0.2, turn + 0.6)
@@ -1441,7 +1441,7 @@ def build():
     if island[1] + 0.3 > gp_turn:
         raise SystemExit("lna_core: the q island runs into the gp line")
     q_line = (island[0], island[0] + CURRENTS["q line"].width)
-    timer_x = precharge_timer(d, m2_strap, vdd_low - 0.6, island)
+    timer_x = precharge_timer(d, m2_strap, vdd_low - 1.15, island)
     vdd_bar = switch.shape("bar", "vdd_sw")
     column_y = max(r3_head[3], g3_head[3]) + 1.5
     switch_x, precharge_ring, drop_x = precharge_switch(d, switch_ring[2] + 0.6, column_y, vdd_bar, c1, q_line)
@@ -1475,6 +1475,12 @@ def build():
     for x0, x1 in sorted(quiet) + [(strap[2] + 1.0, strap[2] + 1.0)]:
         for piece in parts(start, min(x0 - 1.0, strap[2])):
             d.box("m5", *piece)
+
+        # TopMetal1 over each Metal5 run, short of the TopMetal1 gate routes, to cut the supply resistance
+        for piece in parts(start + 0.7, min(x0 - 1.7, strap[2])):
+            if piece[2] - piece[0] > 1.7:
+                d.box("tm1", *piece)
+                d.cuts("topvia1", piece[0] + 0.42, piece[1] + 0.42, piece[2] - 0.42, piece[3] - 0.42)
         start = x1 + 1.0
     start = strap[0]
     for x0, x1 in sorted(crossings) + [(strap[2] + 0.3, strap[2] + 0.3)]:
@@ -1527,7 +1533,8 @@ def build():
     # take vdd from the bottom of Cp down the right edge
     vdd_x = column + 4.0
     vdd_pad = cp.bottom("right", cp.mim[1] + 20.0, reach=vdd_x + 0.9 - cp.mim[2])
-    d.box("m4", vdd_x - 0.3, vdd_low, vdd_x + 0.3, vdd_pad[3])
+    d.box("m4", vdd_x - 1.2, vdd_low, vdd_x + 0.8, vdd_pad[3])
+    d.box("m5", vdd_x - 1.2, vdd_high - 0.5, vdd_x + 0.8, cp.plate[1] + 0.5)
 
     # take the ports to the cell's edges
     frame = d.top.dbbox()
@@ -1538,12 +1545,13 @@ def build():
         d.box("m5", left, low, hop + 0.3, high)
         d.label("m5", net, left, low, left + 0.6, high)
 
-    # out on Metal4 from the end of the out bar down beside the vss strap
+    # out on Metal3 and Metal4 from the end of the out bar down beside the vss strap
     width = CURRENTS["out pin"].width
-    low = out_bar[1] - 0.3
     x = m2_strap[2] + 1.5 + width / 2
-    d.box("m4", out_bar[2] - 0.3, low, x + width / 2, low + width)
-    d.box("m4", x - width / 2, bottom, x + width / 2, low + width)
+    for metal in ("m3", "m4"):
+        d.box(metal, out_bar[2] - 0.3, out_bar[1], x + width / 2, out_bar[3])
+        d.box(metal, x - width / 2, bottom, x + width / 2, out_bar[3])
+    d.cuts("via3", x - width / 2 + 0.05, bottom + 0.05, x + width / 2 - 0.05, out_bar[3] - 0.05, "out pin")
     d.label("m4", "out", x - width / 2, bottom, x + width / 2, bottom + 0.6)
 
     # rfin: a TopVia2 on the tab of C1's top plate below the MIM, TopMetal2 to the left edge
@@ -1553,23 +1561,12 @@ def build():
     d.box("tm2", left, y - half, x + 1.0, y + half)
     d.label("tm2", "rfin", left, y - half, left + 2.0, y + half)
 
-    # fb: Metal4 down from its strap to a TopMetal1 pad between the g1 and rfin tabs, TopMetal2 to the left edge
-    # under rfin's, since the top level returns fb to the pad beside rfin
-    pad = (g1_tab[2] + 1.9, c1.mim[1] - 7.15, g1_tab[2] + 5.9, c1.mim[1] - 5.25)
-    if rfin_x - 1.5 - pad[2] < 1.64:
-        raise SystemExit("lna_core: the fb pad runs into the rfin tab")
-    x, y = pad[2] - 0.9, (pad[1] + pad[3]) / 2
-    d.box("tm1", *pad)
-    d.box("m5", x - 0.5, pad[1] + 0.3, x + 0.5, pad[3] - 0.3)
-    d.wire("m4", "fb riser", x, pad[1] + 0.3, straps["fb"][3])
-    d.cuts("via3", x - 0.25, straps["fb"][1] + 0.05, x + 0.25, straps["fb"][3] - 0.05, "fb riser")
-    d.cuts("via4", x - 0.25, pad[1] + 0.35, x + 0.25, pad[3] - 0.35)
-    d.cuts("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    x = pad[0] + 1.0
-    d.cuts("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45, "fb pin")
-    half = CURRENTS["fb pin"].width / 2
-    d.box("tm2", left, y - half, x + 0.95, y + half)
-    d.label("tm2", "fb", left, y - half, left + 2.0, y + half)
+    # fb: its strap on Metal2 and Metal3 on to the left edge, under rfin's TopMetal2, since the top level
+    # returns fb to the pad beside rfin
+    strap = straps["fb"]
+    for metal in ("m2", "m3"):
+        d.box(metal, left, strap[1], strap[0], strap[3])
+    d.label("m3", "fb", left, strap[1], left + 0.6, strap[3])
 
     # vss from the return's middle down to the bottom edge
     d.label("m5", "vss", port - 1.0, bottom, port + 1.0, return_low + 0.6)

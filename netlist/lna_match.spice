@@ -46,6 +46,6 @@ XMct q vss qm vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ half of a weak pull-up 40 um 
 XMctb qm vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 $ half, two in series so that the pair fits under Ct
 XCt q vss cap_cmim w=36u l=18.8u $ 1 pF holds q low while vdd ramps, long and low to fit below the vdd strap
 XMcs pc q vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ twice the diode, so it drops little of the precharge
-XMcd rfin rfin pc vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 24 um leaves 1.6 mV of stg movement at ff 1.32 V 85 C wcs; 32 um gave 0.9 mV for 0.04 dB more S11
+XMcd rfin rfin pc vdd sg13_lv_pmos w=21u l=0.13u ng=6 $ 21 um leaves 1.8 mV of stg movement at ff 1.32 V 85 C wcs; 24 um gave 1.6 mV for 0.01 dB more S11 at fast_hot
 
 .ends lna_match
