@@ -26,7 +26,7 @@ A CMOS inverter with resistive shunt feedback matches the input. The feedback re
                                 Mp (PMOS current source) --+   (mixer load)   |
                                                                               +
 
-The LNA has no enable pin and no trim. It is on whenever vdd is present, and its bias comes from an on-chip constant-gm beta multiplier that starts by itself.
+The LNA has no trim. Its bias comes from an on-chip constant-gm beta multiplier that starts by itself, and the pin en turns the whole LNA off. With en low, the bias lines are held off, M1p's supply is opened, and rfin is held near its operating level, so that the board capacitor does not have to be charged again at wake-up.
 
 Pins
 ----
@@ -36,11 +36,12 @@ Pin    Direction  DC level                              Function
 =====  =========  ====================================  =============================================
 rfin   input      0.40 to 0.72 V, 0.56 V at tt (A)      RF input, self-biased through Rf1 + Rf2; AC-couple it
 out    output     0.32 to 0.66 V, 0.49 V at tt (B, C)   RF output into the mixer, DC-coupled
+en     input      0 V or vdd                            high enables the LNA, low powers it down; CMOS input, no pull
 vdd    supply     1.08 to 1.32 V                        analog supply, on-die decoupling
 vss    ground     0 V                                   ground and substrate
 =====  =========  ====================================  =============================================
 
-The letters name the runs listed under `Runs`_. The rfin levels are those of the four corners. The out levels cover the corners and the crossings, with the 1 kohm load in place.
+The letters name the runs listed under `Runs`_. The rfin levels are those of the four corners. The out levels cover the corners and the crossings, with the 1 kohm load in place. en must be driven from the same supply as vdd, and never left open. Its input inverters switch near half of vdd, and one threshold sets the whole mode, so a slow edge on en cannot leave the core enabled without its bias.
 
 Operating conditions
 --------------------

@@ -198,3 +198,93 @@ The plan for the Verilog-A model, its fit, the fault that moves a model figure a
      - supply_impedance_error_max_db (0.09 dB at tt)
 
 Lesser finding from the datasheet's two-port testbench: the input match depends on the load at out through S12, and with 50 ohm at out S11 is -10.70 dB at slow_hot against -11.92 dB with the mixer load.
+
+Review of the second-release plan and the redrawn core
+------------------------------------------------------
+
+The first release was read again as an SoC team would place it: the drawn core with wire resistance extracted, its current density at fast_hot against the kit's limits, the kit's antenna deck, the references and guard rings in the layout, and the power-down plan worked by hand. The redrawn core with its power-down pin was then probed net by net against the layout script's current table, run in power-down at seven corners with slow en edges, and run at the nine crossings. The rows below give the failing case, the fix in the design, and the check that covers it now. Unless a row says otherwise, figures come from `signoff run signoff/lna.toml` on the extracted core at commit 242c29d, and the corners are slow_cold / slow_hot / tt / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - With wire resistance extracted, the first release's core gave 11.87 dB of gain and 4.10 dB of NF at slow_hot (12.85 dB and 3.37 dB with capacitance only). The vss rail put 1.33 ohm in M2's source, shared in part with M1n's, and M3's drain had one cut per via level.
+     - serious
+     - Rails on Metal4 and Metal5 straps with cut arrays, vss reaching M2 at its centre, M1n returning on its own strap, Rf heads strapped on Metal2 and Metal3, gate routes on TopMetal1.
+     - `make rc` (rf at slow_hot, wire resistance against capacitance only): 12.48 dB of gain and 3.61 dB of NF with wire resistance against 12.84 and 3.38 dB with capacitance only (0.36 and 0.23 dB, commit 242c29d), so the 0.2 dB aim is still missed; the README says what remains
+   * - R32
+     - At fast_hot the drain of M3, the out bar, the stg riser and both rails were 1.15 to 11 times over the kit's current density.
+     - serious
+     - Every segment's width and cut count from its current at fast_hot, in one table in the layout script, which stops the build on a shortfall.
+     - `make layout` (the table against the kit's limits); `make rules` and the pytest tests (the table against the built GDS, see R47)
+   * - R33
+     - The kit's antenna deck gave ratios of 306 on g1 and 367 on g2 (limit 200), because the Metal5 bottom plates of C1 and C2 reached only gates.
+     - serious
+     - The gates are reached from TopMetal1 through a stack that stands on each gate strap, so the plates join the gates only on the top metal.
+     - `make antenna` in CI (the kit's deck, no marker); a 'tool:' row in `signoff/pending` says that signoff leaves antennas out
+   * - R34
+     - M1r, M2r and Mpr were single fingers in islands of their own, so STI stress could offset the mirror ratios, which the kit's models cannot show.
+     - serious
+     - Each reference finger sits in the diffusion of its device's quarters, between dummy gates on the source rail (see R48).
+     - LVS; the stress terms that `make layout` prints
+   * - R35
+     - M1n and M1p had no guard ring, and M1n's only substrate tie was shared with M2's return.
+     - moderate
+     - A ptap ring around M1n and an ntap ring around M1p, each on its own return.
+     - DRC and LVS (`signoff run signoff/core.toml`); the drawing
+   * - R36
+     - The rppd and rhigh body terminals were on vdd in the schematic and on vss in the layout.
+     - minor
+     - Body terminals on vss in the schematic.
+     - the supply row on the schematic view
+   * - R43
+     - A sleep current read 20 us after en falls would measure M1p charging the board capacitor, not the leakage.
+     - serious
+     - The powerdown testbench starts from the operating point with en low, where the board capacitor is open, so rfin begins at its long-sleep level. M1p's supply switch and the rfin hold keep that level near the operating one.
+     - powerdown rows: sleep current SLEEPFIGURES uA
+   * - R46
+     - Pulling g3 low while RB3 stays on vdd would draw 14 to 24 uA through RB3 in power-down.
+     - moderate
+     - RB3's top end is driven by an inverter from en.
+     - planted fault rb3_top_on_vdd (RB3 on vdd in both views), caught by the row powerdown_current
+   * - R47
+     - The stg bars under M1n were 0.4 um of Metal3 carrying 0.95 mA at fast_hot (limit 0.80 mA), and the table's test checked the table's numbers, never the drawing.
+     - serious
+     - Each drain bar is sized for the jumpers on each side of its riser (M1n bars 0.65 um for 1.19 mA). Every table entry names the place of its segment, and `layout/check_currents.py` compares the drawn width and the cut count of each array with the entry, both ways.
+     - `make rules`; pytest cases on the built core (passes), with a narrowed, a widened and a removed bar (each fails)
+   * - R48
+     - Each reference was a three-gate island 0.8 um from its quarters, with a stress term 1/(SA+L/2) + 1/(SB+L/2) of 2.19 /um against 0.64 /um for an M2 finger.
+     - serious
+     - Each reference finger is drawn in the diffusion of its quarters with a dummy gate on the source rail on each side, and the end dummies abut the outer quarters.
+     - `make layout` prints the stress terms: M1r 0.325 /um against its quarters' 0.349 /um (-6.9%), M2r 0.261 against 0.256 (+1.7%), Mpr 0.258 against 0.246 (+4.9%); LVS
+   * - R49
+     - Msw's comment gave about 1 ohm and a leakage near 1 uA, and the sleep current at slow_cold was said to be under 1 nA.
+     - minor
+     - The comments give what the runs give: 2.45 ohm at tt and 3.44 ohm at slow_hot with about 0.5 ohm of metal, 0.2 uA of leakage, and 0.40 uA of sleep current at slow_cold.
+     - powerdown rows; `make rc`
+   * - R50
+     - The vdd strap under M1p was narrower than its table entry, and out, ib1, ib2 and ibp ended inside the cell. The rfin landing could not take a TopVia2.
+     - minor
+     - A table entry for every strap section, the vdd pin at the end of the strap from which the current does not cross the narrow section, and every port on the cell edge on the metal that the top level will use (rfin on TopMetal2, fb and en on Metal3, ib1, ib2 and ibp on Metal5, all at the left edge; out on Metal4 and vss on Metal5 at the bottom; vdd on Metal5 at the right).
+     - `make layout` (the port table checked while drawing); `make rules`
+   * - R51
+     - The bias let go near 0.97 V of en at fast_hot, while the en inverters switch near 0.7 V, so a 10 us en edge stretched the wake-up to 8.4 us after en's half level in the review's run (7.20 us in the powerdown testbench's slow-edge run at fast_hot, bias of commit 9dbd0e1).
+     - minor
+     - Every hold of the bias hangs on its input inverter, which has the size of the core's, so one threshold sets the mode.
+     - powerdown testbench, a third wake on a 10 us en edge counted from en's half level, in the row wake_up: SLOWWAKE us
+   * - R52
+     - The sleep reading's drift guard (0.1 mV over 2 us) admitted 0.5 uA into the board capacitor, and a failed operating point would have passed unnoticed.
+     - minor
+     - The guard is 5 uV over the 2 us window, and the measurement fails when the log has no initial transient solution or shows a transient operating point.
+     - measurement tests (2 uV passes, 10 uV fails, a log with a transient operating point fails, a missing log fails)
+   * - R53
+     - After a 1 us supply ramp the function testbench read no figure at sf 1.32 V 85 C and at ff 1.32 V 85 C wcs, because stg still moved 5.09 and 7.95 mV before the tone. `make crossings` did not build the model and exited 0 with failed runs.
+     - moderate
+     - A switched PMOS diode on rfin, released by an RC about 4 us after the ramp, charges the board capacitor at power-up. `make crossings` depends on the model and exits non-zero after recording a failed run.
+     - the crossings run (CROSSFIGURES); crossings tests
