@@ -39,6 +39,12 @@ CORRECTIONS = 3
 CORRECTION_TOLERANCE_DB = 0.05
 
 NGSPICE_MINUTES = 10
+# ngspice's shunt from every node to ground: the first Newton step of the
+# extracted core was singular at tt at the middle nodes of the Rf1 unit
+# pairs, in the decks with the 8 nH source and with the other loads. 1 Tohm
+# carries 1 pA at 1 V; it moved the input noise behind the inductor by
+# 0.003% at tt.
+RSHUNT = 1e12
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal|.*simulation interrupted|.*timestep too small|"
                            r".*singular matrix|.*no convergence)", re.IGNORECASE)
 
@@ -75,6 +81,7 @@ def device_lines(root, card):
 
 def circuit(root, card, source):
     return [
+        f".option rshunt={RSHUNT:g}",
         *device_lines(root, card),
         "",
         "* supply through the bondwire",
