@@ -202,7 +202,7 @@ Lesser finding from the datasheet's two-port testbench: the input match depends 
 Review of the second-release plan and the redrawn core
 ------------------------------------------------------
 
-The first release was read again as an SoC team would place it: the drawn core with wire resistance extracted, its current density at fast_hot against the kit's limits, the kit's antenna deck, the references and guard rings in the layout, and the power-down plan worked by hand. The redrawn core with its power-down pin was then probed net by net against the layout script's current table, run in power-down at seven corners with slow en edges, and run at the nine crossings. The rows below give the failing case, the fix in the design, and the check that covers it now. Unless a row says otherwise, figures come from `signoff run signoff/lna.toml` on the extracted core at commit 242c29d, and the corners are slow_cold / slow_hot / tt / fast_hot.
+The first release was read again as an SoC team would place it: the drawn core with wire resistance extracted, its current density at fast_hot against the kit's limits, the kit's antenna deck, the references and guard rings in the layout, and the power-down plan worked by hand. The redrawn core with its power-down pin was then probed net by net against the layout script's current table, run in power-down at seven corners with slow en edges, and run at the nine crossings. The rows below give the failing case, the fix in the design, and the check that covers it now. Unless a row says otherwise, figures come from `signoff run signoff/lna.toml` on the extracted core at commit ff3609c, and the corners are slow_cold / slow_hot / tt / fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +217,7 @@ The first release was read again as an SoC team would place it: the drawn core w
      - With wire resistance extracted, the first release's core gave 11.87 dB of gain and 4.10 dB of NF at slow_hot (12.85 dB and 3.37 dB with capacitance only). The vss rail put 1.33 ohm in M2's source, shared in part with M1n's, and M3's drain had one cut per via level.
      - serious
      - Rails on Metal4 and Metal5 straps with cut arrays, vss reaching M2 at its centre, M1n returning on its own strap, Rf heads strapped on Metal2 and Metal3, gate routes on TopMetal1.
-     - `make rc` (rf at slow_hot, wire resistance against capacitance only): 12.48 dB of gain and 3.61 dB of NF with wire resistance against 12.84 and 3.38 dB with capacitance only (0.36 and 0.23 dB, commit 242c29d), so the 0.2 dB aim is still missed; the README says what remains
+     - `make rc` (rf at slow_hot, wire resistance against capacitance only): 12.47 dB of gain and 3.61 dB of NF with wire resistance against 12.84 and 3.38 dB with capacitance only (0.36 and 0.23 dB, commit ff3609c), so the 0.2 dB aim is still missed; the README says what remains
    * - R32
      - At fast_hot the drain of M3, the out bar, the stg riser and both rails were 1.15 to 11 times over the kit's current density.
      - serious
@@ -247,7 +247,7 @@ The first release was read again as an SoC team would place it: the drawn core w
      - A sleep current read 20 us after en falls would measure M1p charging the board capacitor, not the leakage.
      - serious
      - The powerdown testbench starts from the operating point with en low, where the board capacitor is open, so rfin begins at its long-sleep level. M1p's supply switch and the rfin hold keep that level near the operating one.
-     - powerdown rows: sleep current SLEEPFIGURES uA
+     - powerdown rows: sleep current 0.40 / 0.30 / 0.51 / 1.86 uA, with rfin resting at 0.37 / 0.41 / 0.51 / 0.64 V; the bench refuses a reading while rfin moves more than 5 uV (R52)
    * - R46
      - Pulling g3 low while RB3 stays on vdd would draw 14 to 24 uA through RB3 in power-down.
      - moderate
@@ -267,7 +267,7 @@ The first release was read again as an SoC team would place it: the drawn core w
      - Msw's comment gave about 1 ohm and a leakage near 1 uA, and the sleep current at slow_cold was said to be under 1 nA.
      - minor
      - The comments give what the runs give: 2.45 ohm at tt and 3.44 ohm at slow_hot with about 0.5 ohm of metal, 0.2 uA of leakage, and 0.40 uA of sleep current at slow_cold.
-     - powerdown rows; `make rc`
+     - the comments in `netlist/lna_match.spice`; the powerdown rows (sleep current 0.40 uA at slow_cold)
    * - R50
      - The vdd strap under M1p was narrower than its table entry, and out, ib1, ib2 and ibp ended inside the cell. The rfin landing could not take a TopVia2.
      - minor
@@ -277,7 +277,7 @@ The first release was read again as an SoC team would place it: the drawn core w
      - The bias let go near 0.97 V of en at fast_hot, while the en inverters switch near 0.7 V, so a 10 us en edge stretched the wake-up to 8.4 us after en's half level in the review's run (7.20 us in the powerdown testbench's slow-edge run at fast_hot, bias of commit 9dbd0e1).
      - minor
      - Every hold of the bias hangs on its input inverter, which has the size of the core's, so one threshold sets the mode.
-     - powerdown testbench, a third wake on a 10 us en edge counted from en's half level, in the row wake_up: SLOWWAKE us
+     - powerdown testbench, a third wake on a 10 us en edge counted from en's half level, in the row wake_up: the slow-edge wake takes 3.42 / 6.53 / 1.83 / 1.44 us, and the worst of the three wakes 6.13 / 6.53 / 4.81 / 5.18 us (limit 10 us)
    * - R52
      - The sleep reading's drift guard (0.1 mV over 2 us) admitted 0.5 uA into the board capacitor, and a failed operating point would have passed unnoticed.
      - minor
@@ -287,4 +287,4 @@ The first release was read again as an SoC team would place it: the drawn core w
      - After a 1 us supply ramp the function testbench read no figure at sf 1.32 V 85 C and at ff 1.32 V 85 C wcs, because stg still moved 5.09 and 7.95 mV before the tone. `make crossings` did not build the model and exited 0 with failed runs.
      - moderate
      - A switched PMOS diode on rfin, released by an RC about 4 us after the ramp, charges the board capacitor at power-up. `make crossings` depends on the model and exits non-zero after recording a failed run.
-     - the crossings run (CROSSFIGURES); crossings tests
+     - `make crossings` (commit 242c29d): every row met and every testbench gave its figures at all nine crossings; before the tone, rfin, the tap and stg move at most 1.54 mV at sf 1.32 V 85 C and 1.82 mV at ff 1.32 V 85 C wcs (5.09 and 7.95 mV before the fix), and the wake-up at the latter takes 6.68 us (7.64 us before); the crossings tests (a failed run gives a non-zero exit after the record is written, and the target needs the model)

@@ -193,8 +193,12 @@ Wire resistance after the ports moved to the cell edges
 -------------------------------------------------------
 With every port on the cell edge and the vdd pin at the right end of its strap, `make rc` gave 12.121 dB of gain and 3.758 dB of NF at slow_hot with wire resistance, against 12.860 and 3.372 dB with capacitance only (extracted core, layout of commit 25ca5a0): 0.74 and 0.39 dB. The supply current now crossed the whole vdd strap, fb reached its TopMetal2 pin through a 0.6 um Metal4 riser and one TopVia2, and rfin's climb to TopMetal1 and the gp and Cp paths had few cuts. TopMetal1 now runs over the Metal5 pieces of the vdd strap, the right-edge vdd riser is 2 um wide with Metal5 beside it, gp and Cp's vdd side are wider, rfin's landing holds more TopVia1 cuts, fb's strap runs on Metal2 and Metal3 to a Metal3 port at the left edge, and out leaves on Metal3 and Metal4 1.6 um wide. Shorting one net's wire resistance at a time in the extracted netlist of that change showed no net in control (vdd 0.074 dB, out 0.055, stg 0.051, vp 0.045, rfin 0.042, fb 0.040, vss 0.022, gp 0.019, g1 0.018, g2 0.011, g3 0.007). A thicker fb strap on Metal2 to Metal4 took 0.02 dB more off the wire-resistance gap but cost 0.022 dB of S11 at fast_hot, and three TopVia2 cuts on the rfin pin changed nothing, so both were left out. On the capacitance-only view the change cost 0.007 dB of gain at slow_hot (12.845 to 12.838 dB) and 0.006 dB of S11 at fast_hot. The precharge diode Mcd went from 24 to 21 um, which gave that S11 back (-11.283 to -11.288 dB at fast_hot, rf testbench, extracted core), while stg moves 1.82 mV instead of 1.60 mV before the tone at ff, 1.32 V, 85 C, wcs (function testbench of the crossings configuration, extracted core).
 
-After that repair, `make rc` gave 12.476 dB of gain and 3.612 dB of NF at slow_hot with wire resistance, against 12.838 and 3.385 dB with capacitance only (rf testbench at slow_hot, extracted core, commit 242c29d): 0.36 and 0.23 dB, so the 0.2 dB aim of the plan is still missed. The three attempts on this aim are recorded above: the first redraw (0.34 and 0.37 dB), the strapped Rf heads and TopMetal1 gate routes (0.19 and 0.20 dB, before the ports moved to the cell edges), and this repair of the edge ports (0.74 and 0.39 dB before it). What remains is spread over the supply, out, stg, vp, rfin and fb nets, none above 0.08 dB, and lies mostly in the long straps that bring every port to its edge of the cell.
+After that repair, `make rc` gave 12.475 dB of gain and 3.612 dB of NF at slow_hot with wire resistance, against 12.838 and 3.385 dB with capacitance only (rf testbench at slow_hot, extracted core, commit ff3609c, whose layout is that of 242c29d): 0.36 and 0.23 dB, so the 0.2 dB aim of the plan is still missed. The three attempts on this aim are recorded above: the first redraw (0.34 and 0.37 dB), the strapped Rf heads and TopMetal1 gate routes (0.19 and 0.20 dB, before the ports moved to the cell edges), and this repair of the edge ports (0.74 and 0.39 dB before it). What remains is spread over the supply, out, stg, vp, rfin and fb nets, none above 0.08 dB, and lies mostly in the long straps that bring every port to its edge of the cell.
 
 Model testbench singular at tt
 ------------------------------
 The first `signoff run signoff/lna.toml` on the final core (commit 242c29d with the documents of 0b5ea6a) gave no model figure at tt: in the deck that reads the noise behind the 8 nH source, ngspice's first Newton step of the operating point found a singular matrix at the middle node of an Rf1 unit pair, and the bench refuses any log with "singular matrix" in it, even though ngspice went on by gmin stepping. The rows model_gain and model_s11 therefore had no value at tt, and the planted fault pad_capacitance_units_model could not be judged, so the verdict was SIGNOFF FAIL. The same deck at the other three corners was regular. A 1 Tohm shunt in that deck alone moved the failure to the deck with the other loads, where the operating points after each load change were singular at two such nodes (model testbench at tt). Every deck of the model testbench now sets ngspice's rshunt to 1 Tohm at every node (1 pA at 1 V). It moved the input noise behind the inductor by 0.003% at tt (that deck run by hand with and without the option). The bench still fails on any singular matrix.
+
+Locked rows with less margin than at the start of the step
+----------------------------------------------------------
+The step was to repair the redrawn core without any locked row losing margin, and four rows did lose some. Against the start of the step (commit 9411147, rf, supply and stability at the four corners with `signoff sim`, extracted core), the final core (commit ff3609c) gives S11 of -11.24 dB at slow_hot instead of -11.41 dB, a gain of 12.84 dB at slow_hot instead of 12.87 dB, an NF of 3.38 dB instead of 3.37 dB, and a phase margin of 92.1 deg at slow_cold instead of 92.3 deg. On the schematic S11 at slow_hot went from -12.14 to -12.02 dB, and the function testbench's gain at slow_hot from 14.47 to 14.42 dB (extracted core). IIP3 (-3.75 dBm on the schematic and -3.20 dBm extracted at slow_hot) and the supply margin (12.78 dB) held. The precharge diode, added for the settling at the fast, hot crossings, costs about 0.12 dB of S11 through its off-state capacitance on rfin, and the straps that bring rfin, fb, out and vdd to the cell edges cost the rest. A smaller diode gives S11 back only slowly (24 to 21 um returned 0.005 dB) while the settling worsens (1.60 to 1.82 mV), and a thicker fb strap cost S11 as well, so the margins stand as they are and the README states them. Every row still meets its limit at every corner and crossing.
