@@ -168,7 +168,7 @@ Power-on and start-up
 
 The beta multiplier has its own start-up device, and the LNA needs no power-on sequence. Tie en to vdd, or drive it from a digital output on the same supply. The startup testbench ramps vdd four ways, with en following vdd through 1 kohm, and reads every bias current, out and the supply current 20 us after each event. At tt on the extracted core (run B) the bias current ib1 passes 10 uA when vdd reaches 0.46 V and 90% of its final value at 0.90 V on the 100 us ramp. After a 100 ns ramp, out is within 5 mV of its final 0.506 V after 5.6 us. After a 2 us drop to 0.4 V it is back within 5 mV 1.3 us after vdd returns, and after a 10 us pause at 0.7 V it is within 5 mV 4.2 us after the ramp ends. The final currents are 169.4 uA (ib1), 225.8 uA (ib2) and 212.2 uA (ibp).
 
-At power-up the 10 nF board capacitor at rfin has to charge to the inverter's self-bias level. A PMOS diode from rfin to vdd, switched on while a 1 pF timing capacitor holds its switch's gate low, charges it within about 3 us, and lets go about 4 us after the ramp, when a weak pull-up has charged the timing capacitor. After that, Rf1 + Rf2 finish the settling. In the function testbench, whose tone starts 10 us after the start of a 1 us supply ramp, rfin, the tap and stg move at most 1.82 mV in the 500 ns before the tone at every corner and crossing (runs B and C). You should allow 10 us after the supply is up before you rely on the gain. The diode's off-state capacitance costs about 0.12 dB of S11 at fast_hot (rf testbench, schematic).
+At power-up the 10 nF board capacitor at rfin has to charge to the inverter's self-bias level. A PMOS diode from rfin to vdd, switched on while a 1 pF timing capacitor holds its switch's gate low, charges it within about 3 us, and lets go about 4 us after the ramp, when a weak pull-up has charged the timing capacitor (function testbench on the schematic, recorded with the design failures). After that, Rf1 + Rf2 finish the settling. In the function testbench, whose tone starts 10 us after the start of a 1 us supply ramp, rfin, the tap and stg move at most 1.82 mV in the 500 ns before the tone at every corner and crossing (runs B and C). You should allow 10 us after the supply is up before you rely on the gain. The diode's off-state capacitance costs about 0.12 dB of S11 at fast_hot (rf testbench, schematic).
 
 .. figure:: startup_tt.png
 

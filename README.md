@@ -26,7 +26,7 @@ A CMOS inverter with resistive shunt feedback matches the input. Its feedback re
 
 M1n is AC-coupled through C1 and mirrors the bias current ib1 through M1r, while M1p is self-biased through Rf1 + Rf2. The constant-gm bias is built from one finger of M2 with K = 64, so it holds the transconductance of M2 itself, not of a long-channel unit. A replica of the follower (M3r, gate at vdd like g3) holds the drains of M2r and of the bias unit at out's DC level, so the mirrors see the drain voltage of the devices that they set. Each reference has four fingers interleaved with its device in the drawn core. Mp supplies most of M2's current at out, so M3 runs at a lower current and gm2/gm3 is about 2.3. Mp's gate is filtered to vdd, so that its gm does not turn supply ripple into output current.
 
-The pin en powers the LNA down. In the core, one input inverter on en drives every hold: M1p's supply switch Msw opens, RB3's top end falls so that M3 turns off, and a 0.3 uA diode and sink hold rfin near its operating level, so that the 10 nF board capacitor is still charged at wake-up. In the bias, a second inverter stage from the bias's own input inverter, of the core's size, holds every PMOS gate at vdd, so one threshold sets the whole mode. At power-up, a PMOS diode from rfin to vdd, switched by a 1 pF timing capacitor and a weak pull-up, charges the board capacitor for about 4 us and then lets go, so that rfin, the tap and stg move less than 2 mV in the 500 ns before the function testbench applies its tone, 10 us after the start of its 1 us supply ramp.
+The pin en powers the LNA down. In the core, one input inverter on en drives every hold: M1p's supply switch Msw opens, RB3's top end falls so that M3 turns off, and a 0.3 uA diode and sink hold rfin near its operating level, so that the 10 nF board capacitor is still charged at wake-up. In the bias, a second inverter stage from the bias's own input inverter, of the core's size, holds every PMOS gate at vdd, so one threshold sets the whole mode. At power-up, a PMOS diode from rfin to vdd, switched by a 1 pF timing capacitor and a weak pull-up, charges the board capacitor for about 4 us and then lets go (schematic runs recorded in `doc/failures.rst`), so that rfin, the tap and stg move less than 2 mV in the 500 ns before the function testbench applies its tone, 10 us after the start of its 1 us supply ramp (1.82 mV at worst, function testbench on the extracted core at the corners in the signoff run of ff3609c and at the crossings of 242c29d).
 
 ![Drawn core lna_core, 171.7 x 182.2 um](doc/lna_core_layout.png)
 
@@ -132,7 +132,7 @@ Two commands do all the work:
 | `make run` | compiles the model, runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (rf, iip3, supply, function, stability, startup, powerdown and model, with the extracted core) side by side, one ngspice run a core on `JOBS` cores (the machine's count by default), each in its own run folder under `build/signoff/run`, and prints their figures; then the device figures on the schematic |
 | `make test` | compiles the model, runs the Python tests (pytest), draws the core, runs `layout/rules.py`, `layout/check_currents.py` and the kit's antenna deck on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
 
-`make run` took 6.7 minutes (404 seconds) on 8 cores in a fresh clone at commit ff3609c, most of it in the model testbench, which runs the transistors, the fit and the model in turn while the other testbenches finish beside it. `make test` is the CI command. Its last whole run measured before this page was written took 33 minutes in a fresh clone with an empty HOME (commit 9411147); the run of the final commit is reported in the issue's closing note. Most of it is `signoff run signoff/lna.toml`, which took 36 minutes on 8 cores here at commit ff3609c: 27 for the 25 rows and 9 for the four planted faults, against 20 seconds for `signoff run signoff/core.toml`. Of the rows' 180 core-minutes, the iip3 testbench takes about 130, because each of its 16 runs (four corners and 12 mismatch samples) is a transient at a 5 ps step, and the model testbench about 21. The faults run side by side, and the planted fault on the model, which runs the model testbench at every corner again, takes 8.8 of their 9 minutes. CI therefore misses the plan's aim of 30 minutes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it and its current table, `make antenna` runs the kit's antenna deck on it, `make rc` runs the rf testbench at slow_hot on the core extracted with wire resistance and then with capacitance only, `make plots` renews the committed plots, `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (31 minutes with 4 runs at once on 8 cores, which other runs shared). These last five are outside CI.
+`make run` took 6.7 minutes (404 seconds) on 8 cores in a fresh clone at commit ff3609c, most of it in the model testbench, which runs the transistors, the fit and the model in turn while the other testbenches finish beside it. `make test` is the CI command. It took 38.7 minutes (2319 seconds) on 8 cores in a fresh clone with an empty HOME at commit 83291a0, whose code is that of ff3609c, and ended green: 353 pytest tests passed, `make rules` and `make antenna` passed, and both configurations gave SIGNOFF PASS. Most of it is `signoff run signoff/lna.toml`, which took 36 minutes on 8 cores here at commit ff3609c: 27 for the 25 rows and 9 for the four planted faults, against 20 seconds for `signoff run signoff/core.toml`. Of the rows' 180 core-minutes, the iip3 testbench takes about 130, because each of its 16 runs (four corners and 12 mismatch samples) is a transient at a 5 ps step, and the model testbench about 21. The faults run side by side, and the planted fault on the model, which runs the model testbench at every corner again, takes 8.8 of their 9 minutes. CI therefore misses the plan's aim of 30 minutes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it and its current table, `make antenna` runs the kit's antenna deck on it, `make rc` runs the rf testbench at slow_hot on the core extracted with wire resistance and then with capacitance only, `make plots` renews the committed plots, `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (31 minutes with 4 runs at once on 8 cores, which other runs shared). These last five are outside CI.
 
 ## Ports
 
@@ -145,7 +145,7 @@ Two commands do all the work:
 
 In `lna`, fb is tied to rfin at the pad, so the feedback return includes the pad route. fb exists as a pin so that the stability testbench can break the loop at the input. lna_bias delivers currents: ib1 and ib2 flow into the core's NMOS references, and ibp flows out of the core's PMOS reference. en is a CMOS input, high for on, driven from the same supply as vdd; it has no pull and must not be left open.
 
-The decoupling uses 137,200 um2 of MIM. With the core (15,669 um2: C1, C2 and C3 14,092, Cp 900 and the precharge's Ct 677) and the bias (1,352 um2), the LNA uses 154,221 um2, 88% of the kit's recommended total per chip (174,800 um2, rule MIM.gR), so a chip that holds the LNA has little MIM left for other blocks. The next step of the second release redesigns the decoupling around MOS gate capacitance.
+The MIM areas below are the sums of the cap_cmim sizes in the netlists. The decoupling uses 137,200 um2 of MIM. With the core (15,669 um2: C1, C2 and C3 14,092, Cp 900 and the precharge's Ct 677) and the bias (1,352 um2), the LNA uses 154,221 um2, 88% of the kit's recommended total per chip (174,800 um2, rule MIM.gR), so a chip that holds the LNA has little MIM left for other blocks. The next step of the second release redesigns the decoupling around MOS gate capacitance.
 
 ## Testbenches
 
@@ -214,4 +214,4 @@ The first release and the second release's first step are built: the core is red
 - bias_startup, decap_supply_rejection and top_s11, the locked rows of the blocks that the whole LNA drawn brings (lna_bias, lna_decap and the top level), not built yet;
 - gain_step, the switched gain step of the last step of the second release, not built yet.
 
-Two aims of the plan, which are not limits, are missed and stated above: gain and NF with wire resistance within 0.2 dB of the capacitance-only figures at slow_hot (0.36 and 0.23 dB), and CI within 30 minutes (the lna configuration alone took 36 minutes at commit ff3609c). Several locked rows hold less margin than at the start of this step (see "Margin against the earlier commits").
+Two aims of the plan, which are not limits, are missed and stated above: gain and NF with wire resistance within 0.2 dB of the capacitance-only figures at slow_hot (0.36 and 0.23 dB), and CI within 30 minutes (38.7 minutes in a fresh clone at commit 83291a0). Several locked rows hold less margin than at the start of this step (see "Margin against the earlier commits").
