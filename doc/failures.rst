@@ -202,3 +202,7 @@ The first `signoff run signoff/lna.toml` on the final core (commit 242c29d with 
 Locked rows with less margin than at the start of the step
 ----------------------------------------------------------
 The step was to repair the redrawn core without any locked row losing margin, and four rows did lose some. Against the start of the step (commit 9411147, rf, supply and stability at the four corners with `signoff sim`, extracted core), the final core (commit ff3609c) gives S11 of -11.24 dB at slow_hot instead of -11.41 dB, a gain of 12.84 dB at slow_hot instead of 12.87 dB, an NF of 3.38 dB instead of 3.37 dB, and a phase margin of 92.1 deg at slow_cold instead of 92.3 deg. On the schematic S11 at slow_hot went from -12.14 to -12.02 dB, and the function testbench's gain at slow_hot from 14.47 to 14.42 dB (extracted core). IIP3 (-3.75 dBm on the schematic and -3.20 dBm extracted at slow_hot) and the supply margin (12.78 dB) held. The precharge diode, added for the settling at the fast, hot crossings, costs about 0.12 dB of S11 through its off-state capacitance on rfin, and the straps that bring rfin, fb, out and vdd to the cell edges cost the rest. A smaller diode gives S11 back only slowly (24 to 21 um returned 0.005 dB) while the settling worsens (1.60 to 1.82 mV), and a thicker fb strap cost S11 as well, so the margins stand as they are and the README states them. Every row still meets its limit at every corner and crossing.
+
+Metal1 space between a ring's tie and a bus of another net
+----------------------------------------------------------
+The drawn core broke M1.e twice (a report on commit 7646a3e, reproduced here with the corrected `layout/rules.py`): at (27.89, 13.56) um M1p's vp bus (Metal1 0.65 um wide) ran 15.7 um beside the lower tie of M1p's ring (0.94 um), and at (25.73, 23.51) um the switch row's vp bus (1.6 um) ran 46.7 um beside the lower tie of the switch ring, both 0.18 um apart against 0.22 um. Both sides are wider than 0.3 um and carry different nets (vp and vdd). Neither `layout/rules.py` nor the kit's deck (`run_drc.py`, full deck and metal1 table, deep and flat) reported them: both measure a wide part against the whole Metal1 layer, and that check passes over a space whose two sides are wide. The script now also measures the wide parts against each other, and its cases include lines and a notch with both sides wide. In the layout script the M1p vp bus starts 0.04 um higher (0.61 um wide) and the switch row's bus 0.04 um higher (1.56 um wide), each 0.22 um above its ring's tie, with the current table changed to match. Lowering the switch ring instead brought its nBuLay to 1.48 um from M1p's ring, against 1.5 um (NBL.b, the kit's full deck), so the ring stays where it was. `signoff run signoff/core.toml` then passed (core_gain 13.49 dB at its worst corner), `make rules` and `make antenna` passed, and the kit's full deck gave no violation other than its global density rules (the least density of Activ, GatPoly, Metal1 to Metal4 and TopMetal2, and the most of Metal5), which it measures over the core alone, a block without fill, as it did on commit 7646a3e.

@@ -136,7 +136,7 @@ CURRENTS = {
     "M1p drain strip": segment(INVERTER / 14, "m2", 0.2, at=(20.71, 16.5), via1=1, via2=1),
     "M1p drain bar": segment(INVERTER * 3 / 14, "m3", 0.4, at=(21.22, 16.5)),
     "M1p source strip": segment(INVERTER / 14, "m1", 0.16, at=(20.2, 14.4), cuts_at=(20.2, 14.7), via1=1),
-    "M1p vp bus": segment(INVERTER / 2, "m1 m2:2.0 m3:2.0", 0.65, at=(20.71, 13.9), via1=33, via2=132),
+    "M1p vp bus": segment(INVERTER / 2, "m1 m2:2.0 m3:2.0", 0.61, at=(20.71, 13.9), via1=33, via2=132),
     "stg spine": segment(0.0, "m4", 0.6, at=(52.36, 30.0), cuts_at=(52.36, 16.5), via3=4),
     "M1n source stack": segment(INVERTER + IB1, cuts_at=(20.0, 0.9), via1=228, via2=2205, via3=2205, via4=2205),
     "M1n vss strap": segment(INVERTER + IB1, "m2:10.7 m3 m4 m5 tm1", 10.2, at=(25.0, -4.0)),
@@ -160,7 +160,7 @@ CURRENTS = {
     # supply switch and its vp and vdd paths
     "switch drain strip": segment(INVERTER / 36, "m1", 0.16, at=(2.85, 25.35)),
     "switch source strip": segment(INVERTER / 36, "m2", 0.2, at=(3.43, 36.5), via1=8, via2=8),
-    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.6, at=(5.0, 24.4), via1=291, via2=291),
+    "switch bus": segment(INVERTER / 2, "m1 m2 m3", 1.56, at=(5.0, 24.4), via1=291, via2=291),
     "vp riser": segment(INVERTER / 2, "m4 m5", 2.0, at=(21.46, 24.0), via3=40, via4=68),
     "vp riser neck": segment(INVERTER / 2, "m5", 1.0, at=(21.46, 17.0)),
     "switch vdd bar": segment(INVERTER, "m3 m4", 4.0, at=(30.0, 36.5), via3=304, via4=304),
@@ -257,6 +257,13 @@ TRACK_PITCH = 1.0
 RING_WIDTH = 1.0
 RING_GAP = 1.0
 
+# the tie PCells draw their Metal1 this far inside the tie (um)
+TIE_METAL_INSET = 0.03
+
+# space beside a Metal1 line wider than 0.3 um over a run above 1 um (M1.e); a ring's tie and a bus of another
+# net beside it are both wide, so they keep at least this space
+M1_WIDE_SPACE = 0.22
+
 # top of the Metal3 gate straps above the active
 STRAP_TOP = 0.45
 
@@ -270,8 +277,9 @@ ABUT = 0.3
 # Metal2 drain jumper length, the shortest 0.2 um wide piece that meets M2.d
 JUMPER = 0.72
 
-# a Metal1 bus under the active for strips dropped onto it inside a ring: its bottom and top, below the base
-DROP = (0.85, 0.2)
+# a Metal1 bus under the active for strips dropped onto it inside a ring: its bottom and top, below the base;
+# its bottom keeps M1.e's space above the ring's tie under it
+DROP = (round(ACTIVE_BASE - TIE_HEIGHT + TIE_METAL_INSET - M1_WIDE_SPACE, 3), 0.2)
 
 # drain bars: centre above the active base (um), the segment that sizes the bar
 BARS = {
@@ -444,10 +452,12 @@ def mos_params(params):
 
 
 class Row:
-    def __init__(self, drawing, kind, y, levels):
+    # bus_foot: the bottom of the row's Metal1 bus above its foot y (um)
+    def __init__(self, drawing, kind, y, levels, bus_foot=0.1):
         self.d = drawing
         self.kind = kind
         self.y = y
+        self.bus_foot = bus_foot
         self.level = {name: index for index, names in enumerate(levels) for name in names}
         self.devices = []
         self.group = 0
@@ -681,7 +691,7 @@ class Row:
         for key, (x0, x1) in self.spans.items():
             kind = key[0]
             if kind == "bus":
-                shape = self.d.box("m1", x0, self.y + 0.1, x1, self.y + BUS_TOP)
+                shape = self.d.box("m1", x0, self.y + self.bus_foot, x1, self.y + BUS_TOP)
                 if key[1] not in self.ringed:
                     self.tie(x0, x1)
                 self.nets.setdefault(("bus", key[1]), []).append(shape)
@@ -1066,8 +1076,13 @@ def build():
     check_bar(prow, "stg_p", risers, INVERTER / 14)
 
     # switch row above the r3 line: M1p's supply switch in its own ring, split for the rfin riser
+    # Its ring's lower tie starts 1.05 um below the row's foot, which keeps its nBuLay 1.5 um (NBL.b) above
+    # M1p's ring. The vp bus above that tie is another net and both are wide, so the bus's Metal1 starts
+    # M1.e's space above the tie's Metal1.
     r3_y = prow.track_y("en")[1] + 0.5
-    switch = Row(d, "p", r3_y + 0.8, [])
+    ring_drop = 1.05
+    bus_foot = round(TIE_HEIGHT - TIE_METAL_INSET - ring_drop + M1_WIDE_SPACE, 3)
+    switch = Row(d, "p", r3_y + 0.8, [], bus_foot)
     switch_left = edge - 0.6
     x = switch_left + RING_WIDTH + RING_GAP + 0.3
     source_bar = ("bar", "vdd", "vdd_sw", "switch source strip")
@@ -1076,7 +1091,7 @@ def build():
         x = quarter["active"][2] + (SWITCH_SPLIT if index == 1 else SWITCH_GAP)
     switch.ringed.add(switch.group)
     switch.route()
-    switch_ring = (switch_left, switch.y - 1.05, quarter["active"][2] + 0.3 + RING_GAP + RING_WIDTH,
+    switch_ring = (switch_left, switch.y - ring_drop, quarter["active"][2] + 0.3 + RING_GAP + RING_WIDTH,
                    switch.base + switch.tallest + STRAP_TOP + 0.5 + RING_WIDTH)
     if switch_ring[2] > spine - 1.3:
         raise SystemExit(f"lna_core: the switch row reaches {switch_ring[2]:.2f} um, next to the stg spine")
@@ -1086,18 +1101,19 @@ def build():
 
     # strap the vp bus on Metal2 and Metal3
     bus = switch.spans[("bus", switch.group)]
-    if BUS_TOP - 0.1 < CURRENTS["switch bus"].width - 1e-6:
+    foot = switch.y + switch.bus_foot
+    if BUS_TOP - switch.bus_foot < CURRENTS["switch bus"].width - 1e-6:
         raise SystemExit("lna_core: the switch bus is narrower than its current needs")
     for metal in ("m2", "m3"):
-        d.box(metal, bus[0], switch.y + 0.1, bus[1], switch.y + BUS_TOP)
+        d.box(metal, bus[0], foot, bus[1], switch.y + BUS_TOP)
     for via in ("via1", "via2"):
-        d.cuts(via, bus[0] + 0.1, switch.y + 0.15, bus[1] - 0.1, switch.y + BUS_TOP - 0.05, "switch bus")
+        d.cuts(via, bus[0] + 0.1, foot + 0.05, bus[1] - 0.1, switch.y + BUS_TOP - 0.05, "switch bus")
 
     # vp risers from the bus down to M1p's vp bus, clear of the stg stacks and the rfin landing
     # Over M1p and its gate strap only a narrow Metal5 neck runs, since wider metal there couples into rfin.
     # At the top, Metal3 pads reach up over the switch fingers to hold more Via3 cuts.
     width, narrow = CURRENTS["vp riser"].width, CURRENTS["vp riser neck"].width
-    landing = (switch.y + 0.1, switch.base + 3.0)
+    landing = (foot, switch.base + 3.0)
     neck = prow.shape("strap", "rfin")[3] + 1.2
     slots = [(vp_span[0], risers[0] - 0.9), (rfin_x + 1.2, risers[1] - 0.9), (risers[1] + 0.9, vp_span[1])]
     for left, right in slots:

@@ -196,6 +196,10 @@ def check_latchup(layout, cell, layers):
 
 # Wide-metal spacing
 
+# an edge without its direction, so that one space found by both checks counts once
+def edge_key(edge):
+    return tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
+
 def check_spacing(layout, cell, layers, rule, layer, width, run, space):
     dbu = layout.dbu
     label = f"{rule} {LAYER_NAMES[layer]}"
@@ -211,11 +215,19 @@ def check_spacing(layout, cell, layers, rule, layer, width, run, space):
         print(f"{label}: no shapes wider than {width:g} um, nothing to check")
         return 0
 
-    # search 1 um past the limit so that a clean space is still measured
+    # search 1 um past the limit so that a clean space is still measured. Two checks: a wide part against any
+    # metal, and wide parts against each other (and a notch between two), since the first check's shielding
+    # drops a space whose both sides are wide: each side's own wide edge lies on its metal edge.
     limit = round(space / dbu)
     reach = space + SEARCH_MARGIN
-    pairs = list(metal.separation_check(wide, round(reach / dbu), False, db.Region.Euclidian, None,
-                                        round(run / dbu) + 1, None).each())
+    projection = round(run / dbu) + 1
+    found = {}
+    for pair in (list(metal.separation_check(wide, round(reach / dbu), False, db.Region.Euclidian, None,
+                                             projection, None).each())
+                 + list(wide.space_check(round(reach / dbu), False, db.Region.Euclidian, None,
+                                         projection, None).each())):
+        found.setdefault(tuple(sorted((edge_key(pair.first), edge_key(pair.second)))), pair)
+    pairs = list(found.values())
     print(f"{label}: {plural(wide.count(), 'shape')} wider than {width:g} um")
     if not pairs:
         print(f"{label}: no space under {reach:g} um beside them over a run above {run:g} um")

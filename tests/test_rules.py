@@ -83,6 +83,13 @@ def test_counts_and_tie_identification(cases):
     assert re.search(r"^VIOLATION LU\.b Activ at \(24\.\d+, 0\.\d+\): N\+ 24\.000 um", output, re.MULTILINE)
 
 
+@pytest.mark.parametrize("name", ["m1e_both_wide_0p180", "m1e_notch_0p200", "m4f_both_wide_0p595"])
+def test_space_between_wide_lines_counted_once(cases, name):
+    print(f"{name}: one space between two wide parts is one violation")
+    output = run(cases / f"{name}.gds").stdout
+    assert len(re.findall(r"^VIOLATION", output, re.MULTILINE)) == 1
+
+
 def test_tie_inside_nwell_is_no_tie(cases):
     print("p+ Activ inside NWell is no substrate tie")
     output = run(cases / "lub_tie_in_nwell.gds").stdout

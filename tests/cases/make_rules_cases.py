@@ -38,6 +38,13 @@ def beside(layer, width, space, run, neighbour=0.2, margin=2.0):
             (layer, margin, width + space, margin + run, width + space + neighbour)]
 
 
+# U of two wide arms over run, a notch of space between them, joined at the left end
+def notch(layer, width, space, run, margin=2.0):
+    length = run + margin
+    return [(layer, 0, 0, length, width), (layer, 0, width + space, length, 2 * width + space),
+            (layer, 0, 0, margin, 2 * width + space)]
+
+
 def case(name, verdict, shapes, values=None, violations=()):
     return {"name": name, "verdict": verdict, "shapes": shapes,
             "values": values or {}, "violations": sorted(violations)}
@@ -72,6 +79,16 @@ CASES = [
     case("m1e_run_1p000", "pass", beside("metal1_drw", 0.5, 0.2, 1.0)),
     case("m1e_run_1p005", "fail", beside("metal1_drw", 0.5, 0.2, 1.005), {"M1.e Metal1": 0.2}, ["M1.e Metal1"]),
 
+    # Metal1 lines both wider than 0.3 um: a ring's tie (0.94 um) beside a bus (0.65 um), and a notch
+    case("m1e_both_wide_0p180", "fail", beside("metal1_drw", 0.94, 0.18, 15, 0.65), {"M1.e Metal1": 0.18},
+         ["M1.e Metal1"]),
+    case("m1e_both_wide_0p215", "fail", beside("metal1_drw", 0.5, 0.215, 2, 0.5), {"M1.e Metal1": 0.215},
+         ["M1.e Metal1"]),
+    case("m1e_both_wide_0p220", "pass", beside("metal1_drw", 0.94, 0.22, 15, 0.65), {"M1.e Metal1": 0.22}),
+    case("m1e_both_wide_run_1p000", "pass", beside("metal1_drw", 0.5, 0.2, 1.0, 0.5)),
+    case("m1e_notch_0p200", "fail", notch("metal1_drw", 0.5, 0.2, 4), {"M1.e Metal1": 0.2}, ["M1.e Metal1"]),
+    case("m1e_notch_0p225", "pass", notch("metal1_drw", 0.5, 0.225, 4), {"M1.e Metal1": 0.225}),
+
     # Metal1 beside a line wider than 10 um
     case("m1f_space_0p595", "fail", beside("metal1_drw", 12, 0.595, 12),
          {"M1.e Metal1": 0.595, "M1.f Metal1": 0.595}, ["M1.f Metal1"]),
@@ -89,6 +106,13 @@ CASES = [
     case("m4e_run_0p995", "pass", beside("metal4_drw", 0.5, 0.22, 0.995)),
     case("m4e_run_1p005", "fail", beside("metal4_drw", 0.5, 0.22, 1.005), {"M4.e Metal4": 0.22}, ["M4.e Metal4"]),
 
+    # Metal2 to Metal5 lines both wider than 0.39 um
+    case("m2e_both_wide_0p235", "fail", beside("metal2_drw", 0.5, 0.235, 2, 0.5), {"M2.e Metal2": 0.235},
+         ["M2.e Metal2"]),
+    case("m2e_both_wide_0p245", "pass", beside("metal2_drw", 0.5, 0.245, 2, 0.5), {"M2.e Metal2": 0.245}),
+    case("m5e_both_wide_0p235", "fail", beside("metal5_drw", 0.8, 0.235, 2, 0.8), {"M5.e Metal5": 0.235},
+         ["M5.e Metal5"]),
+
     # Metal2 to Metal5 beside a line wider than 10 um
     case("m5f_space_0p595", "fail", beside("metal5_drw", 12, 0.595, 12), {"M5.f Metal5": 0.595}, ["M5.f Metal5"]),
     case("m5f_space_0p605", "pass", beside("metal5_drw", 12, 0.605, 12), {"M5.f Metal5": 0.605}),
@@ -96,6 +120,9 @@ CASES = [
     case("m2f_width_10p005", "fail", beside("metal2_drw", 10.005, 0.5, 12), {"M2.f Metal2": 0.5}, ["M2.f Metal2"]),
     case("m3f_run_9p995", "pass", beside("metal3_drw", 12, 0.5, 9.995), {"M3.e Metal3": 0.5}),
     case("m3f_run_10p005", "fail", beside("metal3_drw", 12, 0.5, 10.005), {"M3.f Metal3": 0.5}, ["M3.f Metal3"]),
+    case("m4f_both_wide_0p595", "fail", beside("metal4_drw", 12, 0.595, 12, 12), {"M4.f Metal4": 0.595},
+         ["M4.f Metal4"]),
+    case("m4f_both_wide_0p605", "pass", beside("metal4_drw", 12, 0.605, 12, 12), {"M4.f Metal4": 0.605}),
 
     # TopMetal2 beside a line wider than 5 um
     case("tm2_space_4p995", "fail", beside("topmetal2_drw", 6, 4.995, 52, 2),
@@ -107,6 +134,8 @@ CASES = [
     case("tm2_run_50p000", "pass", beside("topmetal2_drw", 6, 4, 50, 2)),
     case("tm2_run_50p005", "fail", beside("topmetal2_drw", 6, 4, 50.005, 2),
          {"TM2.bR TopMetal2": 4.0}, ["TM2.bR TopMetal2"]),
+    case("tm2_both_wide_4p995", "fail", beside("topmetal2_drw", 6, 4.995, 52, 6),
+         {"TM2.bR TopMetal2": 4.995}, ["TM2.bR TopMetal2"]),
     case("tm2_inductor", "pass", beside("topmetal2_drw", 6, 4, 52, 2) + [("ind_drw", -1, -1, 57, 13)]),
 
     # Narrow metal on every layer

@@ -170,7 +170,7 @@ Every testbench uses a noiseless 50 ohm source whose noise is added at 290 K in 
 
 ## Layout
 
-`layout/lna_core.py` places the kit's PCells and draws every wire by hand, and `make layout` runs it into `build/gds/lna_core.gds`. Its size table at the top follows the schematic's instances. `signoff/core.toml` (kind analog) runs the kit's DRC, LVS against `netlist/lna_core.spice` and the extraction, and holds the row core_gain. `layout/rules.py` measures two of the kit's rules on the GDS with layer numbers read from the kit. LU.b is measured from every point of each N+ area outside an NWell to the nearest substrate tie (20 um at most), which is stricter than the kit's own deck, which passes an N+ strip whose far end is beyond 20 um. The wide-metal spacing is 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a run above 1 um, 0.6 um where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. Its tests build small GDS cases with `tests/cases/make_rules_cases.py`, just inside and just outside each distance.
+`layout/lna_core.py` places the kit's PCells and draws every wire by hand, and `make layout` runs it into `build/gds/lna_core.gds`. Its size table at the top follows the schematic's instances. `signoff/core.toml` (kind analog) runs the kit's DRC, LVS against `netlist/lna_core.spice` and the extraction, and holds the row core_gain. `layout/rules.py` measures two of the kit's rules on the GDS with layer numbers read from the kit. LU.b is measured from every point of each N+ area outside an NWell to the nearest substrate tie (20 um at most), which is stricter than the kit's own deck, which passes an N+ strip whose far end is beyond 20 um. The wide-metal spacing is 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a run above 1 um, 0.6 um where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um. A space counts whether the line beside the wide one is narrow or wide, and between two wide parts of one line (a notch). The kit's full deck, run on its own on the core (`run_drc.py`, one thread), reports no M1.e for a space whose two sides are both wide, so the script measures those spaces with a check of its own. Its tests build small GDS cases with `tests/cases/make_rules_cases.py`, just inside and just outside each distance.
 
 Each matched array (M1n with M1r, M2 with M2r, Mp with Mpr) is drawn as two islands of shared diffusion, in which every PCell abuts its neighbour on a common source strip. A reference finger stands between two dummy gates tied to the source rail, and one or two end dummies close each island. The reference sits a few fingers in from the island's end, where its stress term 1/(SA+L/2) + 1/(SB+L/2) meets the mean over its quarters' fingers, so a quarter is drawn as two pieces. The dummy on a reference's drain side is an off device from the reference's drain to the rail, which LVS extracts, so the netlists carry it. `make layout` prints each reference finger's stress term beside its quarters' mean; the plan's aim is 10%:
 
