@@ -36,7 +36,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the guide for a user o
 
 ## Results
 
-The table is the output of `signoff run signoff/lna.toml` at commit ff3609c, with lna_core drawn and extracted by Magic and lna_bias and lna_decap as schematics; its verdict was SIGNOFF PASS (25 of 25 rows, 4 of 4 planted faults caught). "Extracted" means that the core's extracted netlist (capacitance only, as signoff extracts it) was simulated. The model rows compare the Verilog-A model, fitted at each corner, with the extracted transistors. The row iip3 is bound on the schematic by the specification, and is run here on the extracted core as well; the schematic figures follow the table. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs, the project's own corner) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch rows run 12 fixed-seed samples at tt, and the project's own gain row at slow_hot.
+The table is the output of `signoff run signoff/lna.toml` at commit ff3609c, with lna_core drawn and extracted by Magic and lna_bias and lna_decap as schematics; its verdict was SIGNOFF PASS (25 of 25 rows, 4 of 4 planted faults caught). "Extracted" means that the core's extracted netlist (capacitance only, as signoff extracts it) was simulated. The model rows compare the Verilog-A model, fitted at each corner, with the extracted transistors. The row iip3 is bound on the schematic by the specification, and is run here on the extracted core as well; the schematic figures follow the table. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs), slow_hot (ss, 1.08 V, 85 C, passives wcs, the project's own corner) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch rows run 12 fixed-seed samples at tt, and the project's own gain row at slow_hot. The layout of commit a398a9c holds M1.e under two vp buses (each 0.04 um narrower on Metal1 than at ff3609c); `signoff run signoff/lna.toml` on it (fresh clone, `.ci/run`) gave SIGNOFF PASS with the same worst, least and greatest figure of every row as the table, to the table's precision. The figures between the least and the greatest were not compared.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Worst | View |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Two commands do all the work:
 | `make run` | compiles the model, runs the sizing script, draws the core, then simulates the LNA at the typical corner on every testbench (rf, iip3, supply, function, stability, startup, powerdown and model, with the extracted core) side by side, one ngspice run a core on `JOBS` cores (the machine's count by default), each in its own run folder under `build/signoff/run`, and prints their figures; then the device figures on the schematic |
 | `make test` | compiles the model, runs the Python tests (pytest), draws the core, runs `layout/rules.py`, `layout/check_currents.py` and the kit's antenna deck on it, then `signoff run` on each configuration in `signoff/` (`core.toml` and `lna.toml`), then prints `signoff/pending` |
 
-`make run` took 6.7 minutes (404 seconds) on 8 cores in a fresh clone at commit ff3609c, most of it in the model testbench, which runs the transistors, the fit and the model in turn while the other testbenches finish beside it. `make test` is the CI command. It took 38.7 minutes (2319 seconds) on 8 cores in a fresh clone with an empty HOME at commit 83291a0, whose code is that of ff3609c, and ended green: 353 pytest tests passed, `make rules` and `make antenna` passed, and both configurations gave SIGNOFF PASS. Most of it is `signoff run signoff/lna.toml`, which took 36 minutes on 8 cores here at commit ff3609c: 27 for the 25 rows and 9 for the four planted faults, against 20 seconds for `signoff run signoff/core.toml`. Of the rows' 180 core-minutes, the iip3 testbench takes about 130, because each of its 16 runs (four corners and 12 mismatch samples) is a transient at a 5 ps step, and the model testbench about 21. The faults run side by side, and the planted fault on the model, which runs the model testbench at every corner again, takes 8.8 of their 9 minutes. CI therefore misses the plan's aim of 30 minutes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it and its current table, `make antenna` runs the kit's antenna deck on it, `make rc` runs the rf testbench at slow_hot on the core extracted with wire resistance and then with capacitance only, `make plots` renews the committed plots, `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (31 minutes with 4 runs at once on 8 cores, which other runs shared). These last five are outside CI.
+`make run` took 6.7 minutes (404 seconds) on 8 cores in a fresh clone at commit ff3609c, most of it in the model testbench, which runs the transistors, the fit and the model in turn while the other testbenches finish beside it. `make test` is the CI command. It took 38.7 minutes (2319 seconds) on 8 cores in a fresh clone with an empty HOME at commit 83291a0, whose code is that of ff3609c, and ended green: 353 pytest tests passed, `make rules` and `make antenna` passed, and both configurations gave SIGNOFF PASS. At commit a398a9c, `.ci/run` in a fresh clone with an empty HOME took 33.3 minutes (1997 seconds) on 8 cores and ended green, with 368 pytest tests passed. Most of it is `signoff run signoff/lna.toml`, which took 36 minutes on 8 cores here at commit ff3609c: 27 for the 25 rows and 9 for the four planted faults, against 20 seconds for `signoff run signoff/core.toml`. Of the rows' 180 core-minutes, the iip3 testbench takes about 130, because each of its 16 runs (four corners and 12 mismatch samples) is a transient at a 5 ps step, and the model testbench about 21. The faults run side by side, and the planted fault on the model, which runs the model testbench at every corner again, takes 8.8 of their 9 minutes. CI therefore misses the plan's aim of 30 minutes. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The run leaves every figure in `build/signoff/NAME/report.json` and a table in `build/signoff/NAME/spec/table.md`. To work on one bench at one corner, use `signoff sim signoff/lna.toml rf --corner tt` (add `--samples 12` for mismatch, `--schematic` for the core's schematic). `make model` compiles the Verilog-A model, `make layout` builds `build/gds/lna_core.gds`, `make rules` checks it and its current table, `make antenna` runs the kit's antenna deck on it, `make rc` runs the rf testbench at slow_hot on the core extracted with wire resistance and then with capacitance only, `make plots` renews the committed plots, `make touchstone` writes the S-parameter files, `make sweeps` runs the model's sweeps (about 15 minutes), and `make crossings` runs the crossings (31 minutes with 4 runs at once on 8 cores, which other runs shared). These last five are outside CI.
 
 ## Ports
 
