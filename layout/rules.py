@@ -196,10 +196,6 @@ def check_latchup(layout, cell, layers):
 
 # Wide-metal spacing
 
-# an edge without its direction, so that one space found by both checks counts once
-def edge_key(edge):
-    return tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
-
 def check_spacing(layout, cell, layers, rule, layer, width, run, space):
     dbu = layout.dbu
     label = f"{rule} {LAYER_NAMES[layer]}"
@@ -219,18 +215,13 @@ def check_spacing(layout, cell, layers, rule, layer, width, run, space):
     # metal, and wide parts against each other (and a notch between two), since the first check's shielding
     # drops a space whose both sides are wide: each side's own wide edge lies on its metal edge.
     limit = round(space / dbu)
-    reach = space + SEARCH_MARGIN
+    reach = round((space + SEARCH_MARGIN) / dbu)
     projection = round(run / dbu) + 1
-    found = {}
-    for pair in (list(metal.separation_check(wide, round(reach / dbu), False, db.Region.Euclidian, None,
-                                             projection, None).each())
-                 + list(wide.space_check(round(reach / dbu), False, db.Region.Euclidian, None,
-                                         projection, None).each())):
-        found.setdefault(tuple(sorted((edge_key(pair.first), edge_key(pair.second)))), pair)
-    pairs = list(found.values())
+    pairs = (list(metal.separation_check(wide, reach, False, db.Region.Euclidian, None, projection, None).each())
+             + list(wide.space_check(reach, False, db.Region.Euclidian, None, projection, None).each()))
     print(f"{label}: {plural(wide.count(), 'shape')} wider than {width:g} um")
     if not pairs:
-        print(f"{label}: no space under {reach:g} um beside them over a run above {run:g} um")
+        print(f"{label}: no space under {space + SEARCH_MARGIN:g} um beside them over a run above {run:g} um")
         return 0
     nearest = min(pairs, key=lambda pair: pair.distance())
     print(f"{label}: smallest space {nearest.distance() * dbu:.3f} um at {place(nearest.bbox().center(), dbu)} "

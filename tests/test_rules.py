@@ -85,7 +85,7 @@ def test_counts_and_tie_identification(cases):
 
 @pytest.mark.parametrize("name", ["m1e_both_wide_0p180", "m1e_notch_0p200", "m4f_both_wide_0p595"])
 def test_space_between_wide_lines_counted_once(cases, name):
-    print(f"{name}: one space between two wide parts is one violation")
+    print(f"{name}: the two spacing checks report one space between two wide parts once")
     output = run(cases / f"{name}.gds").stdout
     assert len(re.findall(r"^VIOLATION", output, re.MULTILINE)) == 1
 
